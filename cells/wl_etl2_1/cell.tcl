@@ -1,0 +1,25 @@
+# wl_etl2_1: what the cell is, for every stage that reads it (export, LVS, benches, Liberty, LEF).
+set cell [dict create \
+  name      wl_etl2_1 \
+  kind      pulsed_latch \
+  title     "Low-swing static edge-triggered latch, type 2 (diode-footed clock chain)" \
+  paper     000 \
+  pins {
+    D   {direction input  use signal layer Metal2}
+    CLK {direction input  use clock  layer Metal3 clock true}
+    Q   {direction output use signal layer Metal2 function IQ}
+    VDD {direction inout  use power  layer Metal1}
+    VSS {direction inout  use ground layer Metal1}
+  } \
+  ff {state IQ istate IQN clocked_on CLK next_state D} \
+  arcs {
+    {from CLK to Q type rising_edge}
+    {from CLK to D type setup_rising}
+    {from CLK to D type hold_rising}
+    {from CLK to CLK type min_pulse_width}
+  } \
+  swing_node CKD \
+  footer MNF \
+]
+# swing_node: the delayed inverted clock, low level held about a threshold above VSS by the footer.
+# footer: the diode-connected NMOS whose bridging (drain-source short) the swing test must catch.

@@ -1,0 +1,34 @@
+* wl_etl2_1 -- low-swing static edge-triggered latch "type 2" (Su, Chiueh, Huang, Hwang, Fig. 4(c))
+* Hand-written reference netlist for LVS and pre-layout simulation; never derived from the layout.
+* Captures D in the window after the rising edge of CLK while CLK and CKD are both high.
+* Nodes: C1, C2 clock chain; CKD delayed inverted clock (the low-swing node); VG virtual ground of
+* the chain, reaching VSS only through the diode-connected footer MNF; P, N2 evaluation stack;
+* DB inverted data; X/XB static storage pair; Q = not XB.
+.SUBCKT wl_etl2_1 CLK D Q VDD VSS
+* clock inverter chain on the virtual ground VG
+MP1  C1  CLK VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+MN1  C1  CLK VG  VSS sg13_lv_nmos W=0.30u L=0.13u
+MP2  C2  C1  VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+MN2  C2  C1  VG  VSS sg13_lv_nmos W=0.30u L=0.13u
+MP3  CKD C2  VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+MN3  CKD C2  VG  VSS sg13_lv_nmos W=0.30u L=0.13u
+* diode-connected NMOS footer (M3 of the paper)
+MNF  VG  VG  VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+* evaluation stack: M1 on CLK over M2 on CKD
+MNM1 P   CLK N2  VSS sg13_lv_nmos W=0.74u L=0.13u
+MNM2 N2  CKD VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+* data NMOS writing the storage pair
+MND  XB  D   P   VSS sg13_lv_nmos W=0.74u L=0.13u
+MNDB X   DB  P   VSS sg13_lv_nmos W=0.74u L=0.13u
+* data inverter
+MPI  DB  D   VDD VDD sg13_lv_pmos W=0.30u L=0.13u
+MNI  DB  D   VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+* static storage pair, weak PMOS so the stack can overwrite it
+MPX  X   XB  VDD VDD sg13_lv_pmos W=0.22u L=0.13u
+MNX  X   XB  VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+MPXB XB  X   VDD VDD sg13_lv_pmos W=0.22u L=0.13u
+MNXB XB  X   VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+* output inverter (kit _1 drive)
+MPO  Q   XB  VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+MNO  Q   XB  VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+.ENDS

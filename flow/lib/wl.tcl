@@ -1,0 +1,157 @@
+# Shared helpers for every wordlatch flow script: paths, the kit check, the written spec and
+# template, per-cell definitions, run folders and tool invocation. Source it first:
+#   source [file join [file dirname [info script]] lib wl.tcl]
+package require Tcl 8.6
+namespace eval wl {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable build [expr {[info exists ::env(WL_BUILD)] ? $::env(WL_BUILD) : [file join $root build]}]
+    # The kit release this library is built and characterised on.
+    variable kit_name ihp-sg13g2
+}
+
+# nokit: stop with a clear message when PDK_ROOT does not hold the kit we know.
+proc wl::kit {} {
+    variable kit_name
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        wl::die "nokit: PDK_ROOT is not set; point it at the folder holding $kit_name"
+    }
+    set k [file join $::env(PDK_ROOT) $kit_name]
+    foreach f {libs.tech/magic/ihp-sg13g2.magicrc libs.tech/ngspice/.spiceinit
+               libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py
+               libs.tech/netgen/ihp-sg13g2_setup.tcl libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds} {
+        if {![file exists [file join $k $f]]} {
+            wl::die "nokit: $k is not an installed $kit_name kit (missing $f)"
+        }
+    }
+    return $k
+}
+
+proc wl::die {msg} {
+    puts stderr $msg
+    exit 2
+}
+
+proc wl::template {} {
+    variable root
+    source [file join $root spec template.tcl]
+    return $template
+}
+
+proc wl::spec {} {
+    variable root
+    source [file join $root spec corners.tcl]
+    return $spec
+}
+
+proc wl::corner {name} {
+    set c [dict get [wl::spec] corners]
+    if {![dict exists $c $name]} { wl::die "unknown corner '$name' (spec has [dict keys $c])" }
+    return [dict get $c $name]
+}
+
+# The cells of the library: one folder each under cells/, each with a cell.tcl definition.
+proc wl::cells {} {
+    variable root
+    set out {}
+    foreach d [lsort [glob -nocomplain -type d [file join $root cells *]]] {
+        if {[file exists [file join $d cell.tcl]]} { lappend out [file tail $d] }
+    }
+    return $out
+}
+
+proc wl::cell {name} {
+    variable root
+    set f [file join $root cells $name cell.tcl]
+    if {![file exists $f]} { wl::die "no cell '$name' (no $f)" }
+    source $f
+    return $cell
+}
+
+proc wl::celldir {name} { variable root; return [file join $root cells $name] }
+
+# A fresh or existing run folder under build/.
+proc wl::rundir {args} {
+    variable build
+    set d [file join $build {*}$args]
+    file mkdir $d
+    return $d
+}
+
+# Run a command, its output to a log file; returns the exit code (never throws on non-zero).
+proc wl::run {log args} {
+    set rc [catch {exec -ignorestderr {*}$args >& $log} msg opts]
+    if {$rc == 0} { return 0 }
+    set ec [dict get $opts -errorcode]
+    if {[lindex $ec 0] eq "CHILDSTATUS"} { return [lindex $ec 2] }
+    puts stderr "run failed: $args: $msg"
+    return 255
+}
+
+proc wl::magic {dir script log} {
+    set k [wl::kit]
+    set old [pwd]; cd $dir
+    set rc [wl::run $log magic -dnull -noconsole -rcfile $k/libs.tech/magic/ihp-sg13g2.magicrc $script]
+    cd $old
+    return $rc
+}
+
+# Prepare a folder for ngspice with the kit: its .spiceinit beside the deck, one thread.
+proc wl::spicedir {dir} {
+    set k [wl::kit]
+    file mkdir $dir
+    set fh [open [file join $k libs.tech ngspice .spiceinit]]; set txt [read $fh]; close $fh
+    set fh [open [file join $dir .spiceinit] w]
+    puts $fh $txt
+    puts $fh "set num_threads=1"
+    close $fh
+    set ::env(PDK) ihp-sg13g2
+    return $dir
+}
+
+proc wl::ngspice {dir deck log} {
+    wl::spicedir $dir
+    set old [pwd]; cd $dir
+    set rc [wl::run $log ngspice -b $deck]
+    cd $old
+    return $rc
+}
+
+proc wl::readfile {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc wl::writefile {f t} { file mkdir [file dirname $f]; set fh [open $f w]; puts -nonewline $fh $t; close $fh }
+
+# Verdict line every checker prints; tests parse it. Exit status 0 = pass, 1 = fail.
+proc wl::verdict {name ok detail} {
+    puts [format "%s %s: %s" [expr {$ok ? "PASS" : "FAIL"}] $name $detail]
+    return $ok
+}
+
+# The hand-written CDL (M lines) as an ngspice netlist (X lines: the kit's MOS models are
+# subcircuits): build/cells/<cell>/<cell>.sch.spice, the pre-layout netlist for benches.
+proc wl::schematic_netlist {cellname} {
+    set cdl [wl::readfile [file join [wl::celldir $cellname] $cellname.cdl]]
+    set out {}
+    foreach l [split $cdl \n] {
+        if {[regexp {^\s*[Mm](\S+)\s+(.*)$} $l -> name rest]} {
+            set l "XM$name [string map {W= w= L= l=} $rest]"
+        }
+        lappend out $l
+    }
+    set f [file join [wl::rundir cells $cellname] $cellname.sch.spice]
+    wl::writefile $f [join $out \n]
+    return $f
+}
+
+# Paths of a cell's generated views (build/cells/<cell>/...).
+proc wl::view {cellname kind} {
+    variable build
+    set d [file join $build cells $cellname]
+    switch -- $kind {
+        gds  { return [file join $d $cellname.gds] }
+        lef  { return [file join $d $cellname.lef] }
+        lvs  { return [file join $d $cellname.lvs.spice] }
+        pex  { return [file join $d $cellname.pex.spice] }
+        sch  { return [file join $d $cellname.sch.spice] }
+        char { return [file join $d char] }
+        default { error "unknown view kind $kind" }
+    }
+}

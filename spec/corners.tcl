@@ -1,0 +1,27 @@
+# The written spec of wordlatch: corners, block constraints, Liberty template.
+# Tests compare the flow's files (SDC, config, Liberty headers) with these values.
+set spec [dict create \
+  corners {
+    typ  {models mos_tt vdd 1.20 temp 25  lib wordlatch_typ_1p20V_25C  rcx ihp-sg13g2.nom.magic.rules kitlib sg13g2_stdcell_typ_1p20V_25C}
+    slow {models mos_ss vdd 1.08 temp 125 lib wordlatch_slow_1p08V_125C rcx ihp-sg13g2.max.magic.rules kitlib sg13g2_stdcell_slow_1p08V_125C}
+    fast {models mos_ff vdd 1.32 temp -40 lib wordlatch_fast_1p32V_m40C rcx ihp-sg13g2.min.magic.rules kitlib sg13g2_stdcell_fast_1p32V_m40C}
+  } \
+  characterised {typ slow} \
+  sdc {
+    clock_name clk clock_period 2.0
+    uncertainty_setup 0.10 uncertainty_hold 0.05
+    input_delay 0.40 output_delay 0.40
+    input_transition 0.10 output_load 0.010
+  } \
+  derates {late 1.05 early 0.95} \
+  limits {max_transition 0.50 max_capacitance 0.20 max_fanout 16} \
+  liberty {
+    delay_index_1 {0.0186 0.0966 0.174 0.3294 0.6408 1.263 2.5074}
+    delay_index_2 {0.001 0.0234 0.039 0.0648 0.108 0.18 0.3}
+    constraint_index {0.0186 0.51636 1.263 2.5074}
+    delay_threshold_pct 50 slew_lower_pct 20 slew_upper_pct 80
+    time_unit 1ns capacitive_load_unit {1 pf} leakage_power_unit 1pW voltage_unit 1V
+  } \
+]
+# Units: V, C, ns, pF. Liberty index_1 of delay tables is input transition (ns), index_2 load (pF);
+# constraint tables are 4x4 on (related pin transition x constrained pin transition).

@@ -1,0 +1,56 @@
+# The test runner: runs every tests/t_*.tcl in its own process (several at once, never more than
+# nproc / 2 since each may run a 2-thread tool), in name order of their start, collects the
+# PASS/FAIL lines and ends with `N passed, N failed`.
+source [file join [file dirname [info script]] .. flow lib wl.tcl]
+set here [file dirname [file normalize [info script]]]
+set files [lsort [glob -nocomplain [file join $here t_*.tcl]]]
+if {[info exists ::env(WL_TESTS)]} {
+    set files [lmap f $files {expr {[string match $::env(WL_TESTS) [file tail $f]] ? $f : [continue]}}]
+}
+set ncpu [exec nproc]
+set jobs [expr {max(1, $ncpu / 2)}]
+set passed 0; set failed 0
+set queue $files
+array set out {}
+set running 0
+
+proc finish {f chan} {
+    global out running passed failed
+    append out($f) [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set died [catch {close $chan} err]
+    set lines [split $out($f) \n]
+    set n 0
+    foreach l $lines {
+        if {[regexp {^(PASS|FAIL) } $l -> v]} {
+            incr n
+            if {$v eq "PASS"} { incr passed } else { incr failed }
+            puts "[file rootname [file tail $f]]: $l"
+        }
+    }
+    if {$n == 0 || $died} {
+        incr failed
+        puts "[file rootname [file tail $f]]: FAIL [file tail $f] ended badly: [string range $err 0 400]"
+        foreach l [lrange $lines end-15 end] { puts "    | $l" }
+    }
+    flush stdout
+    incr running -1
+    set ::tick 1
+}
+
+while {[llength $queue] || $running} {
+    while {$running < $jobs && [llength $queue]} {
+        set f [lindex $queue 0]; set queue [lrange $queue 1 end]
+        set out($f) ""
+        set chan [open "|[list [info nameofexecutable] $f] 2>@1" r]
+        fconfigure $chan -blocking 0
+        fileevent $chan readable [list finish $f $chan]
+        incr running
+    }
+    vwait ::tick
+}
+set of [file join $wl::root OPEN-FIGURES.md]
+if {[file exists $of]} { puts "\n--- open figures ($of) ---"; puts [wl::readfile $of] }
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]
