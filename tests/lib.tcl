@@ -17,6 +17,7 @@ proc t::gate {args} {
     if {$rc} {
         set ec [dict get $opts -errorcode]
         set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+        regsub {\n?child process exited abnormally$} $out {} out
     }
     return [list $code $out]
 }

@@ -2,6 +2,8 @@
 # nproc / 2 since each may run a 2-thread tool), in name order of their start, collects the
 # PASS/FAIL lines and ends with `N passed, N failed`.
 source [file join [file dirname [info script]] .. flow lib wl.tcl]
+# nokit: no test runs against a kit that is not installed or not known
+wl::kit
 set here [file dirname [file normalize [info script]]]
 set files [lsort [glob -nocomplain [file join $here t_*.tcl]]]
 if {[info exists ::env(WL_TESTS)]} {
