@@ -35,8 +35,8 @@ set template [dict create \
 #  rail_width        VDD and VSS are Metal1 rails this wide, centred on y=0 (VSS) and y=height (VDD),
 #                    running the full cell width (the kit's 0.44 um rails).
 #  tie_*             substrate (VSS) and well (VDD) ties are Activ strips tie_activ_width wide centred
-#                    on the rail lines, with tie_cont_size contacts centred on the rail line at
-#                    x = tie_cont_x0 + k*tie_cont_pitch, the kit's positions (see KIT-NOTES: any other
+#                    on the rail lines, with tie_cont_size contacts centred on the rail line whose
+#                    left edges are at x = tie_cont_x0 + k*tie_cont_pitch, the kit's positions (see KIT-NOTES: any other
 #                    position near the rail breaks Cnt.b against a kit neighbour).
 #  nwell_*           NWell spans y nwell_y0..nwell_y1 and overhangs the boundary by nwell_overhang_x.
 #  psd_rail_*        pSD over the substrate tie strip, overhanging the sides by psd_overhang_x.
