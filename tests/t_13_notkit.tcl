@@ -1,8 +1,8 @@
 # Not a kit cell (flow/notkit.tcl): each cell's GDS passes; kit cells fed as if they were ours fail:
 # sg13g2_inv_1 as it is, and renamed to our cell's name in each of the 8 orientations;
-# sg13g2_dfrbpq_1 renamed and mirrored. The limit on the other side: the renamed inv_1 with one
-# Metal1 shape moved by one 5 nm grid step is no longer "equal" and passes (the gate catches
-# copies, not look-alikes; the nearest kit cell and its XOR area are printed for review).
+# sg13g2_dfrbpq_1 renamed and mirrored; and a traced look-alike: the renamed inv_1 with one Metal1
+# shape moved by one 5 nm grid step is not "equal" but nearly so (XOR under 10 % of its area) and
+# fails too.
 source [file join [file dirname [info script]] lib.tcl]
 set gate [list [info nameofexecutable] [file join $wl::root flow notkit.tcl]]
 set kitgds [file join [wl::kit] libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
@@ -22,6 +22,6 @@ foreach c [wl::cells] {
     # one grid step off: the first Metal1 shape of the copy moved 5 nm in x
     set f [file join $d sg13g2_inv_1_m1_5nm.gds]
     exec {*}$copy -rd cell=sg13g2_inv_1 -rd name=$c -rd orient=R0 -rd out=$f -rd nudge=8/0:0.005
-    t::must_pass notkit_${c}_inv_1_one_shape_5nm_off {*}$gate --gds $f --run_dir [file join $d nudge] $c
+    t::must_fail notkit_${c}_inv_1_one_shape_5nm_off {*}$gate --gds $f --run_dir [file join $d nudge] $c
 }
 exit 0
