@@ -19,7 +19,12 @@ set cell [dict create \
     {from CLK to CLK type min_pulse_width}
   } \
   swing_node CKD \
-  footer MNF \
+  footer {MNF1 MNF2 MNF3 MNF4} \
+  swing_bound {typ 0.95 slow 0.83} \
 ]
 # swing_node: the delayed inverted clock, low level held about a threshold above VSS by the footer.
-# footer: the diode-connected NMOS whose bridging (drain-source short) the swing test must catch.
+# footer: the diode-connected NMOS fingers whose bridging (drain-source short) the swing test must catch.
+# swing_bound: volts per corner, the most CKD may swing at 250 MHz (flow/swing.tcl): VDD - 0.25 V,
+#              i.e. the footer keeps the low level at least 0.25 V above VSS (a bridged footer swings
+#              the full VDD). Measured: pex typ 0.715 V, schematic typ 0.822 V / slow 0.602 V; the
+#              faster the chain, the nearer the swing comes to the schematic's, hence the wide margin.

@@ -1,0 +1,107 @@
+# Low-swing test: with the cell clocked at 250 MHz on a seeded random D (the func.tcl bench, D
+# changing once per cycle 1 ns before the rising edge), the swing of its low-swing node
+# (cell.tcl swing_node, e.g. CKD) must not exceed the bound.
+#   tclsh flow/swing.tcl --cell C --corner c --netlist N [--bound V] [--cycles 24] [--skip 8]
+#         [--seed 1] --run_dir D [--step 10p]
+# Levels are settled values at fixed points of each steady-state cycle (the first --skip cycles
+# are start-up and not counted): the high level is sampled 100 ps before each rising CLK edge
+# (CLK low for 1.9 ns), the low level 100 ps before each falling edge (CLK high for 1.9 ns).
+# swing = highest high sample - lowest low sample (the worst cycle pair); the node must switch
+# (all high samples above VDD/2, all low samples below) or the test fails. The bound is cell.tcl
+# swing_bound for the corner unless --bound is given. The min/max of the node over the same
+# window (edge overshoot included) and how much the low level still fell in the 200 ps before its
+# sample (a clock chain too slow to settle within the half period) are reported, not judged.
+package require cmdline
+source [file join [file dirname [info script]] lib wl.tcl]
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set opts {
+    {cell.arg    ""   "cell name"}
+    {corner.arg  typ  "corner from spec/corners.tcl"}
+    {netlist.arg ""   "SPICE netlist holding .subckt <cell>"}
+    {bound.arg   ""   "swing bound in volts (default: cell.tcl swing_bound of the corner)"}
+    {cycles.arg  24   "clock cycles simulated"}
+    {skip.arg    8    "start-up cycles not counted"}
+    {seed.arg    1    "seed of the D sequence"}
+    {run_dir.arg ""   "run folder"}
+    {step.arg    10p  "ngspice maximum time step"}
+}
+if {[catch {array set a [cmdline::getoptions argv $opts "swing.tcl options:"]} msg]} { wl::die $msg }
+foreach k {cell netlist run_dir} { if {$a($k) eq ""} { wl::die "swing.tcl: --$k is required" } }
+if {![file exists $a(netlist)]} { wl::die "swing.tcl: no netlist $a(netlist)" }
+foreach k {cycles skip} {
+    if {![string is integer -strict $a($k)] || $a($k) < 0} { wl::die "swing.tcl: bad --$k" }
+}
+if {$a(cycles) - $a(skip) < 4} { wl::die "swing.tcl: fewer than 4 steady cycles" }
+wl::kit
+set cell [wl::cell $a(cell)]
+if {![dict exists $cell swing_node]} { wl::die "swing.tcl: $a(cell) has no swing_node" }
+set node [dict get $cell swing_node]
+if {$a(bound) ne ""} {
+    set bound $a(bound); set from "--bound"
+} elseif {[dict exists $cell swing_bound $a(corner)]} {
+    set bound [dict get $cell swing_bound $a(corner)]; set from "cell.tcl swing_bound"
+} else {
+    wl::die "swing.tcl: no --bound and no swing_bound for $a(corner) in cells/$a(cell)/cell.tcl"
+}
+if {![string is double -strict $bound]} { wl::die "swing.tcl: bad bound $bound" }
+
+set nl [bench::read_netlist $a(netlist) $a(cell)]
+set probe [bench::probe_node $nl $node]
+if {$probe eq ""} { wl::die "swing.tcl: no net $node in $a(netlist)" }
+set v "v(x1.$probe)"
+
+# random D changing once per cycle, 1 ns before the edge: the clock node is measured in ordinary
+# operation, without the function test's extra mid-phase D change (it couples into CKD)
+set bench::decoy 0
+set n $a(cycles)
+set dir [file normalize $a(run_dir)]
+file mkdir $dir
+set bits [bench::bits $n $a(seed)]
+set half [expr {$bench::period / 2.0}]
+set meas {}
+for {set k $a(skip)} {$k < $n} {incr k} {
+    lappend meas [list hi_$k $v [expr {[bench::edge $k] - $bench::before}]]
+    lappend meas [list lo_$k $v [expr {[bench::edge $k] + $half - $bench::before}]]
+    # 200 ps earlier, to show whether the low level has settled at the sample point
+    lappend meas [list le_$k $v [expr {[bench::edge $k] + $half - $bench::before - 0.2}]]
+}
+set from_t [format %.4fn [expr {[bench::edge $a(skip)] - $half}]]
+set to_t [format %.4fn [expr {[bench::edge [expr {$n - 1}]] + $half}]]
+set extra [list ".meas tran vmax max $v from=$from_t to=$to_t" ".meas tran vmin min $v from=$from_t to=$to_t"]
+set deck [bench::deck $a(cell) $a(corner) $a(netlist) $n $bits $meas $extra]
+set t0 [clock milliseconds]
+set res [bench::simulate $dir $deck $a(step) [bench::tstop $n]]
+set tspice [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+set his {}; set los {}; set les {}
+for {set k $a(skip)} {$k < $n} {incr k} {
+    foreach s {hi lo le} {
+        if {![dict exists $res ${s}_$k]} { wl::die "swing.tcl: sample ${s}_$k missing, see $dir/bench.out" }
+        lappend ${s}s [dict get $res ${s}_$k]
+    }
+}
+set hi [tcl::mathfunc::max {*}$his]
+set lo [tcl::mathfunc::min {*}$los]
+set swing [expr {$hi - $lo}]
+set drift [expr {[lindex $los end] - [lindex $los 0]}]
+# largest fall of the low level over the 200 ps before its sample (0 when settled)
+set settle [tcl::mathfunc::max {*}[lmap e $les l $los {expr {$e - $l}}]]
+set txt {}
+for {set i 0} {$i < [llength $his]} {incr i} {
+    lappend txt [format "%d %.5f %.5f" [expr {$i + $a(skip)}] [lindex $his $i] [lindex $los $i]]
+}
+wl::writefile [file join $dir levels.txt] "# cycle high low (V)\n[join $txt \n]\n"
+set vdd [dict get [wl::corner $a(corner)] vdd]
+# the node must follow the clock: every high sample above VDD/2, every low sample below it
+# (otherwise a node that hardly moves would pass any bound with a tiny or negative "swing")
+set lowest_hi [tcl::mathfunc::min {*}$his]
+set highest_lo [tcl::mathfunc::max {*}$los]
+set switches [expr {$lowest_hi > $vdd / 2.0 && $highest_lo < $vdd / 2.0}]
+set ok [expr {$switches && $swing <= $bound}]
+set why [expr {$switches ? "" : [format "%s does not switch (high samples down to %.4f V, low samples up to %.4f V, VDD/2 %.3f V); " \
+    $node $lowest_hi $highest_lo [expr {$vdd / 2.0}]]}]
+wl::verdict swing $ok [format "%s%s %s on %s: %s swing %.4f V %s bound %.4f V (%s); high %.4f V, low %.4f V (VDD %.2f), low still falling %.1f mV in the 200 ps before its sample, low drift %+.4f V over cycles %d-%d, node min/max %.4f/%.4f V; ngspice %.1f s" \
+    $why $a(cell) $a(corner) [file tail $a(netlist)] $node $swing [expr {$swing <= $bound ? "<=" : ">"}] $bound $from \
+    $hi $lo $vdd [expr {1000 * $settle}] $drift $a(skip) [expr {$n - 1}] [dict get $res vmin] [dict get $res vmax] $tspice]
+exit [expr {$ok ? 0 : 1}]

@@ -1,0 +1,76 @@
+# Low-swing test (flow/swing.tcl) of every cell with a swing_node, on its parasitic netlist:
+# typ and slow pass their cell.tcl bound; a bound 10 mV below the measured swing fails and 10 mV
+# above passes; a damaged copy with the footer diode (cell.tcl footer) bridged drain to source
+# fails the swing test and, the latch no longer capturing, the function test too.
+source [file join [file dirname [info script]] lib.tcl]
+source [file join $wl::root flow lib bench.tcl]
+set swing [file join $wl::root flow swing.tcl]
+set func [file join $wl::root flow func.tcl]
+set tclsh [info nameofexecutable]
+
+# Copy of netlist with every device matching the CDL's footer (same model; gate on the net of one
+# channel terminal, the other channel terminal on the footer's source net) replaced by a short.
+proc bridge_footer {cell netlist out} {
+    set def [wl::cell $cell]
+    set cdl [bench::read_netlist [file join [wl::celldir $cell] $cell.cdl] $cell]
+    # the footer may be several parallel fingers: all have the same model and nets
+    set f [dict get $cdl devices [lindex [dict get $def footer] 0]]
+    set nl [bench::read_netlist $netlist $cell]
+    set net [dict get $nl net]
+    set hits {}
+    dict for {name d} [dict get $nl devices] {
+        if {![string equal -nocase [dict get $d model] [dict get $f model]]} continue
+        lassign [lmap t {d g s} {dict get $net [dict get $d $t]}] nd ng ns
+        if {($ng eq $nd && [string equal -nocase $ns [dict get $f s]]) ||
+            ($ng eq $ns && [string equal -nocase $nd [dict get $f s]])} {
+            dict set hits [dict get $d line] "Rbridge_$name [dict get $d d] [dict get $d s] 1m"
+        }
+    }
+    # rewrite logical lines (continuations joined), replacing the footer devices
+    set txt {}; set cur ""
+    foreach l [split [wl::readfile $netlist] \n] {
+        if {[regexp {^\s*\+(.*)$} $l -> cont]} { append cur " $cont"; continue }
+        lappend txt $cur; set cur $l
+    }
+    lappend txt $cur
+    set n 0; set res {}
+    foreach l [lrange $txt 1 end] {
+        if {[dict exists $hits $l]} { set l [dict get $hits $l]; incr n }
+        lappend res $l
+    }
+    wl::writefile $out [join $res \n]\n
+    return $n
+}
+
+foreach c [wl::cells] {
+    set def [wl::cell $c]
+    if {![dict exists $def swing_node]} continue
+    set pex [wl::view $c pex]
+    if {![file exists $pex]} { t::check swing_$c 0 "no parasitic netlist $pex (make lib)"; continue }
+    foreach corner {typ slow} {
+        lassign [t::gate $tclsh $swing --cell $c --corner $corner --netlist $pex \
+            --run_dir [t::casedir swing ${c}_$corner]] code out
+        t::check swing_${c}_$corner [expr {$code == 0}] "exit $code; [t::last $out]"
+        if {$code != 0 || ![regexp {swing ([0-9.]+) V} $out -> v]} continue
+        # just past and just inside the measured figure
+        set lo [format %.4f [expr {$v - 0.010}]]
+        set hi [format %.4f [expr {$v + 0.010}]]
+        t::must_fail swing_${c}_${corner}_bound_10mV_under $tclsh $swing --cell $c --corner $corner \
+            --netlist $pex --bound $lo --run_dir [t::casedir swing ${c}_${corner}_under]
+        t::must_pass swing_${c}_${corner}_bound_10mV_over $tclsh $swing --cell $c --corner $corner \
+            --netlist $pex --bound $hi --run_dir [t::casedir swing ${c}_${corner}_over]
+    }
+    if {![dict exists $def footer]} continue
+    set d [t::casedir swing ${c}_footer_bridged]
+    set bad [file join $d $c.pex.spice]
+    set n [bridge_footer $c $pex $bad]
+    t::check swing_${c}_footer_found [expr {$n > 0}] "$n footer device(s) bridged in [file tail $bad]"
+    if {!$n} continue
+    foreach corner {typ slow} {
+        t::must_fail swing_${c}_${corner}_footer_bridged $tclsh $swing --cell $c --corner $corner \
+            --netlist $bad --run_dir [file join $d swing_$corner]
+    }
+    t::must_fail func_${c}_typ_footer_bridged $tclsh $func --cell $c --corner typ --netlist $bad \
+        --run_dir [file join $d func_typ]
+}
+exit 0
