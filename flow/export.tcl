@@ -99,6 +99,9 @@ foreach c $argv {
     set def [wl::cell $c]
     set mag [file join [wl::celldir $c] $c.mag]
     if {![file exists $mag]} { wl::die "export: no layout $mag (run the cell's draw.tcl)" }
+    # ext2spice reads <cell>.ext from the layout's own folder before the extract path: a leftover
+    # from an extraction run there would silently replace the new netlists with an old layout's.
+    foreach f [glob -nocomplain -directory [file dirname $mag] *.ext] { file delete $f }
     set out [wl::rundir cells $c]
     set pins {}
     dict for {p d} [dict get $def pins] { lappend pins $p [dict get $d direction] [dict get $d use] }

@@ -6,11 +6,16 @@
 # Floor plan: one row of NMOS at the bottom, PMOS at the top, vertical poly gates shared where an
 # NMOS and a PMOS have the same input. Left to right:
 #   strip 1  C1 |MN1 CLK| VG |MN2 C1| C2                     (+ MP1, MP2 above)
-#   strip 2  CKD|MN3 C2| VG |MNF VG| VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS
-#            |MNXB X| XB |MND D| P                            (+ MP3, MPX, MPXB above)
-#   strip 3  DB |MNI D| VSS |MNO XB| Q                       (+ MPI, MPO above)
+#   strip 2  CKD|MN3 C2| VG |MNF1 VG| VSS |MNF2 VG| VG |MNF3 VG| VSS |MNF4 VG| VG
+#                                                              (+ MP3 above)
+#   strip 3  VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS |MNXB X| XB |MND D| P
+#                                                              (+ MPX, MPXB above)
+#   strip 4  DB |MNI D| VSS |MNO XB| Q                       (+ MPI, MPO above)
+# The footer fingers (NMOS only) alternate VG and VSS contacts; four of them from MN3's VG end on
+# VG, hence the break before MNM2's VSS. Their gates are one poly bar above the NMOS row with a
+# single poly contact, over the VG contact between MNF2 and MNF3.
 # Metal1 carries the rails, the N-P drain columns and the gate wires in the channel between the
-# rows; Metal2 links the two VG and the two P diffusions (low, over the NMOS row), carries DB
+# rows; Metal2 links the VG and the two P diffusions (low, over the NMOS row), carries DB
 # from its drains to MNDB, and the D and Q pins; Metal3 carries CLK.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
@@ -26,7 +31,7 @@ array set R {
     act_b 0.21   act_to_edge 0.105  gat_b 0.18   gat_c 0.18   gat_d 0.07
     cnt 0.16     cnt_b 0.18   cnt_c 0.07   cnt_f 0.11   m1_ext 0.05
     psd_j 0.30   psd_i 0.30   nw_c 0.31    psd_tie_grow 0.03  psd_pdiff_grow 0.18
-    min_w_region 0.30
+    min_w_region 0.30  tab_to_edge 0.13
 }
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc rect {layer x0 y0 x1 y1} {
@@ -49,8 +54,9 @@ foreach l $LG { if {$l != $Lg} { error "draw.tcl assumes one gate length; CDL ha
 # ---- the column list: contacts {c id Nnet Pnet}, gates {g Ndev Pdev}, stack {s}, break {b} ----
 set cols {
     {c c1   C1  C1}  {g MN1 MP1}  {c vg1  VG  VDD} {g MN2 MP2}  {c c2   C2  C2}   {b}
-    {c ckd  CKD CKD} {g MN3 MP3}  {c vg2  VG  VDD} {g MNF -}    {c vss1 VSS -}
-    {g MNM2 -} {s} {g MNM1 -}     {c p1   P   -}   {g MNDB -}   {c x    X   X}
+    {c ckd  CKD CKD} {g MN3 MP3}  {c vg2  VG  VDD} {g MNF1 -}   {c vss1 VSS -}
+    {g MNF2 -}       {c vg3  VG  -}   {g MNF3 -}     {c vss4 VSS -} {g MNF4 -}  {c vg4 VG -}  {b}
+    {c vss5 VSS -}   {g MNM2 -} {s} {g MNM1 -}     {c p1   P   -}   {g MNDB -}   {c x    X   X}
     {g MNX MPX}      {c vss2 VSS VDD}  {g MNXB MPXB}   {c xb   XB  XB}
     {g MND -}        {c p2   P   -}   {b}
     {c db   DB  DB}  {g MNI MPI}  {c vss3 VSS VDD} {g MNO MPO}  {c q    Q   Q}
@@ -129,9 +135,10 @@ set yP1 [expr {$H - $half_tie - $R(psd_tie_grow) - $R(psd_i)}]    ;# PMOS gates 
 set yv  [expr {$yN0 + $R(cnt_c) + $R(cnt) / 2.0}]                 ;# low Via1 row on the NMOS contacts
 set yvp [expr {$yP1 - $R(cnt_c) - $R(cnt) / 2.0}]                 ;# Via1 row on the PMOS contacts
 # horizontal wire levels in the channel between the rows (centre lines)
-set Lb   1.50     ;# C1, C2 jumper, VG, XB
+set Lb   1.50     ;# XB (over the 0.30-0.74 devices)
+set Lb2  1.62     ;# C1, C2 jumper, footer gate bar: Cnt.e 0.14 above the 0.90 chain/footer NMOS
 set Ld   1.62     ;# DB (Metal2) onto MNDB
-set Lckd 1.88     ;# CKD
+set Lckd 2.00     ;# CKD, M1.b above the footer's poly contact
 set La   2.00     ;# X
 set Lc   2.05     ;# D
 set Lclk [expr {[T clock_track_offset] + 5 * [T clock_track_pitch]}]   ;# CLK Metal3 track (2.31)
@@ -204,14 +211,16 @@ for {set i 0} {$i < $n} {incr i} {
 # end drains get pdiff tabs up to Act.b below the well tie and down to 0.12 under the end gate, so
 # the pSD there is one solid block from below the end gate's own pSD up to the well tie, crossing
 # the cell edge. A neighbour's pSD (ours mirrored, or a kit cell's) then merges with it instead of
-# leaving a pSD.b notch (found by the abutment array, flow/abut.tcl).
+# leaving a pSD.b notch (found by the abutment array, flow/abut.tcl). The tabs reach tab_to_edge
+# from the side edges whatever slack the site rounding leaves (pSD then crosses the edge by 0.05;
+# two tabs across an abutment are 0.26 apart, Act.b 0.21).
 foreach {ci gi side} [list 0 1 left [expr {$n-1}] [expr {$n-2}] right] {
     set top [expr {[T vdd_rail_y] - $half_tie - $R(act_b)}]
     set bot [expr {max($yP1 - [wp [lindex $cols $gi]] - $R(psd_i) + $R(psd_pdiff_grow), [T nwell_y0] + $R(nw_c))}]
     if {$side eq "left"} {
-        rect pdiff [expr {$X0($ci) - $R(cnt_c)}] $bot [expr {$X0($gi) - $R(gat_d)}] $top
+        rect pdiff [expr {min($X0($ci) - $R(cnt_c), $R(tab_to_edge))}] $bot [expr {$X0($gi) - $R(gat_d)}] $top
     } else {
-        rect pdiff [expr {$X1($gi) + $R(gat_d)}] $bot [expr {$X1($ci) + $R(cnt_c)}] $top
+        rect pdiff [expr {$X1($gi) + $R(gat_d)}] $bot [expr {max($X1($ci) + $R(cnt_c), $width - $R(tab_to_edge))}] $top
     }
 }
 
@@ -219,7 +228,7 @@ foreach {ci gi side} [list 0 1 left [expr {$n-1}] [expr {$n-2}] right] {
 # pc placement per gate: {device dx y m1-extension}; dx from the gate centre moves the contact over
 # the neighbouring column that is free in the channel.
 set pcs [list \
-    [list MN1  0.115 $Lclk via] [list MN2 -0.085 $Lb v]   [list MNF -0.085 $Lb h] \
+    [list MN1  0.115 $Lclk via] [list MN2 -0.085 $Lb2 v] \
     [list MNM2 -0.085 $Lckd h]  [list MNM1 0.085 $Lclk via] [list MNDB -0.115 $Ld via] \
     [list MNX  0.085 $Lb v]     [list MNXB -0.085 $La v]  [list MND 0.085 $Lc v] \
     [list MNI -0.085 $Lc v]     [list MNO -0.085 $Lb v] ]
@@ -238,6 +247,10 @@ foreach p $pcs {
     lassign $p d dx y ext
     set PCX($d) [expr {[gx $d] + $dx}]; set PCY($d) $y
 }
+# footer fingers: gates up to the bar at Lb2
+set footer {}
+foreach it $cols { if {[lindex $it 0] eq "g" && [string match MNF* [lindex $it 1]]} { lappend footer [lindex $it 1] } }
+foreach d $footer { set PCY($d) $Lb2 }
 for {set i 0} {$i < $n} {incr i} {
     set it [lindex $cols $i]
     if {[lindex $it 0] ne "g"} continue
@@ -247,6 +260,10 @@ for {set i 0} {$i < $n} {incr i} {
     rect poly $X0($i) $bot $X1($i) $top
 }
 foreach p $pcs { lassign $p d dx y ext; pcon $PCX($d) $y $ext }
+# footer gate bar and its only poly contact, over the middle VG contact, joined to it in Metal1
+rect poly [gx0 [lindex $footer 0]] [expr {$Lb2 - 0.15}] [gx1 [lindex $footer end]] [expr {$Lb2 + 0.15}]
+pcon [cx vg3] $Lb2 h
+rect metal1 [cx0 vg3] [lindex $NC($CI(vg3)) 1] [cx1 vg3] $Lb2
 
 # ---- contact columns in Metal1 ----
 proc via1 {x y} { rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] }
@@ -273,20 +290,18 @@ for {set i 0} {$i < $n} {incr i} {
 }
 
 # ---- nets ----
-# VG: the two VG diffusions joined in Metal2 low over the NMOS row; MNF's gate from the second one
-foreach id {vg1 vg2 p1 p2} { v1pad [cx $id] $yv; via1 [cx $id] $yv }
-rect metal2 [expr {[cx vg1] - 0.145}] [expr {$yv - 0.10}] [expr {[cx vg2] + 0.145}] [expr {$yv + 0.10}]
-rect metal1 [cx0 vg2] [expr {$yv}] [cx1 vg2] [expr {$Lb + 0.08}]
-rect metal1 [cx0 vg2] [expr {$Lb - 0.08}] [expr {$PCX(MNF) + 0.13}] [expr {$Lb + 0.08}]
+# VG: the VG diffusions joined in Metal2 low over the NMOS row
+foreach id {vg1 vg2 vg3 vg4 p1 p2} { v1pad [cx $id] $yv; via1 [cx $id] $yv }
+rect metal2 [expr {[cx vg1] - 0.145}] [expr {$yv - 0.10}] [expr {[cx vg4] + 0.145}] [expr {$yv + 0.10}]
 # P: the two P diffusions in Metal2
 rect metal2 [expr {[cx p1] - 0.145}] [expr {$yv - 0.10}] [expr {[cx p2] + 0.145}] [expr {$yv + 0.10}]
 # C1 -> MN2/MP2 gate
-rect metal1 [cx0 c1] [expr {$Lb - 0.08}] [expr {$PCX(MN2) + 0.08}] [expr {$Lb + 0.08}]
+rect metal1 [cx0 c1] [expr {$Lb2 - 0.08}] [expr {$PCX(MN2) + 0.08}] [expr {$Lb2 + 0.08}]
 # C2 -> MN3/MP3 gate: poly jumper under the CKD column
 set xj [expr {[cx1 c2] + 0.08}]
-pcon $xj $Lb v
-rect metal1 [cx0 c2] [expr {$Lb - 0.08}] $xj [expr {$Lb + 0.08}]
-rect poly $xj [expr {$Lb - 0.15}] [gx1 MN3] [expr {$Lb + 0.15}]
+pcon $xj $Lb2 v
+rect metal1 [cx0 c2] [expr {$Lb2 - 0.08}] $xj [expr {$Lb2 + 0.08}]
+rect poly $xj [expr {$Lb2 - 0.15}] [gx1 MN3] [expr {$Lb2 + 0.15}]
 # CKD -> MNM2 gate
 rect metal1 [cx0 ckd] [expr {$Lckd - 0.08}] [expr {$PCX(MNM2) + 0.13}] [expr {$Lckd + 0.08}]
 # CLK: Metal3 track over both clock gates, Via1+Via2 stacks
@@ -318,6 +333,8 @@ rect metal2 {*}$d_m2
 set xq [track [cx q]]
 set yq 1.00
 v1pad $xq $yq 0.145 0.145; via1 $xq $yq
+# the track need not lie over the Q column: Metal1 from the column to the via pad
+rect metal1 [expr {min([cx0 q], $xq - 0.105)}] [expr {$yq - 0.145}] [expr {max([cx1 q], $xq + 0.105)}] [expr {$yq + 0.145}]
 set q_m2 [list [expr {$xq - [T signal_pin_width]/2}] 0.50 [expr {$xq + [T signal_pin_width]/2}] 3.20]
 rect metal2 {*}$q_m2
 

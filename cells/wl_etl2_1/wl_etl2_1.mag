@@ -3,176 +3,199 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2048 -1650 3584 2834
-rect -2000 -2044 3536 -1650
+rect -2048 -1650 4064 2834
+rect -2000 -2044 4016 -1650
 << nwell >>
-rect -48 350 1584 834
+rect -48 350 2064 834
 << nmos >>
-rect 94 96 120 156
-rect 196 96 222 156
-rect 400 96 426 156
-rect 508 96 534 244
-rect 610 96 636 244
-rect 672 96 698 244
-rect 774 96 800 244
-rect 882 96 908 156
-rect 996 96 1022 156
-rect 1104 96 1130 244
-rect 1308 96 1334 156
-rect 1416 96 1442 244
+rect 130 96 156 216
+rect 238 96 264 276
+rect 442 96 468 276
+rect 544 96 570 276
+rect 646 96 672 276
+rect 748 96 774 276
+rect 850 96 876 276
+rect 1054 96 1080 244
+rect 1116 96 1142 244
+rect 1218 96 1244 244
+rect 1326 96 1352 156
+rect 1440 96 1466 156
+rect 1548 96 1574 244
+rect 1752 96 1778 156
+rect 1860 96 1886 244
 << pmos >>
-rect 94 600 120 660
-rect 196 600 222 660
-rect 400 600 426 660
-rect 882 616 908 660
-rect 996 616 1022 660
-rect 1308 600 1334 660
-rect 1416 436 1442 660
+rect 130 600 156 660
+rect 238 600 264 660
+rect 442 600 468 660
+rect 1326 616 1352 660
+rect 1440 616 1466 660
+rect 1752 600 1778 660
+rect 1860 436 1886 660
 << ndiff >>
-rect 440 220 508 244
-rect 440 156 454 220
-rect 26 142 94 156
-rect 26 110 40 142
-rect 72 110 94 142
-rect 26 96 94 110
-rect 120 142 196 156
-rect 120 110 142 142
-rect 174 110 196 142
-rect 120 96 196 110
-rect 222 142 290 156
-rect 222 110 244 142
-rect 276 110 290 142
-rect 222 96 290 110
-rect 332 142 400 156
-rect 332 110 346 142
-rect 378 110 400 142
-rect 332 96 400 110
-rect 426 120 454 156
-rect 486 120 508 220
-rect 426 96 508 120
-rect 534 220 610 244
-rect 534 120 556 220
-rect 588 120 610 220
-rect 534 96 610 120
-rect 636 96 672 244
-rect 698 220 774 244
-rect 698 120 720 220
-rect 752 120 774 220
-rect 698 96 774 120
-rect 800 220 868 244
-rect 800 120 822 220
-rect 854 156 868 220
-rect 1036 220 1104 244
-rect 1036 156 1050 220
-rect 854 120 882 156
-rect 800 96 882 120
-rect 908 142 996 156
-rect 908 110 936 142
-rect 968 110 996 142
-rect 908 96 996 110
-rect 1022 120 1050 156
-rect 1082 120 1104 220
-rect 1022 96 1104 120
-rect 1130 220 1198 244
-rect 1130 120 1152 220
-rect 1184 120 1198 220
-rect 1348 220 1416 244
-rect 1348 156 1362 220
-rect 1130 96 1198 120
-rect 1240 142 1308 156
-rect 1240 110 1254 142
-rect 1286 110 1308 142
-rect 1240 96 1308 110
-rect 1334 120 1362 156
-rect 1394 120 1416 220
-rect 1334 96 1416 120
-rect 1442 220 1510 244
-rect 1442 120 1464 220
-rect 1496 120 1510 220
-rect 1442 96 1510 120
+rect 170 236 238 276
+rect 170 216 184 236
+rect 62 172 130 216
+rect 62 140 76 172
+rect 108 140 130 172
+rect 62 96 130 140
+rect 156 136 184 216
+rect 216 136 238 236
+rect 156 96 238 136
+rect 264 236 332 276
+rect 264 136 286 236
+rect 318 136 332 236
+rect 264 96 332 136
+rect 374 236 442 276
+rect 374 136 388 236
+rect 420 136 442 236
+rect 374 96 442 136
+rect 468 236 544 276
+rect 468 136 490 236
+rect 522 136 544 236
+rect 468 96 544 136
+rect 570 236 646 276
+rect 570 136 592 236
+rect 624 136 646 236
+rect 570 96 646 136
+rect 672 236 748 276
+rect 672 136 694 236
+rect 726 136 748 236
+rect 672 96 748 136
+rect 774 236 850 276
+rect 774 136 796 236
+rect 828 136 850 236
+rect 774 96 850 136
+rect 876 236 944 276
+rect 876 136 898 236
+rect 930 136 944 236
+rect 876 96 944 136
+rect 986 220 1054 244
+rect 986 120 1000 220
+rect 1032 120 1054 220
+rect 986 96 1054 120
+rect 1080 96 1116 244
+rect 1142 220 1218 244
+rect 1142 120 1164 220
+rect 1196 120 1218 220
+rect 1142 96 1218 120
+rect 1244 220 1312 244
+rect 1244 120 1266 220
+rect 1298 156 1312 220
+rect 1480 220 1548 244
+rect 1480 156 1494 220
+rect 1298 120 1326 156
+rect 1244 96 1326 120
+rect 1352 142 1440 156
+rect 1352 110 1380 142
+rect 1412 110 1440 142
+rect 1352 96 1440 110
+rect 1466 120 1494 156
+rect 1526 120 1548 220
+rect 1466 96 1548 120
+rect 1574 220 1642 244
+rect 1574 120 1596 220
+rect 1628 120 1642 220
+rect 1792 220 1860 244
+rect 1792 156 1806 220
+rect 1574 96 1642 120
+rect 1684 142 1752 156
+rect 1684 110 1698 142
+rect 1730 110 1752 142
+rect 1684 96 1752 110
+rect 1778 120 1806 156
+rect 1838 120 1860 220
+rect 1778 96 1860 120
+rect 1886 220 1954 244
+rect 1886 120 1908 220
+rect 1940 120 1954 220
+rect 1886 96 1954 120
 << pdiff >>
-rect 26 660 80 684
-rect 1456 660 1510 684
-rect 26 646 94 660
-rect 26 614 40 646
-rect 72 614 94 646
-rect 26 600 94 614
-rect 120 646 196 660
-rect 120 614 142 646
-rect 174 614 196 646
-rect 120 600 196 614
-rect 222 646 290 660
-rect 222 614 244 646
-rect 276 614 290 646
-rect 222 600 290 614
-rect 332 646 400 660
-rect 332 614 346 646
-rect 378 614 400 646
-rect 332 600 400 614
-rect 426 646 500 660
-rect 426 614 454 646
-rect 486 614 500 646
-rect 426 600 500 614
-rect 808 646 882 660
-rect 808 614 822 646
-rect 854 616 882 646
-rect 908 646 996 660
-rect 908 616 936 646
-rect 854 614 868 616
-rect 808 600 868 614
-rect 26 576 80 600
-rect 922 614 936 616
-rect 968 616 996 646
-rect 1022 646 1096 660
-rect 1022 616 1050 646
-rect 968 614 982 616
-rect 922 600 982 614
-rect 1036 614 1050 616
-rect 1082 614 1096 646
-rect 1036 600 1096 614
-rect 1240 646 1308 660
-rect 1240 614 1254 646
-rect 1286 614 1308 646
-rect 1240 600 1308 614
-rect 1334 632 1416 660
-rect 1334 600 1362 632
-rect 1348 464 1362 600
-rect 1394 464 1416 632
-rect 1348 436 1416 464
-rect 1442 632 1510 660
-rect 1442 464 1464 632
-rect 1496 464 1510 632
-rect 1442 436 1510 464
-rect 1456 412 1510 436
+rect 26 660 116 684
+rect 1900 660 1990 684
+rect 26 646 130 660
+rect 26 614 76 646
+rect 108 614 130 646
+rect 26 600 130 614
+rect 156 646 238 660
+rect 156 614 184 646
+rect 216 614 238 646
+rect 156 600 238 614
+rect 264 646 332 660
+rect 264 614 286 646
+rect 318 614 332 646
+rect 264 600 332 614
+rect 374 646 442 660
+rect 374 614 388 646
+rect 420 614 442 646
+rect 374 600 442 614
+rect 468 646 536 660
+rect 468 614 490 646
+rect 522 614 536 646
+rect 468 600 536 614
+rect 1252 646 1326 660
+rect 1252 614 1266 646
+rect 1298 616 1326 646
+rect 1352 646 1440 660
+rect 1352 616 1380 646
+rect 1298 614 1312 616
+rect 1252 600 1312 614
+rect 26 576 116 600
+rect 1366 614 1380 616
+rect 1412 616 1440 646
+rect 1466 646 1540 660
+rect 1466 616 1494 646
+rect 1412 614 1426 616
+rect 1366 600 1426 614
+rect 1480 614 1494 616
+rect 1526 614 1540 646
+rect 1480 600 1540 614
+rect 1684 646 1752 660
+rect 1684 614 1698 646
+rect 1730 614 1752 646
+rect 1684 600 1752 614
+rect 1778 632 1860 660
+rect 1778 600 1806 632
+rect 1792 464 1806 600
+rect 1838 464 1860 632
+rect 1792 436 1860 464
+rect 1886 632 1990 660
+rect 1886 464 1908 632
+rect 1940 464 1990 632
+rect 1886 436 1990 464
+rect 1900 412 1990 436
 << ndiffc >>
-rect 40 110 72 142
-rect 142 110 174 142
-rect 244 110 276 142
-rect 346 110 378 142
-rect 454 120 486 220
-rect 556 120 588 220
-rect 720 120 752 220
-rect 822 120 854 220
-rect 936 110 968 142
-rect 1050 120 1082 220
-rect 1152 120 1184 220
-rect 1254 110 1286 142
-rect 1362 120 1394 220
-rect 1464 120 1496 220
+rect 76 140 108 172
+rect 184 136 216 236
+rect 286 136 318 236
+rect 388 136 420 236
+rect 490 136 522 236
+rect 592 136 624 236
+rect 694 136 726 236
+rect 796 136 828 236
+rect 898 136 930 236
+rect 1000 120 1032 220
+rect 1164 120 1196 220
+rect 1266 120 1298 220
+rect 1380 110 1412 142
+rect 1494 120 1526 220
+rect 1596 120 1628 220
+rect 1698 110 1730 142
+rect 1806 120 1838 220
+rect 1908 120 1940 220
 << pdiffc >>
-rect 40 614 72 646
-rect 142 614 174 646
-rect 244 614 276 646
-rect 346 614 378 646
-rect 454 614 486 646
-rect 822 614 854 646
-rect 936 614 968 646
-rect 1050 614 1082 646
-rect 1254 614 1286 646
-rect 1362 464 1394 632
-rect 1464 464 1496 632
+rect 76 614 108 646
+rect 184 614 216 646
+rect 286 614 318 646
+rect 388 614 420 646
+rect 490 614 522 646
+rect 1266 614 1298 646
+rect 1380 614 1412 646
+rect 1494 614 1526 646
+rect 1698 614 1730 646
+rect 1806 464 1838 632
+rect 1908 464 1940 632
 << psubdiff >>
-rect 0 16 1536 30
+rect 0 16 2016 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -189,10 +212,15 @@ rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
 rect 1408 -16 1472 16
-rect 1504 -16 1536 16
-rect 0 -30 1536 -16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1760 16
+rect 1792 -16 1856 16
+rect 1888 -16 1952 16
+rect 1984 -16 2016 16
+rect 0 -30 2016 -16
 << nsubdiff >>
-rect 0 772 1536 786
+rect 0 772 2016 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -209,8 +237,13 @@ rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1376 772
 rect 1408 740 1472 772
-rect 1504 740 1536 772
-rect 0 726 1536 740
+rect 1504 740 1568 772
+rect 1600 740 1664 772
+rect 1696 740 1760 772
+rect 1792 740 1856 772
+rect 1888 740 1952 772
+rect 1984 740 2016 772
+rect 0 726 2016 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -228,6 +261,11 @@ rect 1184 -16 1216 16
 rect 1280 -16 1312 16
 rect 1376 -16 1408 16
 rect 1472 -16 1504 16
+rect 1568 -16 1600 16
+rect 1664 -16 1696 16
+rect 1760 -16 1792 16
+rect 1856 -16 1888 16
+rect 1952 -16 1984 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -245,108 +283,119 @@ rect 1184 740 1216 772
 rect 1280 740 1312 772
 rect 1376 740 1408 772
 rect 1472 740 1504 772
+rect 1568 740 1600 772
+rect 1664 740 1696 772
+rect 1760 740 1792 772
+rect 1856 740 1888 772
+rect 1952 740 1984 772
 << poly >>
-rect 94 660 120 696
-rect 196 660 222 696
-rect 400 660 426 696
-rect 882 660 908 696
-rect 996 660 1022 696
-rect 1308 660 1334 696
-rect 1416 660 1442 696
-rect 94 492 120 600
-rect 94 478 160 492
-rect 94 446 114 478
-rect 146 446 160 478
-rect 94 432 160 446
-rect 94 156 120 432
-rect 196 330 222 600
-rect 400 330 426 600
-rect 672 478 732 492
-rect 672 446 686 478
-rect 718 446 732 478
-rect 672 432 732 446
-rect 576 392 636 406
-rect 576 360 590 392
-rect 622 360 636 392
-rect 576 346 636 360
-rect 162 316 222 330
-rect 162 284 176 316
-rect 208 284 222 316
-rect 162 270 222 284
-rect 262 316 426 330
-rect 262 284 276 316
-rect 308 284 426 316
-rect 262 270 426 284
-rect 474 316 534 330
-rect 474 284 488 316
-rect 520 284 534 316
-rect 474 270 534 284
-rect 196 156 222 270
-rect 400 156 426 270
-rect 508 244 534 270
-rect 610 244 636 346
-rect 672 244 698 432
-rect 734 340 800 354
-rect 734 308 748 340
-rect 780 308 800 340
-rect 734 294 800 308
-rect 774 244 800 294
-rect 882 330 908 616
-rect 996 430 1022 616
-rect 1308 440 1334 600
-rect 962 416 1022 430
-rect 962 384 976 416
-rect 1008 384 1022 416
-rect 962 370 1022 384
-rect 882 316 942 330
-rect 882 284 896 316
-rect 928 284 942 316
-rect 882 270 942 284
-rect 882 156 908 270
-rect 996 156 1022 370
-rect 1104 426 1164 440
-rect 1104 394 1118 426
-rect 1150 394 1164 426
-rect 1104 380 1164 394
-rect 1274 426 1334 440
-rect 1274 394 1288 426
-rect 1320 394 1334 426
-rect 1274 380 1334 394
-rect 1104 244 1130 380
-rect 1308 156 1334 380
-rect 1416 330 1442 436
-rect 1382 316 1442 330
-rect 1382 284 1396 316
-rect 1428 284 1442 316
-rect 1382 270 1442 284
-rect 1416 244 1442 270
-rect 94 60 120 96
-rect 196 60 222 96
-rect 400 60 426 96
-rect 508 60 534 96
-rect 610 60 636 96
-rect 672 60 698 96
-rect 774 60 800 96
-rect 882 60 908 96
-rect 996 60 1022 96
-rect 1104 60 1130 96
-rect 1308 60 1334 96
-rect 1416 60 1442 96
+rect 130 660 156 696
+rect 238 660 264 696
+rect 442 660 468 696
+rect 1326 660 1352 696
+rect 1440 660 1466 696
+rect 1752 660 1778 696
+rect 1860 660 1886 696
+rect 130 492 156 600
+rect 130 478 196 492
+rect 130 446 150 478
+rect 182 446 196 478
+rect 130 432 196 446
+rect 130 216 156 432
+rect 238 354 264 600
+rect 442 354 468 600
+rect 1116 478 1176 492
+rect 1116 446 1130 478
+rect 1162 446 1176 478
+rect 1116 432 1176 446
+rect 1020 416 1080 430
+rect 1020 384 1034 416
+rect 1066 384 1080 416
+rect 1020 370 1080 384
+rect 204 340 264 354
+rect 204 308 218 340
+rect 250 308 264 340
+rect 204 294 264 308
+rect 304 340 468 354
+rect 304 308 318 340
+rect 350 308 468 340
+rect 304 294 468 308
+rect 238 276 264 294
+rect 442 276 468 294
+rect 544 340 876 354
+rect 544 308 694 340
+rect 726 308 876 340
+rect 544 294 876 308
+rect 544 276 570 294
+rect 646 276 672 294
+rect 748 276 774 294
+rect 850 276 876 294
+rect 1054 244 1080 370
+rect 1116 244 1142 432
+rect 1178 340 1244 354
+rect 1178 308 1192 340
+rect 1224 308 1244 340
+rect 1178 294 1244 308
+rect 1218 244 1244 294
+rect 1326 330 1352 616
+rect 1440 430 1466 616
+rect 1752 440 1778 600
+rect 1406 416 1466 430
+rect 1406 384 1420 416
+rect 1452 384 1466 416
+rect 1406 370 1466 384
+rect 1326 316 1386 330
+rect 1326 284 1340 316
+rect 1372 284 1386 316
+rect 1326 270 1386 284
+rect 1326 156 1352 270
+rect 1440 156 1466 370
+rect 1548 426 1608 440
+rect 1548 394 1562 426
+rect 1594 394 1608 426
+rect 1548 380 1608 394
+rect 1718 426 1778 440
+rect 1718 394 1732 426
+rect 1764 394 1778 426
+rect 1718 380 1778 394
+rect 1548 244 1574 380
+rect 1752 156 1778 380
+rect 1860 330 1886 436
+rect 1826 316 1886 330
+rect 1826 284 1840 316
+rect 1872 284 1886 316
+rect 1826 270 1886 284
+rect 1860 244 1886 270
+rect 130 60 156 96
+rect 238 60 264 96
+rect 442 60 468 96
+rect 544 60 570 96
+rect 646 60 672 96
+rect 748 60 774 96
+rect 850 60 876 96
+rect 1054 60 1080 96
+rect 1116 60 1142 96
+rect 1218 60 1244 96
+rect 1326 60 1352 96
+rect 1440 60 1466 96
+rect 1548 60 1574 96
+rect 1752 60 1778 96
+rect 1860 60 1886 96
 << polycont >>
-rect 114 446 146 478
-rect 686 446 718 478
-rect 590 360 622 392
-rect 176 284 208 316
-rect 276 284 308 316
-rect 488 284 520 316
-rect 748 308 780 340
-rect 976 384 1008 416
-rect 896 284 928 316
-rect 1118 394 1150 426
-rect 1288 394 1320 426
-rect 1396 284 1428 316
+rect 150 446 182 478
+rect 1130 446 1162 478
+rect 1034 384 1066 416
+rect 218 308 250 340
+rect 318 308 350 340
+rect 694 308 726 340
+rect 1192 308 1224 340
+rect 1420 384 1452 416
+rect 1340 284 1372 316
+rect 1562 394 1594 426
+rect 1732 394 1764 426
+rect 1840 284 1872 316
 << metal1 >>
-rect 0 772 1536 800
+rect 0 772 2016 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -363,120 +412,144 @@ rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1376 772
 rect 1408 740 1472 772
-rect 1504 740 1536 772
-rect 0 712 1536 740
-rect 40 646 72 656
-rect 40 316 72 614
-rect 142 646 174 712
-rect 142 604 174 614
-rect 244 646 276 656
-rect 109 482 151 505
-rect 109 442 110 482
-rect 150 442 151 482
-rect 109 419 151 442
-rect 244 326 276 614
-rect 346 646 378 656
-rect 346 392 378 614
-rect 454 646 486 712
-rect 454 604 486 614
-rect 822 646 854 656
-rect 681 482 723 505
-rect 681 442 682 482
-rect 722 442 723 482
-rect 681 419 723 442
-rect 822 416 854 614
-rect 936 646 968 712
-rect 936 604 968 614
-rect 1050 646 1082 656
-rect 976 416 1008 426
-rect 346 360 590 392
-rect 622 360 632 392
-rect 822 384 976 416
-rect 176 316 208 326
-rect 40 284 176 316
-rect 40 142 72 284
-rect 176 274 208 284
-rect 244 316 308 326
-rect 244 284 276 316
-rect 244 274 308 284
-rect 40 100 72 110
-rect 137 146 179 183
-rect 137 106 138 146
-rect 178 106 179 146
-rect 137 97 179 106
-rect 244 142 276 274
-rect 244 100 276 110
-rect 346 142 378 360
-rect 743 344 785 367
-rect 454 284 488 316
-rect 520 284 530 316
-rect 743 304 744 344
-rect 784 304 785 344
-rect 454 220 486 284
-rect 743 281 785 304
-rect 346 100 378 110
-rect 449 146 454 183
-rect 556 220 588 230
-rect 486 146 491 183
-rect 449 106 450 146
-rect 490 106 491 146
-rect 449 97 491 106
-rect 720 220 752 230
-rect 556 44 588 120
-rect 715 146 720 183
-rect 822 220 854 384
-rect 976 374 1008 384
-rect 896 316 928 326
-rect 1050 316 1082 614
-rect 1249 650 1291 668
-rect 1249 610 1250 650
-rect 1290 610 1291 650
-rect 1249 580 1291 610
-rect 1362 632 1394 712
-rect 1362 454 1394 464
-rect 1464 632 1496 642
-rect 1139 436 1181 439
-rect 1118 430 1181 436
-rect 1118 426 1140 430
-rect 1180 426 1181 430
-rect 1288 426 1320 436
-rect 1180 394 1288 426
-rect 1118 390 1140 394
-rect 1180 390 1181 394
-rect 1118 384 1181 390
-rect 1288 384 1320 394
-rect 1139 381 1181 384
-rect 1396 316 1428 326
-rect 928 284 1396 316
-rect 896 274 928 284
-rect 752 146 757 183
-rect 715 106 716 146
-rect 756 106 757 146
-rect 1050 220 1082 284
-rect 1396 274 1428 284
-rect 822 110 854 120
-rect 936 142 968 152
-rect 1152 220 1184 230
-rect 1050 110 1082 120
-rect 1147 146 1152 183
-rect 1362 220 1394 230
-rect 1184 146 1189 183
-rect 715 97 757 106
-rect 936 44 968 110
-rect 1147 106 1148 146
-rect 1188 106 1189 146
-rect 1147 97 1189 106
-rect 1249 146 1291 183
-rect 1249 106 1250 146
-rect 1290 106 1291 146
-rect 1249 97 1291 106
-rect 1362 44 1394 120
-rect 1464 229 1496 464
-rect 1464 220 1509 229
-rect 1508 180 1509 220
-rect 1496 171 1509 180
-rect 1464 110 1496 120
-rect 0 16 1536 44
+rect 1504 740 1568 772
+rect 1600 740 1664 772
+rect 1696 740 1760 772
+rect 1792 740 1856 772
+rect 1888 740 1952 772
+rect 1984 740 2016 772
+rect 0 712 2016 740
+rect 76 646 108 656
+rect 76 340 108 614
+rect 184 646 216 712
+rect 184 604 216 614
+rect 286 646 318 656
+rect 145 482 187 505
+rect 145 442 146 482
+rect 186 442 187 482
+rect 145 419 187 442
+rect 286 350 318 614
+rect 388 646 420 656
+rect 388 416 420 614
+rect 490 646 522 712
+rect 490 604 522 614
+rect 1266 646 1298 656
+rect 1125 482 1167 505
+rect 1125 442 1126 482
+rect 1166 442 1167 482
+rect 1125 419 1167 442
+rect 1266 416 1298 614
+rect 1380 646 1412 712
+rect 1380 604 1412 614
+rect 1494 646 1526 656
+rect 1420 416 1452 426
+rect 388 384 1034 416
+rect 1066 384 1076 416
+rect 1266 384 1420 416
+rect 218 340 250 350
+rect 76 308 218 340
+rect 76 172 108 308
+rect 218 298 250 308
+rect 286 340 350 350
+rect 286 308 318 340
+rect 286 298 350 308
+rect 184 236 216 246
+rect 76 130 108 140
+rect 179 146 184 183
+rect 286 236 318 298
+rect 216 146 221 183
+rect 179 106 180 146
+rect 220 106 221 146
+rect 286 126 318 136
+rect 388 236 420 384
+rect 1187 344 1229 367
+rect 684 308 694 340
+rect 726 308 736 340
+rect 490 236 522 246
+rect 388 126 420 136
+rect 485 146 490 183
+rect 592 236 624 246
+rect 522 146 527 183
+rect 179 97 221 106
+rect 485 106 486 146
+rect 526 106 527 146
+rect 485 97 527 106
+rect 694 236 726 308
+rect 1187 304 1188 344
+rect 1228 304 1229 344
+rect 1187 281 1229 304
+rect 592 44 624 136
+rect 689 146 694 183
+rect 796 236 828 246
+rect 726 146 731 183
+rect 689 106 690 146
+rect 730 106 731 146
+rect 689 97 731 106
+rect 898 236 930 246
+rect 796 44 828 136
+rect 893 146 898 183
+rect 1000 220 1032 230
+rect 930 146 935 183
+rect 893 106 894 146
+rect 934 106 935 146
+rect 893 97 935 106
+rect 1164 220 1196 230
+rect 1000 44 1032 120
+rect 1159 146 1164 183
+rect 1266 220 1298 384
+rect 1420 374 1452 384
+rect 1340 316 1372 326
+rect 1494 316 1526 614
+rect 1693 650 1735 668
+rect 1693 610 1694 650
+rect 1734 610 1735 650
+rect 1693 580 1735 610
+rect 1806 632 1838 712
+rect 1806 454 1838 464
+rect 1908 632 1940 642
+rect 1583 436 1625 439
+rect 1562 430 1625 436
+rect 1562 426 1584 430
+rect 1624 426 1625 430
+rect 1732 426 1764 436
+rect 1624 394 1732 426
+rect 1562 390 1584 394
+rect 1624 390 1625 394
+rect 1562 384 1625 390
+rect 1732 384 1764 394
+rect 1583 381 1625 384
+rect 1840 316 1872 326
+rect 1372 284 1840 316
+rect 1340 274 1372 284
+rect 1196 146 1201 183
+rect 1159 106 1160 146
+rect 1200 106 1201 146
+rect 1494 220 1526 284
+rect 1840 274 1872 284
+rect 1266 110 1298 120
+rect 1380 142 1412 152
+rect 1596 220 1628 230
+rect 1494 110 1526 120
+rect 1591 146 1596 183
+rect 1806 220 1838 230
+rect 1628 146 1633 183
+rect 1159 97 1201 106
+rect 1380 44 1412 110
+rect 1591 106 1592 146
+rect 1632 106 1633 146
+rect 1591 97 1633 106
+rect 1693 146 1735 183
+rect 1693 106 1694 146
+rect 1734 106 1735 146
+rect 1693 97 1735 106
+rect 1806 44 1838 120
+rect 1908 229 1940 464
+rect 1908 220 1989 229
+rect 1940 180 1948 220
+rect 1988 180 1989 220
+rect 1940 171 1989 180
+rect 1908 110 1940 120
+rect 0 16 2016 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -493,108 +566,121 @@ rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
 rect 1408 -16 1472 16
-rect 1504 -16 1536 16
-rect 0 -44 1536 -16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1760 16
+rect 1792 -16 1856 16
+rect 1888 -16 1952 16
+rect 1984 -16 2016 16
+rect 0 -44 2016 -16
 << via1 >>
-rect 110 478 150 482
-rect 110 446 114 478
-rect 114 446 146 478
+rect 146 478 186 482
 rect 146 446 150 478
-rect 110 442 150 446
-rect 682 478 722 482
-rect 682 446 686 478
-rect 686 446 718 478
-rect 718 446 722 478
-rect 682 442 722 446
-rect 138 142 178 146
-rect 138 110 142 142
-rect 142 110 174 142
-rect 174 110 178 142
-rect 138 106 178 110
-rect 744 340 784 344
-rect 744 308 748 340
-rect 748 308 780 340
-rect 780 308 784 340
-rect 744 304 784 308
-rect 450 120 454 146
-rect 454 120 486 146
-rect 486 120 490 146
-rect 450 106 490 120
-rect 1250 646 1290 650
-rect 1250 614 1254 646
-rect 1254 614 1286 646
-rect 1286 614 1290 646
-rect 1250 610 1290 614
-rect 1140 426 1180 430
-rect 1140 394 1150 426
-rect 1150 394 1180 426
-rect 1140 390 1180 394
-rect 716 120 720 146
-rect 720 120 752 146
-rect 752 120 756 146
-rect 716 106 756 120
-rect 1148 120 1152 146
-rect 1152 120 1184 146
-rect 1184 120 1188 146
-rect 1148 106 1188 120
-rect 1250 142 1290 146
-rect 1250 110 1254 142
-rect 1254 110 1286 142
-rect 1286 110 1290 142
-rect 1250 106 1290 110
-rect 1468 180 1496 220
-rect 1496 180 1508 220
+rect 150 446 182 478
+rect 182 446 186 478
+rect 146 442 186 446
+rect 1126 478 1166 482
+rect 1126 446 1130 478
+rect 1130 446 1162 478
+rect 1162 446 1166 478
+rect 1126 442 1166 446
+rect 180 136 184 146
+rect 184 136 216 146
+rect 216 136 220 146
+rect 180 106 220 136
+rect 486 136 490 146
+rect 490 136 522 146
+rect 522 136 526 146
+rect 486 106 526 136
+rect 1188 340 1228 344
+rect 1188 308 1192 340
+rect 1192 308 1224 340
+rect 1224 308 1228 340
+rect 1188 304 1228 308
+rect 690 136 694 146
+rect 694 136 726 146
+rect 726 136 730 146
+rect 690 106 730 136
+rect 894 136 898 146
+rect 898 136 930 146
+rect 930 136 934 146
+rect 894 106 934 136
+rect 1694 646 1734 650
+rect 1694 614 1698 646
+rect 1698 614 1730 646
+rect 1730 614 1734 646
+rect 1694 610 1734 614
+rect 1584 426 1624 430
+rect 1584 394 1594 426
+rect 1594 394 1624 426
+rect 1584 390 1624 394
+rect 1160 120 1164 146
+rect 1164 120 1196 146
+rect 1196 120 1200 146
+rect 1160 106 1200 120
+rect 1592 120 1596 146
+rect 1596 120 1628 146
+rect 1628 120 1632 146
+rect 1592 106 1632 120
+rect 1694 142 1734 146
+rect 1694 110 1698 142
+rect 1698 110 1730 142
+rect 1730 110 1734 142
+rect 1694 106 1734 110
+rect 1948 180 1988 220
 << metal2 >>
-rect 110 482 150 542
-rect 110 390 150 442
-rect 682 482 722 542
-rect 682 390 722 442
-rect 1084 430 1124 660
-rect 1250 650 1290 659
-rect 1084 390 1140 430
-rect 1180 390 1189 430
-rect 1250 344 1290 610
-rect 735 304 744 344
-rect 784 304 1290 344
-rect 1250 146 1290 304
-rect 129 106 138 146
-rect 178 106 450 146
-rect 490 106 499 146
-rect 707 106 716 146
-rect 756 106 1148 146
-rect 1188 106 1197 146
-rect 1250 97 1290 106
-rect 1468 220 1508 640
-rect 1468 100 1508 180
+rect 146 482 186 542
+rect 146 390 186 442
+rect 1126 482 1166 542
+rect 1126 390 1166 442
+rect 1564 430 1604 660
+rect 1694 650 1734 659
+rect 1564 390 1584 430
+rect 1624 390 1633 430
+rect 1694 344 1734 610
+rect 1179 304 1188 344
+rect 1228 304 1734 344
+rect 1694 146 1734 304
+rect 171 106 180 146
+rect 220 106 486 146
+rect 526 106 690 146
+rect 730 106 894 146
+rect 934 106 943 146
+rect 1151 106 1160 146
+rect 1200 106 1592 146
+rect 1632 106 1641 146
+rect 1694 97 1734 106
+rect 1948 220 1988 640
+rect 1948 100 1988 180
 << via2 >>
-rect 110 442 150 482
-rect 682 442 722 482
+rect 146 442 186 482
+rect 1126 442 1166 482
 << metal3 >>
-rect 101 442 110 482
-rect 150 442 682 482
-rect 722 442 731 482
+rect 137 442 146 482
+rect 186 442 1126 482
+rect 1166 442 1175 482
 << labels >>
-rlabel metal1 56 540 56 540 0 C1
-rlabel metal1 260 540 260 540 0 C2
-rlabel metal1 362 540 362 540 0 CKD
-rlabel metal1 470 240 470 240 0 VG
-rlabel ndiffc 736 180 736 180 0 P
-rlabel ndiff 654 156 654 156 0 N2
-rlabel metal2 1270 520 1270 520 0 DB
-rlabel metal1 838 540 838 540 0 X
-rlabel metal1 1066 540 1066 540 0 XB
-rlabel metal3 101 442 731 482 0 CLK
+rlabel metal1 92 540 92 540 0 C1
+rlabel metal1 302 540 302 540 0 C2
+rlabel metal1 404 540 404 540 0 CKD
+rlabel metal1 506 240 506 240 0 VG
+rlabel ndiffc 1180 180 1180 180 0 P
+rlabel ndiff 1098 156 1098 156 0 N2
+rlabel metal2 1714 520 1714 520 0 DB
+rlabel metal1 1282 540 1282 540 0 X
+rlabel metal1 1510 540 1510 540 0 XB
+rlabel metal3 137 442 1175 482 0 CLK
 port 1 nsew clock input
-rlabel metal2 1084 390 1124 660 0 D
+rlabel metal2 1564 390 1604 660 0 D
 port 2 nsew signal input
-rlabel metal2 1468 100 1508 640 0 Q
+rlabel metal2 1948 100 1988 640 0 Q
 port 3 nsew signal output
-rlabel metal1 0 712 1536 800 0 VDD
+rlabel metal1 0 712 2016 800 0 VDD
 port 4 nsew power bidirectional abutment
-rlabel metal1 0 -44 1536 44 0 VSS
+rlabel metal1 0 -44 2016 44 0 VSS
 port 5 nsew ground bidirectional abutment
 << properties >>
-string FIXED_BBOX 0 0 1536 756
+string FIXED_BBOX 0 0 2016 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

@@ -12,6 +12,18 @@ proc expect {layer x0 y0 x1 y1} {
         quit -noprompt
     }
 }
+# the gap next to the shape being damaged is empty (the damage then makes exactly the intended fault)
+proc expect_none {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    select clear
+    select area $layer
+    set found [lindex [what -list] 0]
+    select clear
+    if {[llength $found]} {
+        puts stderr "DAMAGE-NOT-APPLIED: $layer found in $x0 $y0 $x1 $y1, expected none"
+        quit -noprompt
+    }
+}
 # rename the label (and port) lying on $layer inside the box
 proc relabel {layer x0 y0 x1 y1 name} {
     box values $x0 $y0 $x1 $y1
