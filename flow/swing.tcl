@@ -5,12 +5,14 @@
 #         [--seed 1] --run_dir D [--step 10p]
 # Levels are settled values at fixed points of each steady-state cycle (the first --skip cycles
 # are start-up and not counted): the high level is sampled 100 ps before each rising CLK edge
-# (CLK low for 1.9 ns), the low level 100 ps before each falling edge (CLK high for 1.9 ns).
+# (CLK low for 1.9 ns, settled), the low level is the node's minimum over the cycle from that edge
+# (it falls towards the virtual ground until the falling CLK has come through the chain; at slow
+# it has not settled when CLK falls).
 # swing = highest high sample - lowest low sample (the worst cycle pair); the node must switch
 # (all high samples above VDD/2, all low samples below) or the test fails. The bound is cell.tcl
 # swing_bound for the corner unless --bound is given. The min/max of the node over the same
-# window (edge overshoot included) and how much the low level still fell in the 200 ps before its
-# sample (a clock chain too slow to settle within the half period) are reported, not judged.
+# window (edge overshoot included) and how much the node still fell in the last 200 ps of the high
+# phase (a clock chain too slow to settle within the half period) are reported, not judged.
 package require cmdline
 source [file join [file dirname [info script]] lib wl.tcl]
 source [file join [file dirname [info script]] lib bench.tcl]
@@ -62,13 +64,17 @@ set half [expr {$bench::period / 2.0}]
 set meas {}
 for {set k $a(skip)} {$k < $n} {incr k} {
     lappend meas [list hi_$k $v [expr {[bench::edge $k] - $bench::before}]]
-    lappend meas [list lo_$k $v [expr {[bench::edge $k] + $half - $bench::before}]]
-    # 200 ps earlier, to show whether the low level has settled at the sample point
+    # 200 ps before the end of the high phase and at its end, to show whether it has settled
     lappend meas [list le_$k $v [expr {[bench::edge $k] + $half - $bench::before - 0.2}]]
+    lappend meas [list lf_$k $v [expr {[bench::edge $k] + $half - $bench::before}]]
 }
 set from_t [format %.4fn [expr {[bench::edge $a(skip)] - $half}]]
 set to_t [format %.4fn [expr {[bench::edge [expr {$n - 1}]] + $half}]]
 set extra [list ".meas tran vmax max $v from=$from_t to=$to_t" ".meas tran vmin min $v from=$from_t to=$to_t"]
+for {set k $a(skip)} {$k < $n} {incr k} {
+    lappend extra [format ".meas tran lo_%d min %s from=%.4fn to=%.4fn" $k $v [bench::edge $k] \
+        [expr {[bench::edge $k] + 2 * $half}]]
+}
 set deck [bench::deck $a(cell) $a(corner) $a(netlist) $n $bits $meas $extra]
 set t0 [clock milliseconds]
 set res [bench::simulate $dir $deck $a(step) [bench::tstop $n]]
@@ -76,7 +82,7 @@ set tspice [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set his {}; set los {}; set les {}
 for {set k $a(skip)} {$k < $n} {incr k} {
-    foreach s {hi lo le} {
+    foreach s {hi lo le lf} {
         if {![dict exists $res ${s}_$k]} { wl::die "swing.tcl: sample ${s}_$k missing, see $dir/bench.out" }
         lappend ${s}s [dict get $res ${s}_$k]
     }
@@ -86,22 +92,22 @@ set lo [tcl::mathfunc::min {*}$los]
 set swing [expr {$hi - $lo}]
 set drift [expr {[lindex $los end] - [lindex $los 0]}]
 # largest fall of the low level over the 200 ps before its sample (0 when settled)
-set settle [tcl::mathfunc::max {*}[lmap e $les l $los {expr {$e - $l}}]]
+set settle [tcl::mathfunc::max {*}[lmap e $les l $lfs {expr {$e - $l}}]]
 set txt {}
 for {set i 0} {$i < [llength $his]} {incr i} {
     lappend txt [format "%d %.5f %.5f" [expr {$i + $a(skip)}] [lindex $his $i] [lindex $los $i]]
 }
 wl::writefile [file join $dir levels.txt] "# cycle high low (V)\n[join $txt \n]\n"
 set vdd [dict get [wl::corner $a(corner)] vdd]
-# the node must follow the clock: every high sample above VDD/2, every low sample below it
+# the node must follow the clock: every high sample above VDD/2, every cycle's low below it
 # (otherwise a node that hardly moves would pass any bound with a tiny or negative "swing")
 set lowest_hi [tcl::mathfunc::min {*}$his]
 set highest_lo [tcl::mathfunc::max {*}$los]
 set switches [expr {$lowest_hi > $vdd / 2.0 && $highest_lo < $vdd / 2.0}]
 set ok [expr {$switches && $swing <= $bound}]
-set why [expr {$switches ? "" : [format "%s does not switch (high samples down to %.4f V, low samples up to %.4f V, VDD/2 %.3f V); " \
+set why [expr {$switches ? "" : [format "%s does not switch (high samples down to %.4f V, cycle lows up to %.4f V, VDD/2 %.3f V); " \
     $node $lowest_hi $highest_lo [expr {$vdd / 2.0}]]}]
-wl::verdict swing $ok [format "%s%s %s on %s: %s swing %.4f V %s bound %.4f V (%s); high %.4f V, low %.4f V (VDD %.2f), low still falling %.1f mV in the 200 ps before its sample, low drift %+.4f V over cycles %d-%d, node min/max %.4f/%.4f V; ngspice %.1f s" \
+wl::verdict swing $ok [format "%s%s %s on %s: %s swing %.4f V %s bound %.4f V (%s); high %.4f V, low %.4f V (VDD %.2f), still falling %.1f mV in the last 200 ps of the high phase, low drift %+.4f V over cycles %d-%d, node min/max %.4f/%.4f V; ngspice %.1f s" \
     $why $a(cell) $a(corner) [file tail $a(netlist)] $node $swing [expr {$swing <= $bound ? "<=" : ">"}] $bound $from \
     $hi $lo $vdd [expr {1000 * $settle}] $drift $a(skip) [expr {$n - 1}] [dict get $res vmin] [dict get $res vmax] $tspice]
 exit [expr {$ok ? 0 : 1}]

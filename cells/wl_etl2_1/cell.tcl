@@ -26,5 +26,5 @@ set cell [dict create \
 # footer: the diode-connected NMOS fingers whose bridging (drain-source short) the swing test must catch.
 # swing_bound: volts per corner, the most CKD may swing at 250 MHz (flow/swing.tcl): VDD - 0.25 V,
 #              i.e. the footer keeps the low level at least 0.25 V above VSS (a bridged footer swings
-#              the full VDD). Measured: pex typ 0.715 V, schematic typ 0.822 V / slow 0.602 V; the
-#              faster the chain, the nearer the swing comes to the schematic's, hence the wide margin.
+#              the full VDD). Measured on the 21-site layout: typ 0.901 V (low 0.298 V), slow 0.753 V
+#              (low 0.323 V).
