@@ -2,7 +2,7 @@
 # on the GDS), against the hand-written CDL:
 #   the real cell matches in both;
 #   damaged copies (tests/cases/cell_*.tcl, made in build/tests/lvs_cell/<case>/) are caught by both:
-#     no_contact  the only contact of a node removed (the footer gate bar's poly contact, MNF1-4),
+#     no_contact  the only contact of a node removed (the footer gate bar's poly contact, MNF1-9),
 #     swap_d_clk  D and CLK labels swapped,
 #     cut_ckd     an inner node (CKD) cut in two;
 #   just past on the property side: a copy of the CDL with one W 0.01 um off (MND 0.74 -> 0.75 um,
@@ -25,7 +25,7 @@ proc both {what expect cell spice gds cdl dir} {
 both "real cell" pass $cell [wl::view $cell lvs] [wl::view $cell gds] $cdl [t::casedir lvs_cell real]
 
 foreach {case what} {
-    cell_no_contact "only contact of the footer gates (MNF1-4) removed"
+    cell_no_contact "only contact of the footer gates (MNF1-9) removed"
     cell_swap_d_clk "D and CLK labels swapped"
     cell_cut_ckd    "CKD wire cut in two"
 } {

@@ -19,7 +19,7 @@ set cell [dict create \
     {from CLK to CLK type min_pulse_width}
   } \
   swing_node CKD \
-  footer {MNF1 MNF2 MNF3 MNF4} \
+  footer {MNF1 MNF2 MNF3 MNF4 MNF5 MNF6 MNF7 MNF8 MNF9} \
   swing_bound {typ 0.95 slow 0.83} \
 ]
 # swing_node: the delayed inverted clock, low level held about a threshold above VSS by the footer.

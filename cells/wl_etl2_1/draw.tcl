@@ -5,15 +5,19 @@
 #
 # Floor plan: one row of NMOS at the bottom, PMOS at the top, vertical poly gates shared where an
 # NMOS and a PMOS have the same input. Left to right:
-#   strip 1  C1 |MN1 CLK| VG |MN2 C1| C2                     (+ MP1, MP2 above)
-#   strip 2  CKD|MN3 C2| VG |MNF1 VG| VSS |MNF2 VG| VG |MNF3 VG| VSS |MNF4 VG| VG
-#                                                              (+ MP3 above)
+#   strip 1  [VSS|MNF VG| VG |MNF VG| VSS ... |MNF VG|] VG |MN1 CLK| C1      (+ MP1 above)
+#            the footer: every MNF* finger of the CDL, NMOS only, alternating VSS and VG
+#            contacts so that the last one shares MN1's VG (nine fingers: VSS at the left edge)
+#   strip 2  C2 |MN2 C1| VG |MN3 C2| CKD                     (+ MP2, MP3 above)
 #   strip 3  VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS |MNXB X| XB |MND D| P
 #                                                              (+ MPX, MPXB above)
 #   strip 4  DB |MNI D| VSS |MNO XB| Q                       (+ MPI, MPO above)
-# The footer fingers (NMOS only) alternate VG and VSS contacts; four of them from MN3's VG end on
-# VG, hence the break before MNM2's VSS. Their gates are one poly bar above the NMOS row with a
-# single poly contact, over the VG contact between MNF2 and MNF3.
+# The footer sits at the left end, where the PMOS row above it is empty and nothing crosses it:
+# the clock chain's wires stay short (C1 reaches MN2 by a poly jumper under the C2 column, C2
+# reaches MN3 over the VG column, CKD reaches MNM2 across one break: CKD's capacitance slows the
+# chain). The footer gates are one poly bar above the NMOS row with a single poly contact, over
+# the footer's middle VG contact. With no PMOS at the left end there is no pSD at the left edge
+# above the substrate tie (nothing for a neighbour's pSD to leave a notch against).
 # Metal1 carries the rails, the N-P drain columns and the gate wires in the channel between the
 # rows; Metal2 links the VG and the two P diffusions (low, over the NMOS row), carries DB
 # from its drains to MNDB, and the D and Q pins; Metal3 carries CLK.
@@ -52,15 +56,22 @@ set Lg [lindex $LG 0]
 foreach l $LG { if {$l != $Lg} { error "draw.tcl assumes one gate length; CDL has $LG" } }
 
 # ---- the column list: contacts {c id Nnet Pnet}, gates {g Ndev Pdev}, stack {s}, break {b} ----
-set cols {
-    {c c1   C1  C1}  {g MN1 MP1}  {c vg1  VG  VDD} {g MN2 MP2}  {c c2   C2  C2}   {b}
-    {c ckd  CKD CKD} {g MN3 MP3}  {c vg2  VG  VDD} {g MNF1 -}   {c vss1 VSS -}
-    {g MNF2 -}       {c vg3  VG  -}   {g MNF3 -}     {c vss4 VSS -} {g MNF4 -}  {c vg4 VG -}  {b}
+# footer: the CDL's MNF* fingers, laid out right to left from MN1's VG with alternating contacts
+set fingers [lsort -dictionary [lsearch -all -inline -regexp [array names W] {^MNF\d+$}]]
+if {![llength $fingers]} { error "draw.tcl: no footer fingers MNF* in the CDL" }
+set fcols {}; set net VG; set k 0
+foreach d [lreverse $fingers] {
+    set net [expr {$net eq "VG" ? "VSS" : "VG"}]
+    set fcols [linsert $fcols 0 [list c f[incr k] $net -] [list g $d -]]
+}
+set cols [concat $fcols {
+    {c vgc  VG  VDD} {g MN1 MP1}  {c c1   C1  C1}   {b}
+    {c c2   C2  C2}  {g MN2 MP2}  {c vg2  VG  VDD}  {g MN3 MP3}  {c ckd  CKD CKD}  {b}
     {c vss5 VSS -}   {g MNM2 -} {s} {g MNM1 -}     {c p1   P   -}   {g MNDB -}   {c x    X   X}
     {g MNX MPX}      {c vss2 VSS VDD}  {g MNXB MPXB}   {c xb   XB  XB}
     {g MND -}        {c p2   P   -}   {b}
     {c db   DB  DB}  {g MNI MPI}  {c vss3 VSS VDD} {g MNO MPO}  {c q    Q   Q}
-}
+}]
 proc wn {it} { lassign $it k n p; expr {$n eq "-" ? 0 : $::W($n)} }
 proc wp {it} { lassign $it k n p; expr {$p eq "-" ? 0 : $::W($p)} }
 # diffusion height at a contact: the widest neighbouring gate, at least a contact's worth
@@ -136,9 +147,9 @@ set yv  [expr {$yN0 + $R(cnt_c) + $R(cnt) / 2.0}]                 ;# low Via1 ro
 set yvp [expr {$yP1 - $R(cnt_c) - $R(cnt) / 2.0}]                 ;# Via1 row on the PMOS contacts
 # horizontal wire levels in the channel between the rows (centre lines)
 set Lb   1.50     ;# XB (over the 0.30-0.74 devices)
-set Lb2  1.62     ;# C1, C2 jumper, footer gate bar: Cnt.e 0.14 above the 0.90 chain/footer NMOS
+set Lb2  1.62     ;# C1 jumper, C2, footer gate bar: Cnt.e 0.14 above the 0.90 chain/footer NMOS
 set Ld   1.62     ;# DB (Metal2) onto MNDB
-set Lckd 2.00     ;# CKD, M1.b above the footer's poly contact
+set Lckd 2.00     ;# CKD
 set La   2.00     ;# X
 set Lc   2.05     ;# D
 set Lclk [expr {[T clock_track_offset] + 5 * [T clock_track_pitch]}]   ;# CLK Metal3 track (2.31)
@@ -214,7 +225,9 @@ for {set i 0} {$i < $n} {incr i} {
 # leaving a pSD.b notch (found by the abutment array, flow/abut.tcl). The tabs reach tab_to_edge
 # from the side edges whatever slack the site rounding leaves (pSD then crosses the edge by 0.05;
 # two tabs across an abutment are 0.26 apart, Act.b 0.21).
+# An end without PMOS (the footer's VSS at the left) has no pSD at the edge and needs no tab.
 foreach {ci gi side} [list 0 1 left [expr {$n-1}] [expr {$n-2}] right] {
+    if {[lindex $cols $ci 3] eq "-"} continue
     set top [expr {[T vdd_rail_y] - $half_tie - $R(act_b)}]
     set bot [expr {max($yP1 - [wp [lindex $cols $gi]] - $R(psd_i) + $R(psd_pdiff_grow), [T nwell_y0] + $R(nw_c))}]
     if {$side eq "left"} {
@@ -228,7 +241,7 @@ foreach {ci gi side} [list 0 1 left [expr {$n-1}] [expr {$n-2}] right] {
 # pc placement per gate: {device dx y m1-extension}; dx from the gate centre moves the contact over
 # the neighbouring column that is free in the channel.
 set pcs [list \
-    [list MN1  0.115 $Lclk via] [list MN2 -0.085 $Lb2 v] \
+    [list MN1 -0.115 $Lclk via] [list MN3 -0.085 $Lb2 v] \
     [list MNM2 -0.085 $Lckd h]  [list MNM1 0.085 $Lclk via] [list MNDB -0.115 $Ld via] \
     [list MNX  0.085 $Lb v]     [list MNXB -0.085 $La v]  [list MND 0.085 $Lc v] \
     [list MNI -0.085 $Lc v]     [list MNO -0.085 $Lb v] ]
@@ -249,8 +262,12 @@ foreach p $pcs {
 }
 # footer fingers: gates up to the bar at Lb2
 set footer {}
-foreach it $cols { if {[lindex $it 0] eq "g" && [string match MNF* [lindex $it 1]]} { lappend footer [lindex $it 1] } }
+foreach it $cols { if {[lindex $it 0] eq "g" && [lindex $it 1] in $fingers} { lappend footer [lindex $it 1] } }
 foreach d $footer { set PCY($d) $Lb2 }
+# the footer's VG contacts; the bar's contact goes over the one nearest the bar's middle
+set fvg [lmap it $cols {expr {[lindex $it 0] eq "c" && [lindex $it 2] eq "VG" && [lindex $it 3] eq "-" ? [lindex $it 1] : [continue]}}]
+set fmid [expr {([gx0 [lindex $footer 0]] + [gx1 [lindex $footer end]]) / 2.0}]
+set vgm [lindex [lsort -real -index 1 [lmap id $fvg {list $id [expr {abs([cx $id] - $fmid)}]}]] 0 0]
 for {set i 0} {$i < $n} {incr i} {
     set it [lindex $cols $i]
     if {[lindex $it 0] ne "g"} continue
@@ -262,8 +279,8 @@ for {set i 0} {$i < $n} {incr i} {
 foreach p $pcs { lassign $p d dx y ext; pcon $PCX($d) $y $ext }
 # footer gate bar and its only poly contact, over the middle VG contact, joined to it in Metal1
 rect poly [gx0 [lindex $footer 0]] [expr {$Lb2 - 0.15}] [gx1 [lindex $footer end]] [expr {$Lb2 + 0.15}]
-pcon [cx vg3] $Lb2 h
-rect metal1 [cx0 vg3] [lindex $NC($CI(vg3)) 1] [cx1 vg3] $Lb2
+pcon [cx $vgm] $Lb2 h
+rect metal1 [cx0 $vgm] [lindex $NC($CI($vgm)) 1] [cx1 $vgm] $Lb2
 
 # ---- contact columns in Metal1 ----
 proc via1 {x y} { rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] }
@@ -291,17 +308,17 @@ for {set i 0} {$i < $n} {incr i} {
 
 # ---- nets ----
 # VG: the VG diffusions joined in Metal2 low over the NMOS row
-foreach id {vg1 vg2 vg3 vg4 p1 p2} { v1pad [cx $id] $yv; via1 [cx $id] $yv }
-rect metal2 [expr {[cx vg1] - 0.145}] [expr {$yv - 0.10}] [expr {[cx vg4] + 0.145}] [expr {$yv + 0.10}]
+foreach id [concat $fvg {vgc vg2 p1 p2}] { v1pad [cx $id] $yv; via1 [cx $id] $yv }
+rect metal2 [expr {[cx [lindex $fvg 0]] - 0.145}] [expr {$yv - 0.10}] [expr {[cx vg2] + 0.145}] [expr {$yv + 0.10}]
 # P: the two P diffusions in Metal2
 rect metal2 [expr {[cx p1] - 0.145}] [expr {$yv - 0.10}] [expr {[cx p2] + 0.145}] [expr {$yv + 0.10}]
-# C1 -> MN2/MP2 gate
-rect metal1 [cx0 c1] [expr {$Lb2 - 0.08}] [expr {$PCX(MN2) + 0.08}] [expr {$Lb2 + 0.08}]
-# C2 -> MN3/MP3 gate: poly jumper under the CKD column
-set xj [expr {[cx1 c2] + 0.08}]
+# C1 -> MN2/MP2 gate: poly jumper under the C2 column
+set xj [expr {[cx1 c1] + 0.08}]
 pcon $xj $Lb2 v
-rect metal1 [cx0 c2] [expr {$Lb2 - 0.08}] $xj [expr {$Lb2 + 0.08}]
-rect poly $xj [expr {$Lb2 - 0.15}] [gx1 MN3] [expr {$Lb2 + 0.15}]
+rect metal1 [cx0 c1] [expr {$Lb2 - 0.08}] $xj [expr {$Lb2 + 0.08}]
+rect poly $xj [expr {$Lb2 - 0.15}] [gx1 MN2] [expr {$Lb2 + 0.15}]
+# C2 -> MN3/MP3 gate, over MN2's gate and the VG column
+rect metal1 [cx0 c2] [expr {$Lb2 - 0.08}] [expr {$PCX(MN3) + 0.08}] [expr {$Lb2 + 0.08}]
 # CKD -> MNM2 gate
 rect metal1 [cx0 ckd] [expr {$Lckd - 0.08}] [expr {$PCX(MNM2) + 0.13}] [expr {$Lckd + 0.08}]
 # CLK: Metal3 track over both clock gates, Via1+Via2 stacks

@@ -1,7 +1,7 @@
-# DRC case (a): a Metal1 space cut 0.01 um below M1.b. The pad of MN2's poly contact (C1) and the
-# C2 drain column are 0.18 apart in wl_etl2_1; the pad grows 0.01 towards the column: 0.17.
-expect metal1 1.09 1.49 1.25 1.75
-expect metal1 1.43 1.49 1.59 1.75
-expect_none metal1 1.255 1.49 1.425 1.75
-box values 1.25 1.49 1.26 1.75
+# DRC case (a): a Metal1 space cut 0.01 um below M1.b. The pad of MN3's poly contact (C2) and the
+# CKD drain column are 0.18 apart in wl_etl2_1; the pad grows 0.01 towards the column: 0.17.
+expect metal1 6.61 1.49 6.77 1.75
+expect metal1 6.95 1.49 7.11 1.75
+expect_none metal1 6.775 1.49 6.945 1.75
+box values 6.77 1.49 6.78 1.75
 paint metal1
