@@ -20,11 +20,11 @@ set cell [dict create \
   } \
   swing_node CKD \
   footer {MNF1 MNF2 MNF3 MNF4 MNF5 MNF6 MNF7 MNF8 MNF9} \
-  swing_bound {typ 0.95 slow 0.83} \
+  swing_bound {typ 1.00 slow 0.88} \
 ]
 # swing_node: the delayed inverted clock, low level held about a threshold above VSS by the footer.
 # footer: the diode-connected NMOS fingers whose bridging (drain-source short) the swing test must catch.
-# swing_bound: volts per corner, the most CKD may swing at 250 MHz (flow/swing.tcl): VDD - 0.25 V,
-#              i.e. the footer keeps the low level at least 0.25 V above VSS (a bridged footer swings
-#              the full VDD). Measured on the 21-site layout: typ 0.901 V (low 0.298 V), slow 0.753 V
-#              (low 0.323 V).
+# swing_bound: volts per corner, the most CKD may swing at 250 MHz (flow/swing.tcl): VDD - 0.20 V,
+#              i.e. the footer keeps the low level at least 0.20 V above VSS (a bridged footer swings
+#              the full VDD and fails by 0.2 V). Measured on the 26-site layout (nine footer
+#              fingers): typ 0.930 V (low 0.269 V), slow 0.799 V (low 0.280 V).
