@@ -17,6 +17,7 @@ set opts {
     {jobs.arg    2    "ngspice sessions at once"}
     {out.arg     ""   "output folder (default build/cells/<cell>/char)"}
     {reuse            "do not simulate: re-read the last session's log (same deck)"}
+    {blocks.arg  ""   "development only: a subset of the runs (delay cons mpw dcap leak)"}
 }
 set usage "char.tcl \[options] cells..."
 if {[catch {array set o [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }
@@ -30,6 +31,7 @@ if {![string is integer -strict $o(steps)] || $o(steps) < 4} { wl::die "--steps:
 wl::kit
 set spec [wl::spec]
 foreach c $o(corners) { wl::corner $c }
+set blocks [expr {$o(blocks) eq "" ? {} : [list blocks $o(blocks)]}]
 
 # bench node of each port of the cell's subcircuit, from its pins in cell.tcl
 proc bench_ports {cellname netlist} {
@@ -83,7 +85,8 @@ foreach cellname $cells {
         if {!$o(reuse)} { file copy -force $nl [file join $dir netlist.spice] }
         set deck [chardeck::deck [dict create cell $cellname corner $corner netlist [file join $dir netlist.spice] \
             ports [bench_ports $cellname $nl] vdd [dict get $cd vdd] temp [dict get $cd temp] \
-            models [dict get $cd models] steps $o(steps) liberty [dict get $spec liberty]]]
+            models [dict get $cd models] steps $o(steps) liberty [dict get $spec liberty] \
+            driverfile [chardeck::driver_file [file join $dir driver.spice]] {*}$blocks]]
         if {$o(reuse)} {
             if {![file exists [file join $dir char.log]] || [wl::readfile [file join $dir char.sp]] ne $deck} {
                 wl::die "char: --reuse needs the log of the same deck in $dir"
@@ -170,7 +173,7 @@ foreach job $jobs {
     set lib [dict get $spec liberty]
     set n1 [llength [dict get $lib delay_index_1]]; set n2 [llength [dict get $lib delay_index_2]]
     set nc [llength [dict get $lib constraint_index]]
-    array unset D; array unset C; array unset M; array unset L
+    array unset D; array unset C; array unset M; array unset L; array unset S; array unset V; array unset DC
     foreach r $res {
         lassign $r kind i j kv
         switch $kind {
@@ -178,7 +181,39 @@ foreach job $jobs {
             cons  { set C($i,$j) $kv }
             mpw   { set M($i) $kv }
             leak  { set L($i) $kv }
+            driver { set V(driver) $kv }
+            shape { set S($i) $kv }
+            dcap  { set DC($i) $kv }
         }
+    }
+    # leakage
+    set leak {}
+    set sum 0.0; set n 0
+    foreach i [lsort -integer [array names L]] {
+        set x $L($i)
+        set p [expr {-$vdd * [dict get $x i_last] * 1e12}]
+        set pp [expr {-$vdd * [dict get $x i_prev] * 1e12}]
+        if {abs($p - $pp) > 0.02 * abs($p)} { lappend errors "leakage state $i not settled ($pp -> $p pW)" }
+        if {abs([dict get $x q_v] - $vdd * [dict get $x q]) > 0.1 * $vdd} { lappend errors "leakage state $i: Q is not [dict get $x q]" }
+        lappend leak [json::write object clk [dict get $x clk] d [dict get $x d] q [dict get $x q] pw [num $p]]
+        set sum [expr {$sum + $p}]; incr n
+    }
+    if {$n != 8} { lappend errors "leakage: $n states measured, 8 expected" }
+    set ltot [expr {$n ? $sum / $n : 0}]
+    # driver waveform (normalised shape of the kit buffer's output edges)
+    set shape {}
+    if {[info exists V(driver)]} {
+        set drv $V(driver)
+        set pts {}
+        foreach j [lsort -integer [array names S]] { lappend pts [dict get $S($j) rise_t] [dict get $S($j) rise_v] [dict get $S($j) fall_t] [dict get $S($j) fall_v] }
+        set shape [json::write object driver [jstr "$chardeck::driver, [format %g [expr {$chardeck::drv_cap * 1e15}]] fF load, [format %g [expr {$chardeck::drv_in_ramp * 1e12}]] ps input ramp"] \
+            rise_2080_ns [num [expr {[dict get $drv rise_2080] * 1e9}]] fall_2080_ns [num [expr {[dict get $drv fall_2080] * 1e9}]] \
+            points [llength [array names S]] \
+            rise_t [jarr [lmap {a b c d} $pts {set a}]] rise_v [jarr [lmap {a b c d} $pts {set b}]] \
+            fall_t [jarr [lmap {a b c d} $pts {set c}]] fall_v [jarr [lmap {a b c d} $pts {set d}]]]
+        if {[llength [array names S]] != $chardeck::npts} { lappend errors "driver waveform: [llength [array names S]] points, $chardeck::npts expected" }
+    } else {
+        lappend errors "no driver waveform measured"
     }
     # delay and power tables
     set tab {}
@@ -189,17 +224,23 @@ foreach job $jobs {
     for {set i 0} {$i < $n1} {incr i} {
         if {![info exists D($i,0)]} { lappend errors "delay run $i,0 missing"; continue }
         set z $D($i,0)
-        foreach k {chg_nc1 chg_nc0 chg_ckf0 chg_ckf1 chg_drise chg_dfall pin_d_rise pin_d_fall pin_ck_rise1 pin_ck_rise0 pin_ck_fall0 pin_ck_fall1} {
+        foreach k {chg_nc1 chg_nc0 chg_ckf0 chg_ckf1 chg_drise chg_dfall pin_d_rise pin_d_fall pin_ck_rise1 pin_ck_rise0 pin_ck_cap1 pin_ck_cap0 pin_ck_fall0 pin_ck_fall1} {
             if {[dict get $z $k] == -1} { lappend errors "delay run $i,0: $k not measured" }
         }
-        # energies in pJ from supply charge (C): E = -VDD * Q
+        # energies in pJ from supply charge (C): E = -VDD * Q. The CLK pin's energies are internal
+        # energies: the leakage over their windows (mean of the 8 states, pW x s) is subtracted, so
+        # rise + fall = the energy of a whole idle period less its leakage. The other energies are
+        # differences of equal windows (the leakage cancels).
         set enc [expr {-$vdd * ([dict get $z chg_nc1] + [dict get $z chg_nc0]) / 2 * 1e12}]
-        lappend ckpow_r $enc
-        lappend ckpow_f [expr {-$vdd * ([dict get $z chg_ckf0] + [dict get $z chg_ckf1]) / 2 * 1e12}]
+        lappend ckpow_r [expr {$enc - $ltot * [dict get $z win_rise]}]
+        lappend ckpow_f [expr {-$vdd * ([dict get $z chg_ckf0] + [dict get $z chg_ckf1]) / 2 * 1e12 - $ltot * [dict get $z win_fall]}]
         lappend dpow_r [expr {-$vdd * [dict get $z chg_drise] * 1e12}]
         lappend dpow_f [expr {-$vdd * [dict get $z chg_dfall] * 1e12}]
         # pin capacitance (pF) = charge delivered by the input source / VDD
-        foreach {k q} {d_rise pin_d_rise d_fall pin_d_fall ck_rise_q1 pin_ck_rise1 ck_rise_q0 pin_ck_rise0 ck_fall_q0 pin_ck_fall0 ck_fall_q1 pin_ck_fall1} {
+        # CLK: rising edges without a change (stored Q = 1, 0), capturing edges (Q rises: capture1,
+        # Q falls: capture0), falling edges (Q = 0, 1); D: slot edges with CLK low (rise Q = 0,
+        # fall Q = 1; the per-state worst case comes from the dcap runs below)
+        foreach {k q} {d_slot_rise_q0 pin_d_rise d_slot_fall_q1 pin_d_fall ck_rise_q1 pin_ck_rise1 ck_rise_q0 pin_ck_rise0 ck_rise_capture1 pin_ck_cap1 ck_rise_capture0 pin_ck_cap0 ck_fall_q0 pin_ck_fall0 ck_fall_q1 pin_ck_fall1} {
             dict lappend cap $k [expr {abs([dict get $z $q]) / $vdd * 1e12}]
         }
         set rows {}
@@ -223,6 +264,24 @@ foreach job $jobs {
             lappend row(fall_power) [expr {-$vdd * [dict get $x chg_fall] * 1e12 - $enc}]
         }
         foreach k [dict keys $tab] { dict lappend tab $k $row($k) }
+    }
+    # D pin charge per state (dcap runs): CLK low / high (window closed) x stored Q 0 / 1
+    set dstates {rise_ck0_q0 rise_ck0_q1 rise_ck1_q0 rise_ck1_q1 fall_ck0_q0 fall_ck0_q1 fall_ck1_q0 fall_ck1_q1}
+    for {set i 0} {$i < $n1} {incr i} {
+        if {![info exists DC($i)]} { lappend errors "dcap run $i missing"; continue }
+        set x $DC($i)
+        if {[dict get $x q_before] > 0.1 * $vdd || [dict get $x q_after] < 0.9 * $vdd} {
+            lappend errors "dcap run $i: Q disturbed by the D pulses (Q [dict get $x q_before] before the capture of 1, [dict get $x q_after] at the end)"
+        }
+        set mr 0; set mf 0
+        foreach k $dstates {
+            if {[dict get $x $k] == -1} { lappend errors "dcap run $i: $k not measured" }
+            set c [expr {abs([dict get $x $k]) / $vdd * 1e12}]
+            dict lappend cap d_$k $c
+            if {[string match rise* $k]} { set mr [expr {max($mr, $c)}] } else { set mf [expr {max($mf, $c)}] }
+        }
+        dict lappend cap d_rise $mr
+        dict lappend cap d_fall $mf
     }
     # constraints
     set ct {}
@@ -255,24 +314,11 @@ foreach job $jobs {
         foreach {k l} {high mpw_h low mpw_l} {
             lappend $l [expr {[dict get $x $k] * 1e9}]
             if {[dict get $x ${k}_nfail] < 1} {
-                lappend notes "min_pulse_width $k at CLK transition index $i: no failing width above the ramp itself; value = the ramp"
+                lappend errors "min_pulse_width $k at CLK transition index $i: no failing width found"
             }
+            if {[dict get $x $k] <= 0} { lappend errors "min_pulse_width $k at CLK transition index $i: the passing pulse's width at 50 % was not measured" }
         }
     }
-    # leakage
-    set leak {}
-    set sum 0.0; set n 0
-    foreach i [lsort -integer [array names L]] {
-        set x $L($i)
-        set p [expr {-$vdd * [dict get $x i_last] * 1e12}]
-        set pp [expr {-$vdd * [dict get $x i_prev] * 1e12}]
-        if {abs($p - $pp) > 0.02 * abs($p)} { lappend errors "leakage state $i not settled ($pp -> $p pW)" }
-        if {abs([dict get $x q_v] - $vdd * [dict get $x q]) > 0.1 * $vdd} { lappend errors "leakage state $i: Q is not [dict get $x q]" }
-        lappend leak [json::write object clk [dict get $x clk] d [dict get $x d] q [dict get $x q] pw [num $p]]
-        set sum [expr {$sum + $p}]; incr n
-    }
-    if {$n != 8} { lappend errors "leakage: $n states measured, 8 expected" }
-    set ltot [expr {$n ? $sum / $n : 0}]
     set capj {}
     dict for {k v} $cap { lappend capj $k [jarr $v] }
     set json [json::write object \
@@ -280,14 +326,17 @@ foreach job $jobs {
         vdd [num $vdd] temp [num [dict get $cd temp]] netlist [jstr $nl] \
         netlist_md5 [jstr [string tolower [md5::md5 -hex -file [file join $dir netlist.spice]]]] \
         bench [json::write object \
-            stimulus [jstr "ideal PWL ramps, 0-100 % ramp = (20-80 % transition)/0.6"] \
+            stimulus [jstr "driver-shaped edges: the output waveform of a kit $chardeck::driver driving [format %g [expr {$chardeck::drv_cap * 1e15}]] fF (same corner, simulated in the session), normalised and scaled in time so that its 20-80 % transition equals the index ($chardeck::npts points per edge, 0.2 % to 99.5 % of the swing); narrow pulses are the superposition of their two edges"] \
+            driver_waveform $shape \
             thresholds [jstr "delay 50 %, transition 20-80 %"] \
             bisection_steps $o(steps) \
             constraint_load_pf [num [lindex $d2 $chardeck::cons_load_index]] \
             constraint_criterion [jstr "Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail before the next edge"] \
-            mpw_criterion [jstr "as setup/hold: Q correct and its CLK->Q within 1.1 x the reference with long pulses (a short low pulse leaves the delayed clock unrecovered: CLK->Q grows long before capture fails)"] \
+            mpw_criterion [jstr "as setup/hold: Q correct and its CLK->Q within 1.1 x the reference with long pulses (a short low pulse leaves the delayed clock unrecovered: CLK->Q grows long before capture fails); a pulse narrower than its edges is their superposition; the width is the 50 % width the pin saw in the last passing trial"] \
             clk_low_before_edges_ns [num [expr {$chardeck::recover * 1e9}]] \
-            energy [jstr "internal energy from the cell's supply: CLK rise = high phase of a no-change edge; CLK fall = the whole low phase of a period without a D change; CLK->Q arcs = high phase of the edge minus the no-change rising edge, and minus CL*VDD^2 for Q rising; D = its slot minus the same slot without a D change"]] \
+            clk_high_ns [num [expr {$chardeck::high * 1e9}]] \
+            energy [jstr "internal energy from the cell's supply: CLK rise = high phase of a no-change edge (CLK flat high [expr {$chardeck::high * 1e9}] ns + 15 ns/pF of load after the edge: the clock chain has settled); CLK fall = the whole low phase of a period without a D change (flat low at least [expr {$chardeck::low * 1e9}] ns + a D slot); both less the mean leakage over their windows, so CLK rise + fall = one idle clock period less leakage; CLK->Q arcs = high phase of the edge minus the no-change rising edge, and minus CL*VDD^2 for Q rising; D = its slot (CLK low) minus the same slot without a D change"] \
+            capacitance [jstr "charge drawn from the pin's source over the edge / VDD. CLK: rising edges that keep Q (Q = 0, 1) and that capture (Q rises, falls), falling edges (Q = 0, 1); the Liberty gives the worst case of each direction. D: edges with CLK low and with CLK high after the window closed, stored Q = 0 and 1; the Liberty gives the worst case of each direction"]] \
         index [json::write object \
             delay_index_1 [jarr [dict get $lib delay_index_1]] delay_index_2 [jarr $d2] \
             constraint_index [jarr [dict get $lib constraint_index]]] \

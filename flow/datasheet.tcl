@@ -71,8 +71,8 @@ foreach cellname $cells {
     set cap [dict get $R [lindex $o(corners) 0] capacitance]
     dict for {p a} [dict get $c pins] {
         set cs ""
-        if {$p eq [dict get $ff next_state]} { set cs "[ff [lindex [dict get $cap d_rise] $di]] / [ff [lindex [dict get $cap d_fall] $di]] fF (rise / fall)" }
-        if {$p eq [dict get $ff clocked_on]} { set cs "see below (depends on the stored state)" }
+        if {$p eq [dict get $ff next_state]} { set cs "[ff [lindex [dict get $cap d_rise] $di]] / [ff [lindex [dict get $cap d_fall] $di]] fF (rise / fall, worst case; see below)" }
+        if {$p eq [dict get $ff clocked_on]} { set cs "see below (depends on the stored state and the edge)" }
         lappend t "| $p | [dict get $a direction] | [dict get $a use] | [dict get $a layer] | $cs |"
     }
     lappend t ""
@@ -89,7 +89,11 @@ foreach cellname $cells {
     row "Min. pulse width CLK high / low (ps)" { return "[ps [lindex [dict get $r min_pulse_width high] 0]] / [ps [lindex [dict get $r min_pulse_width low] 0]]" }
     row "CLK capacitance, Q=0: rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance ck_rise_q0] 1]] / [ff [lindex [dict get $r capacitance ck_fall_q0] 1]]" }
     row "CLK capacitance, Q=1: rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance ck_rise_q1] 1]] / [ff [lindex [dict get $r capacitance ck_fall_q1] 1]]" }
-    row "D capacitance rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance d_rise] 1]] / [ff [lindex [dict get $r capacitance d_fall] 1]]" }
+    row "CLK capacitance, capturing edge Q rises / falls (fF)" { return "[ff [lindex [dict get $r capacitance ck_rise_capture1] 1]] / [ff [lindex [dict get $r capacitance ck_rise_capture0] 1]]" }
+    row "D capacitance, CLK low, Q=0: rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance d_rise_ck0_q0] 1]] / [ff [lindex [dict get $r capacitance d_fall_ck0_q0] 1]]" }
+    row "D capacitance, CLK low, Q=1: rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance d_rise_ck0_q1] 1]] / [ff [lindex [dict get $r capacitance d_fall_ck0_q1] 1]]" }
+    row "D capacitance, CLK high, Q=0: rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance d_rise_ck1_q0] 1]] / [ff [lindex [dict get $r capacitance d_fall_ck1_q0] 1]]" }
+    row "D capacitance, CLK high, Q=1: rise / fall (fF)" { return "[ff [lindex [dict get $r capacitance d_rise_ck1_q1] 1]] / [ff [lindex [dict get $r capacitance d_fall_ck1_q1] 1]]" }
     # energy per clock cycle from the cell's supply at CLK and D transition index_1[1], load index_2[1]:
     # idle = CLK rise (no change) + CLK fall; toggling = Q changes every cycle, D once per cycle,
     # including the load's CL*VDD^2/2 per Q transition
@@ -123,10 +127,13 @@ foreach cellname $cells {
     lappend t "- Stimulus: [dict get $b stimulus]; [dict get $b thresholds]."
     lappend t "- Setup / hold (load [dict get $b constraint_load_pf] pF, [dict get $b bisection_steps] bisection steps): [dict get $b constraint_criterion]."
     lappend t "- Minimum pulse width: [dict get $b mpw_criterion]."
+    set w [dict get $b driver_waveform]
+    lappend t "- Driver waveform: [dict get $w driver]; its own 20-80 % transitions [format %.0f [expr {[dict get $w rise_2080_ns] * 1000}]] ps rise, [format %.0f [expr {[dict get $w fall_2080_ns] * 1000}]] ps fall (first corner); normalised and rescaled per index."
     lappend t "- Energy: [dict get $b energy]. Energy per cycle: idle = the CLK pin's rising (no change) and falling"
     lappend t "  energies; toggling adds the mean of the CLK->Q rise/fall internal energies, CL*VDD^2/2 for the Q"
     lappend t "  transition and the mean D rise/fall energy (D changes once per cycle)."
-    lappend t "- CLK capacitance depends on the stored state; the Liberty carries the worst case. Leakage: the Liberty's"
+    lappend t "- Pin capacitance: [dict get $b capacitance]."
+    lappend t "- Leakage: the Liberty's"
     lappend t "  cell_leakage_power is the mean of the 8 (CLK, D, Q) states, each also given with its `when`."
     set r0 [dict get $R [lindex $o(corners) 0]]
     lappend t "- Netlist: [file tail [dict get $r0 netlist]] (md5 [dict get $r0 netlist_md5])."

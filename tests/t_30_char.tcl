@@ -50,6 +50,47 @@ foreach corner [dict get $spec characterised] {
     t::must_pass libsane_${corner}_clkq_small_positive {*}$sane $f
 }
 
+# The Liberty carries the characterisation's worst cases: CLK rise_capacitance = the largest of the
+# rising edges that keep Q (Q = 0, 1) and that capture (Q rises, falls); D rise / fall = the largest
+# over CLK low / high and the stored state; the header names the driver-shaped stimulus. A copy
+# whose CLK rise_capacitance is the idle (non-capturing) edge's must fail this check.
+package require json
+proc capcheck {lib jf} {
+    set r [json::json2dict [wl::readfile $jf]]
+    set cap [dict get $r capacitance]
+    set cg [lib::group [lindex [lib::read $lib] 0] cell wl_etl2_1]
+    set bad {}
+    set want [tcl::mathfunc::max {*}[lmap k {ck_rise_q0 ck_rise_q1 ck_rise_capture0 ck_rise_capture1} {lindex [dict get $cap $k] 1}]]
+    set got [lib::attr [lib::group $cg pin CLK] rise_capacitance]
+    if {abs($got - $want) > 1e-6} { lappend bad "CLK rise_capacitance $got, worst case $want" }
+    foreach e {rise fall} {
+        set want [tcl::mathfunc::max {*}[lmap k {ck0_q0 ck0_q1 ck1_q0 ck1_q1} {lindex [dict get $cap d_${e}_$k] 1}]]
+        set got [lib::attr [lib::group $cg pin D] ${e}_capacitance]
+        if {abs($got - $want) > 1e-6} { lappend bad "D ${e}_capacitance $got, worst case $want" }
+    }
+    if {![string match "*Bench: CLK and D edges have the shape of a kit*" [wl::readfile $lib]]} { lappend bad "header does not name the driver-shaped stimulus" }
+    return $bad
+}
+foreach corner [dict get $spec characterised] {
+    set lib [file join $wl::build lib [dict get [wl::corner $corner] lib].lib]
+    set jf [file join [wl::view wl_etl2_1 char] $corner.json]
+    if {![file exists $lib] || ![file exists $jf]} continue
+    set bad [capcheck $lib $jf]
+    t::check worst_case_caps_$corner [expr {![llength $bad]}] [expr {[llength $bad] ? [join $bad "; "] : "CLK rise (idle and capturing edges), D rise/fall (CLK low/high, Q 0/1) are the worst cases"}]
+    # damaged: CLK rise_capacitance replaced by the idle edge's (Q = 0) figure
+    set r [json::json2dict [wl::readfile $jf]]
+    set idle [lindex [dict get $r capacitance ck_rise_q0] 1]
+    set t [wl::readfile $lib]
+    set f [file join [t::casedir char $corner] clk_cap_idle.lib]
+    if {[regsub {(pin \(CLK\) \{[^\}]*?rise_capacitance : )[^;]*;} $t "\\1[format %.6g $idle];" t]} {
+        wl::writefile $f $t
+        set bad [capcheck $f $jf]
+        t::check worst_case_caps_${corner}_idle_clk_caught [expr {[llength $bad] > 0}] [expr {[llength $bad] ? [lindex $bad 0] : "not caught"}]
+    } else {
+        t::check worst_case_caps_${corner}_idle_clk_caught 0 "could not make the damaged copy"
+    }
+}
+
 # Verilog: compiles in Icarus (with and without specify), a register on posedge CLK, X at start
 set v [file join $wl::build verilog wordlatch.v]
 t::check verilog_exists [file exists $v] $v
