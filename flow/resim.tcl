@@ -1,8 +1,9 @@
 # Independent re-simulation of a characterised cell against its Liberty (written apart from the
 # characteriser flow/char.tcl; its own bench, stimulus and measurements).
-# Stimulus: CLK and D are driven through kit sg13g2_buf_1 buffers whose output capacitors are
-# tuned (secant, count-limited) until the pin transition hits the wanted table index; the
-# measured pin transition is what the Liberty is interpolated at. One ngspice run per experiment.
+# Stimulus: CLK and D are driven through kit buffers (sg13g2_buf_1; sg13g2_buf_16 for transitions
+# under 40 ps, which buf_1 cannot reach) whose output capacitors are tuned (secant, count-limited)
+# until the pin transition hits the wanted table point; the measured pin transition is what the
+# Liberty is read at. One ngspice run per experiment.
 #   tclsh flow/resim.tcl --cell wl_etl2_1 --corner typ --lib L --netlist N --run_dir D [--cache C]
 # Prints PASS/FAIL per Liberty entry type and a summary line; exit 1 on any failure, 2 on usage.
 # --drive ramp replaces the buffers by ideal linear ramps (a characteriser's stimulus): a
@@ -27,6 +28,7 @@ set opts {
     {drive.arg buffer "buffer (the bench) or ramp (diagnostic: ideal linear ramps like a characteriser)"}
     {period.arg "" "bench clock period, ns (default 5 at typ, 8 otherwise)"}
     {measured.arg "" "write the measurements as JSON here (default run_dir/measured.json)"}
+    {con_index.arg 0 "index (0-based) of the constraint tables where setup, hold and min pulse width are measured, on both axes"}
 }
 set usage "tclsh flow/resim.tcl --cell C --corner typ|slow --lib L --netlist N --run_dir D"
 if {[catch {array set A [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }
@@ -67,7 +69,7 @@ if {![info exists lscale($lu)]} { wl::die "leakage_power_unit $lu not known" }
 # ---------------- bench ----------------
 set pins [dict create CLK ck D d Q q VDD vdut VSS 0]
 foreach p [sb::ports $netlist $cellname] { if {![dict exists $pins $p]} { wl::die "port $p of $cellname: the bench knows CLK D Q VDD VSS" } }
-set drivers [sb::kit_subckts [file join $rd drivers.spice] {sg13g2_buf_1}]
+set drivers [sb::kit_subckts [file join $rd drivers.spice] {sg13g2_buf_1 sg13g2_buf_16}]
 # clock period of the benches: long enough for the slowest hold window and CLK->Q of the corner
 set period [expr {$A(period) ne "" ? $A(period) * 1e-9 : ($corner eq "typ" ? 5e-9 : 8e-9)}]
 
@@ -79,7 +81,8 @@ proc pwl_of {init events {tr 50e-12}} {
     foreach {t l} $events { lappend times $t; lappend levels $l }
     return [sb::pwl $times $levels $vdd $tr]
 }
-# How a pin is driven: {buf CAP} a kit buffer with CAP on its output (the bench), or with
+# How a pin is driven: {buf CAP ?KITBUF?} a kit buffer (default sg13g2_buf_1) with CAP on its
+# output (the bench), or with
 # --drive ramp (diagnostic only: the characteriser's kind of stimulus) {ramp TR}, an ideal
 # linear ramp of 0-100 % time TR at the pin. drv: a fixed drive whose slew does not matter.
 proc drv {cap} {
@@ -87,8 +90,8 @@ proc drv {cap} {
     expr {$A(drive) eq "ramp" ? [list ramp 60e-12] : [list buf $cap]}
 }
 proc drive_lines {pin spec init ev} {
-    lassign $spec kind v
-    if {$kind eq "buf"} { return [sb::driven_pin $pin [pwl_of $init $ev] $v] }
+    lassign $spec kind v kb
+    if {$kind eq "buf"} { return [sb::driven_pin $pin [pwl_of $init $ev] $v [expr {$kb eq "" ? "sg13g2_buf_1" : $kb}]] }
     return [list "V${pin}r ${pin}_b 0 [pwl_of $init $ev $v]" "V${pin}s ${pin}_b $pin 0"]
 }
 # one experiment: CLK and D as event lists (buffer inputs, or ramp starts), drive specs
@@ -118,37 +121,47 @@ proc delay_meas {name from fdir to tdir td} {
 }
 
 # Tune the capacitor on pin's buffer output until its <dir> transition equals target (s).
-# Count-limited secant; returns {cap measured-slew}.
+# Count-limited secant. Targets under 40 ps are driven by sg13g2_buf_16: buf_1 with no capacitor
+# gives 28 ps typ / 43 ps slow on CLK, buf_16 12 ps / 18 ps (rising). When even buf_16 with no
+# capacitor is slower than the target, the nearest reachable point is taken (smallest
+# capacitor) and the Liberty is read at the transition measured there.
+# Returns {drive measured-slew slew-of-the-opposite-edge}; a pin/dir/target is tuned once.
+array set calmemo {}
 proc calibrate {pin dir target} {
-    global period vdd A th_lo th_hi
-    if {$A(drive) eq "ramp"} { return [list [list ramp [expr {$target / ($th_hi - $th_lo)}]] $target] }
+    global period vdd A th_lo th_hi calmemo
+    if {$A(drive) eq "ramp"} { return [list [list ramp [expr {$target / ($th_hi - $th_lo)}]] $target $target] }
+    if {[info exists calmemo($pin,$dir,$target)]} { return $calmemo($pin,$dir,$target) }
+    set kb [expr {$target < 40e-12 ? "sg13g2_buf_16" : "sg13g2_buf_1"}]
+    set cmin 1e-18
     set key cal_${pin}_${dir}_[format %.0f [expr {$target * 1e15}]]
-    set c [expr {max(1e-15, 20e-15 * $target / 100e-12)}]
+    set c [expr {$kb eq "sg13g2_buf_1" ? max(1e-15, 20e-15 * $target / 100e-12) : 5e-15}]
+    set odir [expr {$dir eq "rise" ? "fall" : "rise"}]
+    set tds {ck,rise 5.5e-9 ck,fall 8e-9 d,rise 3.5e-9 d,fall 8e-9}
     set hist {}
-    for {set it 0} {$it < 8} {incr it} {
+    for {set it 0} {$it < 10} {incr it} {
         # two CLK cycles; D rises in the first low phase, falls with the second falling edge
         set ck [clock_events {1e-9 6e-9} 2.5e-9]
         set dv {4e-9 1 8.5e-9 0}
-        set ckc [list buf [expr {$pin eq "ck" ? $c : 10e-15}]]
-        set dc [list buf [expr {$pin eq "d" ? $c : 10e-15}]]
-        set td [dict get {ck,rise 5.5e-9 ck,fall 8e-9 d,rise 3.5e-9 d,fall 8e-9} $pin,$dir]
-        set m [list [slew_meas s $pin $dir $td]]
+        set ckc [expr {$pin eq "ck" ? [list buf $c $kb] : [list buf 10e-15]}]
+        set dc [expr {$pin eq "d" ? [list buf $c $kb] : [list buf 10e-15]}]
+        set m [list [slew_meas s $pin $dir [dict get $tds $pin,$dir]] [slew_meas so $pin $odir [dict get $tds $pin,$odir]]]
         set r [experiment ${key}_$it $ckc $ck $dc 0 $dv 10e-15 11e-9 2e-12 $m]
-        set s [sb::get $r s]
-        if {$s eq ""} { wl::die "calibration of $pin $dir: no transition measured" }
+        set s [sb::get $r s]; set so [sb::get $r so]
+        if {$s eq "" || $so eq ""} { wl::die "calibration of $pin $dir: no transition measured" }
         lappend hist $c $s
-        if {abs($s / $target - 1) < 0.01} { return [list [list buf $c] $s] }
+        set res [list [list buf $c $kb] $s $so]
+        if {abs($s / $target - 1) < 0.01} { return [set calmemo($pin,$dir,$target) $res] }
+        if {$c <= $cmin && $s > $target} {
+            puts "INFO calibration of $pin $dir: [format %.2f [expr {$target * 1e12}]] ps is sharper than $kb drives; nearest reachable [format %.2f [expr {$s * 1e12}]] ps"
+            return [set calmemo($pin,$dir,$target) $res]
+        }
         if {[llength $hist] >= 4} {
             lassign [lrange $hist end-3 end] c0 s0 c1 s1
             set cn [expr {abs($s1 - $s0) > 1e-15 ? $c1 + ($target - $s1) * ($c1 - $c0) / ($s1 - $s0) : $c1 * $target / $s1}]
         } else {
             set cn [expr {$c * $target / $s}]
         }
-        if {$cn <= 0} {
-            if {$c <= 1e-16} { wl::die "calibration of $pin $dir: target [expr {$target * 1e12}] ps is sharper than the buffer drives ($s)" }
-            set cn [expr {$c / 4}]
-        }
-        set c $cn
+        set c [expr {max($cn, $cmin)}]
     }
     wl::die "calibration of $pin $dir to $target did not converge: $hist"
 }

@@ -13,11 +13,13 @@
 #    Q settles within 10 % of VDD without glitching back). Halving a constraint of more than 30 ps
 #    moves it by more than 15 ps and 10 %; setup and hold swapped move each by |setup - hold|
 #    (hundreds of ps for a pulsed latch); rise/fall ordering checked as above (floor 5 ps).
-#  min_pulse_width high/low: max(10 %, 15 ps) (same capture criterion), at the CLK transition
-#    of the delay point, table interpolated there; x2 / x0.5 caught.
+#  min_pulse_width high/low: max(10 %, 15 ps) (same capture criterion), measured with CLK on an
+#    index point of the table (resim_measure.tcl) and the table read at the measured CLK
+#    transition (rising edge for high, falling for low), i.e. at the index; x2 / x0.5 caught.
 #  pin capacitance: |lib - max over the measured edges and states| <= 5 %: the value must be the
 #    worst case, so a minimum over states is caught when the states differ by more than 5 %;
-#    rise_/fall_capacitance against the rising / falling edges.
+#    rise_/fall_capacitance against the rising / falling edges. CLK: idle and capturing edges,
+#    both stored values; D: edges in the CLK-low phase with Q=0 and with Q=1 stored.
 #  internal_power: predicted energy of each measured cycle (CLK pin power of the state at the
 #    edge + Q arc power when Q switches + D pin power when D switches + 1/2 C V^2 per Q
 #    transition, as STA power does) against the measured supply energy minus leakage:
@@ -105,9 +107,10 @@ set pm [dict get $M min_pulse_width]
 set mpw {}
 foreach g [lp::groups $CK timing] {
     if {[lp::attr $g timing_type] eq "min_pulse_width"} {
-        set atp [dict create related_pin_transition [dict get $am clk_slew_rise_ns] input_net_transition [dict get $am clk_slew_rise_ns] constrained_pin_transition [dict get $am clk_slew_rise_ns]]
-        dict set mpw high [tabval $g rise_constraint $atp]
-        dict set mpw low [tabval $g fall_constraint $atp]
+        foreach {k tab e} {high rise_constraint rise low fall_constraint fall} {
+            set sl [dict get $pm clk_slew_${e}_ns]
+            dict set mpw $k [tabval $g $tab [dict create related_pin_transition $sl input_net_transition $sl constrained_pin_transition $sl]]
+        }
     }
 }
 foreach {k attr} {high min_pulse_width_high low min_pulse_width_low} {
@@ -118,14 +121,16 @@ foreach k {high low} {
     if {![dict exists $mpw $k] || [dict get $mpw $k] eq ""} { check min_pulse_width_$k 0 "no min_pulse_width ($k) on CLK"; continue }
     set lvv [dict get $mpw $k]
     dict set lv mpw_$k $lvv
-    check min_pulse_width_$k [within $lvv $mv 0.10 0.015] [format "lib %.4f ns vs measured %.4f ns (max(10 %%, 15 ps))" $lvv $mv]
+    check min_pulse_width_$k [within $lvv $mv 0.10 0.015] [format "lib %.4f ns vs measured %.4f ns (max(10 %%, 15 ps)) at CLK %.4f ns" \
+        $lvv $mv [dict get $pm clk_slew_[expr {$k eq "high" ? "rise" : "fall"}]_ns]]
 }
 
 # ---- pin capacitance ----
 set capm [dict create \
     CLK [dict create rise [tcl::mathfunc::max {*}[lmap k {idle0 idle1 capr capf} {dict get $am ckq_rise_${k}_pF}]] \
                      fall [tcl::mathfunc::max {*}[lmap k {idle0 idle1 aftr aftf} {dict get $am ckq_fall_${k}_pF}]]] \
-    D   [dict create rise [dict get $am dq_rise_pF] fall [dict get $am dq_fall_pF]]]
+    D   [dict create rise [expr {max([dict get $am dq_rise_pF], [dict get $am dq1_rise_pF])}] \
+                     fall [expr {max([dict get $am dq_fall_pF], [dict get $am dq1_fall_pF])}]]]
 foreach p {CLK D} {
     set pg [lp::group $C pin $p]
     set mr [dict get $capm $p rise]; set mf [dict get $capm $p fall]

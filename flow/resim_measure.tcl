@@ -12,20 +12,41 @@ set crt [lp::table $L [lp::group $arc cell_rise]]
 # a point inside the table: middle of the cell between the 2nd and 3rd index of each axis
 set s_arc [expr {([lindex [dict get $crt idx1] 1] + [lindex [dict get $crt idx1] 2]) / 2.0 * 1e-9}]
 set c_arc [expr {([lindex [dict get $crt idx2] 1] + [lindex [dict get $crt idx2] 2]) / 2.0 * 1e-12}]
-# constraints: the 2nd index point of the setup table on both axes
+# Constraints and minimum pulse widths: ON an index point of their tables (--con_index, default
+# the first: 0.0186 ns), both axes, so the Liberty value is read there and not interpolated across
+# an interval. The constraint index is wide (0.0186, 0.51636, ...) and these tables are far from
+# linear over its first interval (min pulse width 0.18 -> 0.87 ns), and max_transition (0.5 ns)
+# keeps every STA lookup inside that interval: its first point is the one STA reads at the fast
+# slews of a block (sr8 hold), and fast edges depend least on the input waveform's shape.
 set D [lp::group $C pin D]
 set setup_tg ""
 foreach tg [lp::groups $D timing] { if {[lp::attr $tg timing_type] eq "setup_rising"} { set setup_tg $tg } }
 if {$setup_tg eq ""} { wl::die "no setup_rising arc on D in $A(lib)" }
 set sct [lp::table $L [lp::group $setup_tg rise_constraint]]
-set s_con [expr {[lindex [dict get $sct idx1] 1] * 1e-9}]
-set s_con_d [expr {[lindex [dict get $sct idx2] 1] * 1e-9}]
+set ci $A(con_index)
+if {![string is integer -strict $ci] || $ci < 0 || $ci >= min([llength [dict get $sct idx1]], [llength [dict get $sct idx2]])} {
+    wl::die "--con_index $ci: the setup table has [llength [dict get $sct idx1]] x [llength [dict get $sct idx2]] points"
+}
+set s_con [expr {[lindex [dict get $sct idx1] $ci] * 1e-9}]
+set s_con_d [expr {[lindex [dict get $sct idx2] $ci] * 1e-9}]
 foreach v [dict get $sct vars] {
     if {$v eq "related_pin_transition"} continue
     if {$v ne "constrained_pin_transition"} { wl::die "constraint template variable $v not known" }
 }
+# min pulse width: the same index point of the CLK pin's min_pulse_width table (related pin
+# transition); scalar min_pulse_width_high/low attributes: at the constraint CLK point
+set s_mpw $s_con
+foreach tg [lp::groups [lp::group $C pin CLK] timing] {
+    if {[lp::attr $tg timing_type] ne "min_pulse_width" || [lp::group $tg rise_constraint] eq ""} continue
+    set mt [lp::table $L [lp::group $tg rise_constraint]]
+    if {[llength [dict get $mt vars]] && [lindex [dict get $mt vars] 0] ne "related_pin_transition"} {
+        wl::die "min_pulse_width template variable [lindex [dict get $mt vars] 0] not known"
+    }
+    if {[llength [dict get $mt idx1]] > $ci} { set s_mpw [expr {[lindex [dict get $mt idx1] $ci] * 1e-9}] }
+}
 set M [dict create point [dict create clk_slew_target_ns [expr {$s_arc * 1e9}] load_pF [expr {$c_arc * 1e12}] \
-    constraint_clk_slew_target_ns [expr {$s_con * 1e9}] constraint_d_slew_target_ns [expr {$s_con_d * 1e9}]]]
+    constraint_clk_slew_target_ns [expr {$s_con * 1e9}] constraint_d_slew_target_ns [expr {$s_con_d * 1e9}] \
+    mpw_clk_slew_target_ns [expr {$s_mpw * 1e9}]]]
 
 proc ev {k} { global period; expr {1e-9 + $k * $period} }   ;# rising CLK edge k at the buffer input
 set hp [expr {$period / 2}]
@@ -33,10 +54,15 @@ set hp [expr {$period / 2}]
 # ---- 1. CLK->Q arc, transitions, pin charges, energies ----
 lassign [calibrate ck rise $s_arc] ck_arc ck_arc_s
 set dcap_arc [drv 10e-15]
-set ckev [clock_events [lmap k {0 1 2 3 4 5 6 7 8 9 10} {ev $k}] $hp]
+set ckev [clock_events [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {ev $k}] $hp]
 set t_dp [expr {[ev 8] + $hp + 0.5e-9}]   ;# a D pulse in a CLK-low phase (no capture): rise, fall 0.9 ns later
 set t_qt [expr {[ev 9] + $hp + 0.5e-9}]   ;# the same place one cycle later, nothing switching: quiet window
-set dev [list [expr {[ev 3] + $hp}] 1 [expr {[ev 6] + $hp}] 0 $t_dp 1 [expr {$t_dp + 0.9e-9}] 0]
+# the D pin's charge depends on the stored state (about 4.0 fF with Q=0, 4.9 fF with Q=1 at typ):
+# D rises in the low phase of cycle 10, edge 11 stores Q=1, and a D pulse (fall, rise 0.9 ns
+# later) at the same place of cycle 11
+set t_dp1 [expr {[ev 11] + $hp + 0.5e-9}]
+set dev [list [expr {[ev 3] + $hp}] 1 [expr {[ev 6] + $hp}] 0 $t_dp 1 [expr {$t_dp + 0.9e-9}] 0 \
+    [expr {[ev 10] + $hp + 0.5e-9}] 1 $t_dp1 0 [expr {$t_dp1 + 0.9e-9}] 1]
 set m {}
 lappend m [delay_meas cell_rise ck rise q rise [expr {[ev 4] - 0.1e-9}]]
 lappend m [delay_meas cell_fall ck rise q fall [expr {[ev 7] - 0.1e-9}]]
@@ -52,6 +78,9 @@ foreach {n k off} [list ckq_rise_idle0 2 0 ckq_rise_idle1 5 0 ckq_rise_capr 4 0 
 }
 lappend m ".meas tran dq_rise integ i(Vds) from=[expr {$t_dp - 0.05e-9}] to=[expr {$t_dp + 0.85e-9}]"
 lappend m ".meas tran dq_fall integ i(Vds) from=[expr {$t_dp + 0.85e-9}] to=[expr {$t_dp + 1.75e-9}]"
+lappend m ".meas tran dq1_fall integ i(Vds) from=[expr {$t_dp1 - 0.05e-9}] to=[expr {$t_dp1 + 0.85e-9}]"
+lappend m ".meas tran dq1_rise integ i(Vds) from=[expr {$t_dp1 + 0.85e-9}] to=[expr {$t_dp1 + 1.75e-9}]"
+lappend m ".meas tran q_dp1 find v(q) at=$t_dp1"
 # supply charge of the cell: cycles (cycle k from 0.5 ns before the falling CLK edge of cycle
 # k-1, where D changes, for one period) and D events
 foreach {n k0 nc} {e_idle0 2 2 e_idle1 5 2 e_qr 4 1 e_qf 7 1} {
@@ -62,7 +91,8 @@ lappend m ".meas tran e_drise integ i(Vdut) from=[expr {$t_dp - 0.05e-9}] to=[ex
 lappend m ".meas tran e_dfall integ i(Vdut) from=[expr {$t_dp + 0.85e-9}] to=[expr {$t_dp + 1.75e-9}]"
 lappend m ".meas tran e_quiet_r integ i(Vdut) from=[expr {$t_qt - 0.05e-9}] to=[expr {$t_qt + 0.85e-9}]"
 lappend m ".meas tran e_quiet_f integ i(Vdut) from=[expr {$t_qt + 0.85e-9}] to=[expr {$t_qt + 1.75e-9}]"
-set r [experiment arc $ck_arc $ckev $dcap_arc 0 $dev $c_arc [expr {[ev 10] + 1e-9}] [expr {$A(step) * 1e-12}] $m]
+set r [experiment arc $ck_arc $ckev $dcap_arc 0 $dev $c_arc [expr {$t_dp1 + 1.9e-9}] [expr {$A(step) * 1e-12}] $m]
+if {[sb::get $r q_dp1] eq "" || [sb::get $r q_dp1] < 0.9 * $vdd} { wl::die "arc run: Q=1 not stored before the second D pulse" }
 foreach k {cell_rise cell_fall rise_transition fall_transition ck_slew_r4 ck_slew_r7} {
     if {[sb::get $r $k] eq ""} { wl::die "arc run: $k not measured (the cell did not switch?)" }
 }
@@ -75,7 +105,7 @@ dict set arcm clk_slew_fall_ns [expr {[sb::get $r ck_slew_f2] / $derate * 1e9}]
 dict set arcm d_slew_rise_ns [expr {[sb::get $r d_slew_r] / $derate * 1e9}]
 dict set arcm d_slew_fall_ns [expr {[sb::get $r d_slew_f] / $derate * 1e9}]
 dict set arcm load_pF [expr {$c_arc * 1e12}]
-foreach n {ckq_rise_idle0 ckq_rise_idle1 ckq_rise_capr ckq_rise_capf ckq_fall_idle0 ckq_fall_idle1 ckq_fall_aftr ckq_fall_aftf dq_rise dq_fall} {
+foreach n {ckq_rise_idle0 ckq_rise_idle1 ckq_rise_capr ckq_rise_capf ckq_fall_idle0 ckq_fall_idle1 ckq_fall_aftr ckq_fall_aftf dq_rise dq_fall dq1_rise dq1_fall} {
     # charge into the pin / VDD, pF; a falling edge draws charge out of the pin
     dict set arcm ${n}_pF [expr {abs([sb::get $r $n]) / $vdd * 1e12}]
 }
@@ -163,8 +193,10 @@ dict set M constraint $con
 puts "measured constraints: $con"
 
 # ---- 3. minimum pulse widths of CLK (capture still within 10 % of the reference CLK->Q) ----
+# CLK driven at the table point (rising edge tuned; the falling edge as that drive gives it)
+lassign [calibrate ck rise $s_mpw] ck_mpw ck_mpw_s ck_mpw_sf
 proc ptrial {kind w tag} {
-    global ck_arc dcap_arc c_arc cstep vdd th_in hp
+    global ck_mpw dcap_arc c_arc cstep vdd th_in hp
     set e0 [ev 0]; set e1 [ev 1]
     if {$kind eq "high"} {
         # edge 0 captures 0; D rises in the low phase; edge 1 is a high pulse of width w
@@ -185,7 +217,7 @@ proc ptrial {kind w tag} {
         lappend m ".meas tran tw trig v(ck) val=$h fall=1 td=[expr {$e0 + $hp - 0.1e-9}] targ v(ck) val=$h rise=1 td=[expr {$e0 + $hp - 0.1e-9}]"
     }
     lappend m ".meas tran qend find v(q) at=[expr {$tstop - 0.05e-9}]"
-    return [experiment $tag $ck_arc $ckev $dcap_arc 0 $dev $c_arc $tstop $cstep $m]
+    return [experiment $tag $ck_mpw $ckev $dcap_arc 0 $dev $c_arc $tstop $cstep $m]
 }
 proc ppass {r ref} {
     global vdd
@@ -205,7 +237,8 @@ proc pulse {kind} {
     }
     return [dict create value_ns [expr {[sb::get $best tw] * 1e9}] ref_clkq_ns [expr {$ref * 1e9}] resolution_ps [expr {($hi - $lo) * 1e12}]]
 }
-dict set M min_pulse_width [dict create high [pulse high] low [pulse low]]
+dict set M min_pulse_width [dict create high [pulse high] low [pulse low] \
+    clk_slew_rise_ns [expr {$ck_mpw_s / $derate * 1e9}] clk_slew_fall_ns [expr {$ck_mpw_sf / $derate * 1e9}]]
 puts "measured min pulse widths: [dict get $M min_pulse_width]"
 
 # ---- 4. leakage: steady state per (CLK, D, stored Q) ----
