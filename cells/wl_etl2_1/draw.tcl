@@ -9,8 +9,12 @@
 #            the footer: every MNF* finger of the CDL, NMOS only, alternating VSS and VG
 #            contacts so that the last one shares MN1's VG (nine fingers: VSS at the left edge)
 #   strip 2  C2 |MN2 C1| VG |MN3 C2| CKD                     (+ MP2, MP3 above)
-#   strip 3  VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS |MNXB X| XB |MND D| P
-#                                                              (+ MPX, MPXB above)
+#   strip 3  VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS |MNXB X| XB |  | |MND D| P
+#   (PMOS)                               X |MPX XB| VDD |MPXB X| XB |MPUX X| NU |MPUD D| VDD
+#            the series pull-up VDD-MPUD-NU-MPUX-XB sits in the PMOS row over the XB drain, MND
+#            (MPUD shares MND's D gate) and P: MPUX's gate is a PMOS-only column ({g - MPUX}, the
+#            NMOS diffusion runs on under it) reached from the MNXB/MPXB gate by a poly strap under
+#            the XB column. It costs 0.31 um of row, one site: the row had 0.29 um to spare at 26.
 #   strip 4  DB |MNI D| VSS |MNO XB| Q                       (+ MPI, MPO above)
 # The footer sits at the left end, where the PMOS row above it is empty and nothing crosses it:
 # the clock chain's wires stay short (C1 reaches MN2 by a poly jumper under the C2 column, C2
@@ -69,11 +73,27 @@ set cols [concat $fcols {
     {c c2   C2  C2}  {g MN2 MP2}  {c vg2  VG  VDD}  {g MN3 MP3}  {c ckd  CKD CKD}  {b}
     {c vss5 VSS -}   {g MNM2 -} {s} {g MNM1 -}     {c p1   P   -}   {g MNDB -}   {c x    X   X}
     {g MNX MPX}      {c vss2 VSS VDD}  {g MNXB MPXB}   {c xb   XB  XB}
-    {g MND -}        {c p2   P   -}   {b}
+    {g - MPUX} {s}   {g MND MPUD}     {c p2   P   VDD} {b}
     {c db   DB  DB}  {g MNI MPI}  {c vss3 VSS VDD} {g MNO MPO}  {c q    Q   Q}
 }]
 proc wn {it} { lassign $it k n p; expr {$n eq "-" ? 0 : $::W($n)} }
 proc wp {it} { lassign $it k n p; expr {$p eq "-" ? 0 : $::W($p)} }
+# The NMOS diffusion runs on under a PMOS-only gate column ({g - P}: its poly comes down only to the
+# channel): from item j, stepping by d, over PMOS-only gates and stacks, the index of the next NMOS
+# gate, or "" when j is not a PMOS-only gate or the walk meets a contact first.
+proc nthrough {j d} {
+    set it [lindex $::cols $j]
+    if {[lindex $it 0] ne "g" || [lindex $it 1] ne "-"} { return "" }
+    while {1} {
+        set it [lindex $::cols $j]
+        switch [lindex $it 0] {
+            g { if {[lindex $it 1] ne "-"} { return $j } }
+            s { }
+            default { return "" }
+        }
+        incr j $d
+    }
+}
 # diffusion height at a contact: the widest neighbouring gate, at least a contact's worth
 set n [llength $cols]
 for {set i 0} {$i < $n} {incr i} {
@@ -86,6 +106,9 @@ for {set i 0} {$i < $n} {incr i} {
             set hn [expr {max($hn, [wn $nb])}]
             set hp [expr {max($hp, [wp $nb])}]
         }
+        set d [expr {$j - $i}]
+        set nn [nthrough $j $d]
+        if {$nn ne ""} { set hn [expr {max($hn, [wn [lindex $cols $nn]])}] }
     }
     set HN($i) $hn; set HP($i) [expr {[lindex $it 3] eq "-" ? 0 : $hp}]
 }
@@ -120,7 +143,20 @@ for {set i 0} {$i < $n} {incr i} {
 set span [expr {$x + $R(cnt_c)}]
 set site [T site_width]
 set width [expr {$site * ceil(($span + 2*$R(act_to_edge)) / $site - 1e-9)}]
+# The row is centred in the sites, unless the Q pin's Via1 pad (on the signal track nearest the Q
+# column, see "Q:" below) then comes closer than M1.b 0.18 to the contact column left of Q: then the
+# row moves left, at most down to the edge margin.
+set qi [lindex [lsearch -all -index 0 $cols c] end]
+set qprev [lindex [lsearch -all -index 0 [lrange $cols 0 [expr {$qi - 1}]] c] end]
 set off [snap [expr {($width - $span) / 2.0}]]
+while {1} {
+    set xc [expr {$off + ($X0($qi) + $X1($qi)) / 2.0}]
+    set o [T signal_track_offset]; set p [T signal_track_pitch]
+    set xq [expr {$o + $p * round(($xc - $o) / $p)}]
+    if {$xq - 0.105 >= $off + $X1($qprev) + 0.18 - 1e-9} break
+    set off [snap [expr {$off - 0.005}]]
+    if {$off < $R(act_to_edge)} { error "draw.tcl: no row offset clears the Q via pad" }
+}
 foreach i [array names X0] { set X0($i) [snap [expr {$X0($i) + $off}]]; set X1($i) [snap [expr {$X1($i) + $off}]] }
 
 # ---- lookups ----
@@ -152,6 +188,7 @@ set Ld   1.62     ;# DB (Metal2) onto MNDB
 set Lckd 2.00     ;# CKD
 set La   2.00     ;# X
 set Lc   2.05     ;# D
+set Lx   $La      ;# X poly strap from MNXB/MPXB under the XB column to MPUX's PMOS-only gate
 set Lclk [expr {[T clock_track_offset] + 5 * [T clock_track_pitch]}]   ;# CLK Metal3 track (2.31)
 
 proc track {x} { ;# nearest vertical signal track to x
@@ -211,6 +248,16 @@ for {set i 0} {$i < $n} {incr i} {
                 if {$w == 0} continue
                 set left  [expr {[lindex $l 0] eq "c" ? $X1([expr {$i-1}]) + $R(cnt_c) : $X0($i) - $R(gat_b)/2}]
                 set right [expr {[lindex $r 0] eq "c" ? $X0([expr {$i+1}]) - $R(cnt_c) : $X1($i) + $R(gat_b)/2}]
+                if {$row eq "n"} {
+                    # over PMOS-only gate columns to the contact beyond them
+                    foreach d {-1 1} {
+                        set j [expr {$i + $d}]
+                        while {[lindex $cols $j 0] eq "s" || ([lindex $cols $j 0] eq "g" && [lindex $cols $j 1] eq "-")} { incr j $d }
+                        if {$j != $i + $d && [lindex $cols $j 0] eq "c"} {
+                            if {$d < 0} { set left [expr {$X1($j) + $R(cnt_c)}] } else { set right [expr {$X0($j) - $R(cnt_c)}] }
+                        }
+                    }
+                }
                 if {$row eq "n"} { rect $dt $left $yN0 $right [expr {$yN0 + $w}] } \
                 else             { rect $dt $left [expr {$yP1 - $w}] $right $yP1 }
             }
@@ -273,6 +320,7 @@ for {set i 0} {$i < $n} {incr i} {
     if {[lindex $it 0] ne "g"} continue
     lassign $it k nd pd
     set bot [expr {$yN0 - $R(gat_c)}]
+    if {$nd eq "-"} { set bot [expr {$Lx - 0.08}] }   ;# PMOS-only: down to its poly strap
     if {$pd ne "-"} { set top [expr {$yP1 + $R(gat_c)}] } else { set top [expr {$PCY($nd) + 0.15}] }
     rect poly $X0($i) $bot $X1($i) $top
 }
@@ -337,6 +385,8 @@ rect metal2 [expr {[cx db] - 0.10}] [expr {$yv - 0.145}] [expr {[cx db] + 0.10}]
 rect metal2 [expr {$PCX(MNDB) - 0.145}] [expr {$Ld - 0.10}] [cx1 db] [expr {$Ld + 0.10}]
 # X -> MNXB/MPXB gate, XB -> MNX/MPX and MNO/MPO gates
 rect metal1 [cx1 x] [expr {$La - 0.08}] [expr {$PCX(MNXB) + 0.08}] [expr {$La + 0.08}]
+# X -> MPUX: a poly strap from the MNXB/MPXB gate, under the XB column's Metal1, to MPUX's gate
+rect poly [gx0 MNXB] [expr {$Lx - 0.08}] [gx1 MPUX] [expr {$Lx + 0.08}]
 rect metal1 [expr {$PCX(MNX) - 0.08}] [expr {$Lb - 0.08}] [expr {$PCX(MNO) + 0.08}] [expr {$Lb + 0.08}]
 # D: MND and MNI/MPI gates, Via1 to the D pin bar
 rect metal1 [expr {$PCX(MND) - 0.08}] [expr {$Lc - 0.08}] [expr {$PCX(MNI) + 0.08}] [expr {$Lc + 0.08}]
@@ -380,6 +430,9 @@ foreach pin {CLK D Q VDD VSS} {
     port use [dict get $def use]
     if {[dict get $def use] in {power ground}} { port shape abutment }
 }
+# NU (the diffusion between MPUX and MPUD) lies under the D pin's Metal2: labelled after the ports,
+# so that "port make" above finds only the D label in the D pin's box
+lab NU  pdiff  [expr {([gx1 MPUX] + [gx0 MPUD]) / 2.0}] [expr {$yP1 - 0.25}]
 
 # ---- cell properties, save ----
 property FIXED_BBOX "0 0 $width $H"

@@ -3,7 +3,7 @@
 * Captures D in the window after the rising edge of CLK while CLK and CKD are both high.
 * Nodes: C1, C2 clock chain; CKD delayed inverted clock (the low-swing node); VG virtual ground of
 * the chain, reaching VSS only through the diode-connected footer MNF1-9; P, N2 evaluation stack;
-* DB inverted data; X/XB static storage pair; Q = not XB.
+* DB inverted data; X/XB static storage pair; NU the node between MPUD and MPUX; Q = not XB.
 .SUBCKT wl_etl2_1 CLK D Q VDD VSS
 * clock inverter chain on the virtual ground VG
 MP1  C1  CLK VDD VDD sg13_lv_pmos W=0.30u L=0.13u
@@ -39,6 +39,11 @@ MPX  X   XB  VDD VDD sg13_lv_pmos W=0.22u L=0.13u
 MNX  X   XB  VSS VSS sg13_lv_nmos W=0.30u L=0.13u
 MPXB XB  X   VDD VDD sg13_lv_pmos W=0.22u L=0.13u
 MNXB XB  X   VSS VSS sg13_lv_nmos W=0.30u L=0.13u
+* data-gated pull-up of XB: when a 0 is written (D low) and X falls, XB rises through MPUX and MPUD
+* as well as the weak keeper, so Q falls about as fast as it rises; when a 1 is written (D high)
+* MPUD is off and the stack only fights the weak keeper.
+MPUD NU  D   VDD VDD sg13_lv_pmos W=0.50u L=0.13u
+MPUX XB  X   NU  VDD sg13_lv_pmos W=0.50u L=0.13u
 * output inverter (kit _1 drive)
 MPO  Q   XB  VDD VDD sg13_lv_pmos W=1.12u L=0.13u
 MNO  Q   XB  VSS VSS sg13_lv_nmos W=0.74u L=0.13u

@@ -3,226 +3,234 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2048 -1650 4544 2834
-rect -2000 -2044 4496 -1650
+rect -2048 -1650 4640 2834
+rect -2000 -2044 4592 -1650
 << nwell >>
-rect -48 350 2544 834
+rect -48 350 2640 834
 << nmos >>
-rect 118 96 144 276
-rect 220 96 246 276
-rect 322 96 348 276
-rect 424 96 450 276
-rect 526 96 552 276
-rect 628 96 654 276
-rect 730 96 756 276
-rect 832 96 858 276
-rect 934 96 960 276
-rect 1036 96 1062 276
-rect 1240 96 1266 276
-rect 1342 96 1368 276
-rect 1546 96 1572 244
-rect 1608 96 1634 244
-rect 1710 96 1736 244
-rect 1818 96 1844 156
-rect 1932 96 1958 156
-rect 2040 96 2066 244
-rect 2244 96 2270 156
-rect 2352 96 2378 244
+rect 117 96 143 276
+rect 219 96 245 276
+rect 321 96 347 276
+rect 423 96 449 276
+rect 525 96 551 276
+rect 627 96 653 276
+rect 729 96 755 276
+rect 831 96 857 276
+rect 933 96 959 276
+rect 1035 96 1061 276
+rect 1239 96 1265 276
+rect 1341 96 1367 276
+rect 1545 96 1571 244
+rect 1607 96 1633 244
+rect 1709 96 1735 244
+rect 1817 96 1843 156
+rect 1931 96 1957 156
+rect 2101 96 2127 244
+rect 2305 96 2331 156
+rect 2413 96 2439 244
 << pmos >>
-rect 1036 600 1062 660
-rect 1240 600 1266 660
-rect 1342 600 1368 660
-rect 1818 616 1844 660
-rect 1932 616 1958 660
-rect 2244 600 2270 660
-rect 2352 436 2378 660
+rect 1035 600 1061 660
+rect 1239 600 1265 660
+rect 1341 600 1367 660
+rect 1817 616 1843 660
+rect 1931 616 1957 660
+rect 2039 560 2065 660
+rect 2101 560 2127 660
+rect 2305 600 2331 660
+rect 2413 436 2439 660
 << ndiff >>
-rect 50 236 118 276
-rect 50 136 64 236
-rect 96 136 118 236
-rect 50 96 118 136
-rect 144 236 220 276
-rect 144 136 166 236
-rect 198 136 220 236
-rect 144 96 220 136
-rect 246 236 322 276
-rect 246 136 268 236
-rect 300 136 322 236
-rect 246 96 322 136
-rect 348 236 424 276
-rect 348 136 370 236
-rect 402 136 424 236
-rect 348 96 424 136
-rect 450 236 526 276
-rect 450 136 472 236
-rect 504 136 526 236
-rect 450 96 526 136
-rect 552 236 628 276
-rect 552 136 574 236
-rect 606 136 628 236
-rect 552 96 628 136
-rect 654 236 730 276
-rect 654 136 676 236
-rect 708 136 730 236
-rect 654 96 730 136
-rect 756 236 832 276
-rect 756 136 778 236
-rect 810 136 832 236
-rect 756 96 832 136
-rect 858 236 934 276
-rect 858 136 880 236
-rect 912 136 934 236
-rect 858 96 934 136
-rect 960 236 1036 276
-rect 960 136 982 236
-rect 1014 136 1036 236
-rect 960 96 1036 136
-rect 1062 236 1130 276
-rect 1062 136 1084 236
-rect 1116 136 1130 236
-rect 1062 96 1130 136
-rect 1172 236 1240 276
-rect 1172 136 1186 236
-rect 1218 136 1240 236
-rect 1172 96 1240 136
-rect 1266 236 1342 276
-rect 1266 136 1288 236
-rect 1320 136 1342 236
-rect 1266 96 1342 136
-rect 1368 236 1436 276
-rect 1368 136 1390 236
-rect 1422 136 1436 236
-rect 1368 96 1436 136
-rect 1478 220 1546 244
-rect 1478 120 1492 220
-rect 1524 120 1546 220
-rect 1478 96 1546 120
-rect 1572 96 1608 244
-rect 1634 220 1710 244
-rect 1634 120 1656 220
-rect 1688 120 1710 220
-rect 1634 96 1710 120
-rect 1736 220 1804 244
-rect 1736 120 1758 220
-rect 1790 156 1804 220
-rect 1972 220 2040 244
-rect 1972 156 1986 220
-rect 1790 120 1818 156
-rect 1736 96 1818 120
-rect 1844 142 1932 156
-rect 1844 110 1872 142
-rect 1904 110 1932 142
-rect 1844 96 1932 110
-rect 1958 120 1986 156
-rect 2018 120 2040 220
-rect 1958 96 2040 120
-rect 2066 220 2134 244
-rect 2066 120 2088 220
-rect 2120 120 2134 220
-rect 2284 220 2352 244
-rect 2284 156 2298 220
-rect 2066 96 2134 120
-rect 2176 142 2244 156
-rect 2176 110 2190 142
-rect 2222 110 2244 142
-rect 2176 96 2244 110
-rect 2270 120 2298 156
-rect 2330 120 2352 220
-rect 2270 96 2352 120
-rect 2378 220 2446 244
-rect 2378 120 2400 220
-rect 2432 120 2446 220
-rect 2378 96 2446 120
+rect 49 236 117 276
+rect 49 136 63 236
+rect 95 136 117 236
+rect 49 96 117 136
+rect 143 236 219 276
+rect 143 136 165 236
+rect 197 136 219 236
+rect 143 96 219 136
+rect 245 236 321 276
+rect 245 136 267 236
+rect 299 136 321 236
+rect 245 96 321 136
+rect 347 236 423 276
+rect 347 136 369 236
+rect 401 136 423 236
+rect 347 96 423 136
+rect 449 236 525 276
+rect 449 136 471 236
+rect 503 136 525 236
+rect 449 96 525 136
+rect 551 236 627 276
+rect 551 136 573 236
+rect 605 136 627 236
+rect 551 96 627 136
+rect 653 236 729 276
+rect 653 136 675 236
+rect 707 136 729 236
+rect 653 96 729 136
+rect 755 236 831 276
+rect 755 136 777 236
+rect 809 136 831 236
+rect 755 96 831 136
+rect 857 236 933 276
+rect 857 136 879 236
+rect 911 136 933 236
+rect 857 96 933 136
+rect 959 236 1035 276
+rect 959 136 981 236
+rect 1013 136 1035 236
+rect 959 96 1035 136
+rect 1061 236 1129 276
+rect 1061 136 1083 236
+rect 1115 136 1129 236
+rect 1061 96 1129 136
+rect 1171 236 1239 276
+rect 1171 136 1185 236
+rect 1217 136 1239 236
+rect 1171 96 1239 136
+rect 1265 236 1341 276
+rect 1265 136 1287 236
+rect 1319 136 1341 236
+rect 1265 96 1341 136
+rect 1367 236 1435 276
+rect 1367 136 1389 236
+rect 1421 136 1435 236
+rect 1367 96 1435 136
+rect 1477 220 1545 244
+rect 1477 120 1491 220
+rect 1523 120 1545 220
+rect 1477 96 1545 120
+rect 1571 96 1607 244
+rect 1633 220 1709 244
+rect 1633 120 1655 220
+rect 1687 120 1709 220
+rect 1633 96 1709 120
+rect 1735 220 1803 244
+rect 1735 120 1757 220
+rect 1789 156 1803 220
+rect 1971 220 2101 244
+rect 1971 156 1985 220
+rect 1789 120 1817 156
+rect 1735 96 1817 120
+rect 1843 142 1931 156
+rect 1843 110 1871 142
+rect 1903 110 1931 142
+rect 1843 96 1931 110
+rect 1957 120 1985 156
+rect 2017 120 2101 220
+rect 1957 96 2101 120
+rect 2127 220 2195 244
+rect 2127 120 2149 220
+rect 2181 120 2195 220
+rect 2345 220 2413 244
+rect 2345 156 2359 220
+rect 2127 96 2195 120
+rect 2237 142 2305 156
+rect 2237 110 2251 142
+rect 2283 110 2305 142
+rect 2237 96 2305 110
+rect 2331 120 2359 156
+rect 2391 120 2413 220
+rect 2331 96 2413 120
+rect 2439 220 2507 244
+rect 2439 120 2461 220
+rect 2493 120 2507 220
+rect 2439 96 2507 120
 << pdiff >>
-rect 2392 660 2470 684
-rect 968 646 1036 660
-rect 968 614 982 646
-rect 1014 614 1036 646
-rect 968 600 1036 614
-rect 1062 646 1130 660
-rect 1062 614 1084 646
-rect 1116 614 1130 646
-rect 1062 600 1130 614
-rect 1172 646 1240 660
-rect 1172 614 1186 646
-rect 1218 614 1240 646
-rect 1172 600 1240 614
-rect 1266 646 1342 660
-rect 1266 614 1288 646
-rect 1320 614 1342 646
-rect 1266 600 1342 614
-rect 1368 646 1436 660
-rect 1368 614 1390 646
-rect 1422 614 1436 646
-rect 1368 600 1436 614
-rect 1744 646 1818 660
-rect 1744 614 1758 646
-rect 1790 616 1818 646
-rect 1844 646 1932 660
-rect 1844 616 1872 646
-rect 1790 614 1804 616
-rect 1744 600 1804 614
-rect 1858 614 1872 616
-rect 1904 616 1932 646
-rect 1958 646 2032 660
-rect 1958 616 1986 646
-rect 1904 614 1918 616
-rect 1858 600 1918 614
-rect 1972 614 1986 616
-rect 2018 614 2032 646
-rect 1972 600 2032 614
-rect 2176 646 2244 660
-rect 2176 614 2190 646
-rect 2222 614 2244 646
-rect 2176 600 2244 614
-rect 2270 632 2352 660
-rect 2270 600 2298 632
-rect 2284 464 2298 600
-rect 2330 464 2352 632
-rect 2284 436 2352 464
-rect 2378 632 2470 660
-rect 2378 464 2400 632
-rect 2432 464 2470 632
-rect 2378 436 2470 464
-rect 2392 412 2470 436
+rect 2453 660 2566 684
+rect 967 646 1035 660
+rect 967 614 981 646
+rect 1013 614 1035 646
+rect 967 600 1035 614
+rect 1061 646 1129 660
+rect 1061 614 1083 646
+rect 1115 614 1129 646
+rect 1061 600 1129 614
+rect 1171 646 1239 660
+rect 1171 614 1185 646
+rect 1217 614 1239 646
+rect 1171 600 1239 614
+rect 1265 646 1341 660
+rect 1265 614 1287 646
+rect 1319 614 1341 646
+rect 1265 600 1341 614
+rect 1367 646 1435 660
+rect 1367 614 1389 646
+rect 1421 614 1435 646
+rect 1367 600 1435 614
+rect 1743 646 1817 660
+rect 1743 614 1757 646
+rect 1789 616 1817 646
+rect 1843 646 1931 660
+rect 1843 616 1871 646
+rect 1789 614 1803 616
+rect 1743 600 1803 614
+rect 1857 614 1871 616
+rect 1903 616 1931 646
+rect 1957 626 2039 660
+rect 1957 616 1985 626
+rect 1903 614 1917 616
+rect 1857 600 1917 614
+rect 1971 594 1985 616
+rect 2017 594 2039 626
+rect 1971 560 2039 594
+rect 2065 560 2101 660
+rect 2127 626 2195 660
+rect 2127 594 2149 626
+rect 2181 594 2195 626
+rect 2237 646 2305 660
+rect 2237 614 2251 646
+rect 2283 614 2305 646
+rect 2237 600 2305 614
+rect 2331 632 2413 660
+rect 2331 600 2359 632
+rect 2127 560 2195 594
+rect 2345 464 2359 600
+rect 2391 464 2413 632
+rect 2345 436 2413 464
+rect 2439 632 2566 660
+rect 2439 464 2461 632
+rect 2493 464 2566 632
+rect 2439 436 2566 464
+rect 2453 412 2566 436
 << ndiffc >>
-rect 64 136 96 236
-rect 166 136 198 236
-rect 268 136 300 236
-rect 370 136 402 236
-rect 472 136 504 236
-rect 574 136 606 236
-rect 676 136 708 236
-rect 778 136 810 236
-rect 880 136 912 236
-rect 982 136 1014 236
-rect 1084 136 1116 236
-rect 1186 136 1218 236
-rect 1288 136 1320 236
-rect 1390 136 1422 236
-rect 1492 120 1524 220
-rect 1656 120 1688 220
-rect 1758 120 1790 220
-rect 1872 110 1904 142
-rect 1986 120 2018 220
-rect 2088 120 2120 220
-rect 2190 110 2222 142
-rect 2298 120 2330 220
-rect 2400 120 2432 220
+rect 63 136 95 236
+rect 165 136 197 236
+rect 267 136 299 236
+rect 369 136 401 236
+rect 471 136 503 236
+rect 573 136 605 236
+rect 675 136 707 236
+rect 777 136 809 236
+rect 879 136 911 236
+rect 981 136 1013 236
+rect 1083 136 1115 236
+rect 1185 136 1217 236
+rect 1287 136 1319 236
+rect 1389 136 1421 236
+rect 1491 120 1523 220
+rect 1655 120 1687 220
+rect 1757 120 1789 220
+rect 1871 110 1903 142
+rect 1985 120 2017 220
+rect 2149 120 2181 220
+rect 2251 110 2283 142
+rect 2359 120 2391 220
+rect 2461 120 2493 220
 << pdiffc >>
-rect 982 614 1014 646
-rect 1084 614 1116 646
-rect 1186 614 1218 646
-rect 1288 614 1320 646
-rect 1390 614 1422 646
-rect 1758 614 1790 646
-rect 1872 614 1904 646
-rect 1986 614 2018 646
-rect 2190 614 2222 646
-rect 2298 464 2330 632
-rect 2400 464 2432 632
+rect 981 614 1013 646
+rect 1083 614 1115 646
+rect 1185 614 1217 646
+rect 1287 614 1319 646
+rect 1389 614 1421 646
+rect 1757 614 1789 646
+rect 1871 614 1903 646
+rect 1985 594 2017 626
+rect 2149 594 2181 626
+rect 2251 614 2283 646
+rect 2359 464 2391 632
+rect 2461 464 2493 632
 << psubdiff >>
-rect 0 16 2496 30
+rect 0 16 2592 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -249,10 +257,11 @@ rect 2080 -16 2144 16
 rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
-rect 2464 -16 2496 16
-rect 0 -30 2496 -16
+rect 2464 -16 2528 16
+rect 2560 -16 2592 16
+rect 0 -30 2592 -16
 << nsubdiff >>
-rect 0 772 2496 786
+rect 0 772 2592 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -279,8 +288,9 @@ rect 2080 740 2144 772
 rect 2176 740 2240 772
 rect 2272 740 2336 772
 rect 2368 740 2432 772
-rect 2464 740 2496 772
-rect 0 726 2496 740
+rect 2464 740 2528 772
+rect 2560 740 2592 772
+rect 0 726 2592 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -308,6 +318,7 @@ rect 2144 -16 2176 16
 rect 2240 -16 2272 16
 rect 2336 -16 2368 16
 rect 2432 -16 2464 16
+rect 2528 -16 2560 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -335,124 +346,129 @@ rect 2144 740 2176 772
 rect 2240 740 2272 772
 rect 2336 740 2368 772
 rect 2432 740 2464 772
+rect 2528 740 2560 772
 << poly >>
-rect 1036 660 1062 696
-rect 1240 660 1266 696
-rect 1342 660 1368 696
-rect 1818 660 1844 696
-rect 1932 660 1958 696
-rect 2244 660 2270 696
-rect 2352 660 2378 696
-rect 1036 492 1062 600
-rect 996 478 1062 492
-rect 996 446 1010 478
-rect 1042 446 1062 478
-rect 996 432 1062 446
-rect 118 340 960 354
-rect 118 308 574 340
-rect 606 308 960 340
-rect 118 294 960 308
-rect 118 276 144 294
-rect 220 276 246 294
-rect 322 276 348 294
-rect 424 276 450 294
-rect 526 276 552 294
-rect 628 276 654 294
-rect 730 276 756 294
-rect 832 276 858 294
-rect 934 276 960 294
-rect 1036 276 1062 432
-rect 1240 354 1266 600
-rect 1342 354 1368 600
-rect 1608 478 1668 492
-rect 1608 446 1622 478
-rect 1654 446 1668 478
-rect 1608 432 1668 446
-rect 1512 416 1572 430
-rect 1512 384 1526 416
-rect 1558 384 1572 416
-rect 1512 370 1572 384
-rect 1102 340 1266 354
-rect 1102 308 1116 340
-rect 1148 308 1266 340
-rect 1102 294 1266 308
-rect 1308 340 1368 354
-rect 1308 308 1322 340
-rect 1354 308 1368 340
-rect 1308 294 1368 308
-rect 1240 276 1266 294
-rect 1342 276 1368 294
-rect 1546 244 1572 370
-rect 1608 244 1634 432
-rect 1670 340 1736 354
-rect 1670 308 1684 340
-rect 1716 308 1736 340
-rect 1670 294 1736 308
-rect 1710 244 1736 294
-rect 1818 330 1844 616
-rect 1932 430 1958 616
-rect 2244 440 2270 600
-rect 1898 416 1958 430
-rect 1898 384 1912 416
-rect 1944 384 1958 416
-rect 1898 370 1958 384
-rect 1818 316 1878 330
-rect 1818 284 1832 316
-rect 1864 284 1878 316
-rect 1818 270 1878 284
-rect 1818 156 1844 270
-rect 1932 156 1958 370
-rect 2040 426 2100 440
-rect 2040 394 2054 426
-rect 2086 394 2100 426
-rect 2040 380 2100 394
-rect 2210 426 2270 440
-rect 2210 394 2224 426
-rect 2256 394 2270 426
-rect 2210 380 2270 394
-rect 2040 244 2066 380
-rect 2244 156 2270 380
-rect 2352 330 2378 436
-rect 2318 316 2378 330
-rect 2318 284 2332 316
-rect 2364 284 2378 316
-rect 2318 270 2378 284
-rect 2352 244 2378 270
-rect 118 60 144 96
-rect 220 60 246 96
-rect 322 60 348 96
-rect 424 60 450 96
-rect 526 60 552 96
-rect 628 60 654 96
-rect 730 60 756 96
-rect 832 60 858 96
-rect 934 60 960 96
-rect 1036 60 1062 96
-rect 1240 60 1266 96
-rect 1342 60 1368 96
-rect 1546 60 1572 96
-rect 1608 60 1634 96
-rect 1710 60 1736 96
-rect 1818 60 1844 96
-rect 1932 60 1958 96
-rect 2040 60 2066 96
-rect 2244 60 2270 96
-rect 2352 60 2378 96
+rect 1035 660 1061 696
+rect 1239 660 1265 696
+rect 1341 660 1367 696
+rect 1817 660 1843 696
+rect 1931 660 1957 696
+rect 2039 660 2065 696
+rect 2101 660 2127 696
+rect 2305 660 2331 696
+rect 2413 660 2439 696
+rect 1035 492 1061 600
+rect 995 478 1061 492
+rect 995 446 1009 478
+rect 1041 446 1061 478
+rect 995 432 1061 446
+rect 117 340 959 354
+rect 117 308 573 340
+rect 605 308 959 340
+rect 117 294 959 308
+rect 117 276 143 294
+rect 219 276 245 294
+rect 321 276 347 294
+rect 423 276 449 294
+rect 525 276 551 294
+rect 627 276 653 294
+rect 729 276 755 294
+rect 831 276 857 294
+rect 933 276 959 294
+rect 1035 276 1061 432
+rect 1239 354 1265 600
+rect 1341 354 1367 600
+rect 1607 478 1667 492
+rect 1607 446 1621 478
+rect 1653 446 1667 478
+rect 1607 432 1667 446
+rect 1511 416 1571 430
+rect 1511 384 1525 416
+rect 1557 384 1571 416
+rect 1511 370 1571 384
+rect 1101 340 1265 354
+rect 1101 308 1115 340
+rect 1147 308 1265 340
+rect 1101 294 1265 308
+rect 1307 340 1367 354
+rect 1307 308 1321 340
+rect 1353 308 1367 340
+rect 1307 294 1367 308
+rect 1239 276 1265 294
+rect 1341 276 1367 294
+rect 1545 244 1571 370
+rect 1607 244 1633 432
+rect 1669 340 1735 354
+rect 1669 308 1683 340
+rect 1715 308 1735 340
+rect 1669 294 1735 308
+rect 1709 244 1735 294
+rect 1817 330 1843 616
+rect 1931 430 1957 616
+rect 1897 416 1957 430
+rect 2039 416 2065 560
+rect 1897 384 1911 416
+rect 1943 384 2065 416
+rect 2101 440 2127 560
+rect 2305 440 2331 600
+rect 2101 426 2161 440
+rect 2101 394 2115 426
+rect 2147 394 2161 426
+rect 1897 370 1957 384
+rect 1817 316 1877 330
+rect 1817 284 1831 316
+rect 1863 284 1877 316
+rect 1817 270 1877 284
+rect 1817 156 1843 270
+rect 1931 156 1957 370
+rect 2101 380 2161 394
+rect 2271 426 2331 440
+rect 2271 394 2285 426
+rect 2317 394 2331 426
+rect 2271 380 2331 394
+rect 2101 244 2127 380
+rect 2305 156 2331 380
+rect 2413 330 2439 436
+rect 2379 316 2439 330
+rect 2379 284 2393 316
+rect 2425 284 2439 316
+rect 2379 270 2439 284
+rect 2413 244 2439 270
+rect 117 60 143 96
+rect 219 60 245 96
+rect 321 60 347 96
+rect 423 60 449 96
+rect 525 60 551 96
+rect 627 60 653 96
+rect 729 60 755 96
+rect 831 60 857 96
+rect 933 60 959 96
+rect 1035 60 1061 96
+rect 1239 60 1265 96
+rect 1341 60 1367 96
+rect 1545 60 1571 96
+rect 1607 60 1633 96
+rect 1709 60 1735 96
+rect 1817 60 1843 96
+rect 1931 60 1957 96
+rect 2101 60 2127 96
+rect 2305 60 2331 96
+rect 2413 60 2439 96
 << polycont >>
-rect 1010 446 1042 478
-rect 574 308 606 340
-rect 1622 446 1654 478
-rect 1526 384 1558 416
-rect 1116 308 1148 340
-rect 1322 308 1354 340
-rect 1684 308 1716 340
-rect 1912 384 1944 416
-rect 1832 284 1864 316
-rect 2054 394 2086 426
-rect 2224 394 2256 426
-rect 2332 284 2364 316
+rect 1009 446 1041 478
+rect 573 308 605 340
+rect 1621 446 1653 478
+rect 1525 384 1557 416
+rect 1115 308 1147 340
+rect 1321 308 1353 340
+rect 1683 308 1715 340
+rect 1911 384 1943 416
+rect 2115 394 2147 426
+rect 1831 284 1863 316
+rect 2285 394 2317 426
+rect 2393 284 2425 316
 << metal1 >>
-rect 0 772 2496 800
+rect 0 772 2592 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -479,156 +495,159 @@ rect 2080 740 2144 772
 rect 2176 740 2240 772
 rect 2272 740 2336 772
 rect 2368 740 2432 772
-rect 2464 740 2496 772
-rect 0 712 2496 740
-rect 982 646 1014 712
-rect 982 604 1014 614
-rect 1084 646 1116 656
-rect 1005 482 1047 505
-rect 1005 442 1006 482
-rect 1046 442 1047 482
-rect 1005 419 1047 442
-rect 1084 350 1116 614
-rect 1186 646 1218 656
-rect 1084 340 1148 350
-rect 564 308 574 340
-rect 606 308 616 340
-rect 1084 308 1116 340
-rect 64 236 96 246
-rect 166 236 198 246
-rect 64 44 96 136
-rect 161 146 166 183
-rect 268 236 300 246
-rect 198 146 203 183
-rect 161 106 162 146
-rect 202 106 203 146
-rect 161 97 203 106
-rect 370 236 402 246
-rect 268 44 300 136
-rect 365 146 370 183
-rect 472 236 504 246
-rect 402 146 407 183
-rect 365 106 366 146
-rect 406 106 407 146
-rect 365 97 407 106
-rect 574 236 606 308
-rect 1084 298 1148 308
-rect 1186 340 1218 614
-rect 1288 646 1320 712
-rect 1288 604 1320 614
-rect 1390 646 1422 656
-rect 1390 416 1422 614
-rect 1758 646 1790 656
-rect 1617 482 1659 505
-rect 1617 442 1618 482
-rect 1658 442 1659 482
-rect 1617 419 1659 442
-rect 1758 416 1790 614
-rect 1872 646 1904 712
-rect 1872 604 1904 614
-rect 1986 646 2018 656
-rect 1912 416 1944 426
-rect 1390 384 1526 416
-rect 1558 384 1568 416
-rect 1758 384 1912 416
-rect 1322 340 1354 350
-rect 1186 308 1322 340
-rect 472 44 504 136
-rect 569 146 574 183
-rect 676 236 708 246
-rect 606 146 611 183
-rect 569 106 570 146
-rect 610 106 611 146
-rect 569 97 611 106
-rect 778 236 810 246
-rect 676 44 708 136
-rect 773 146 778 183
-rect 880 236 912 246
-rect 810 146 815 183
-rect 773 106 774 146
-rect 814 106 815 146
-rect 773 97 815 106
-rect 982 236 1014 246
-rect 880 44 912 136
-rect 977 146 982 183
-rect 1084 236 1116 298
-rect 1014 146 1019 183
-rect 977 106 978 146
-rect 1018 106 1019 146
-rect 1084 126 1116 136
-rect 1186 236 1218 308
-rect 1322 298 1354 308
-rect 1288 236 1320 246
-rect 1186 126 1218 136
-rect 1283 146 1288 183
-rect 1390 236 1422 384
-rect 1679 344 1721 367
-rect 1679 304 1680 344
-rect 1720 304 1721 344
-rect 1679 281 1721 304
-rect 1320 146 1325 183
-rect 977 97 1019 106
-rect 1283 106 1284 146
-rect 1324 106 1325 146
-rect 1390 126 1422 136
-rect 1492 220 1524 230
-rect 1283 97 1325 106
-rect 1656 220 1688 230
-rect 1492 44 1524 120
-rect 1651 146 1656 183
-rect 1758 220 1790 384
-rect 1912 374 1944 384
-rect 1832 316 1864 326
-rect 1986 316 2018 614
-rect 2185 650 2227 668
-rect 2185 610 2186 650
-rect 2226 610 2227 650
-rect 2185 580 2227 610
-rect 2298 632 2330 712
-rect 2298 454 2330 464
-rect 2400 632 2432 642
-rect 2075 436 2117 439
-rect 2054 430 2117 436
-rect 2054 426 2076 430
-rect 2116 426 2117 430
-rect 2224 426 2256 436
-rect 2116 394 2224 426
-rect 2054 390 2076 394
-rect 2116 390 2117 394
-rect 2054 384 2117 390
-rect 2224 384 2256 394
-rect 2075 381 2117 384
-rect 2332 316 2364 326
-rect 1864 284 2332 316
-rect 1832 274 1864 284
-rect 1688 146 1693 183
-rect 1651 106 1652 146
-rect 1692 106 1693 146
-rect 1986 220 2018 284
-rect 2332 274 2364 284
-rect 1758 110 1790 120
-rect 1872 142 1904 152
-rect 2088 220 2120 230
-rect 1986 110 2018 120
-rect 2083 146 2088 183
-rect 2298 220 2330 230
-rect 2120 146 2125 183
-rect 1651 97 1693 106
-rect 1872 44 1904 110
-rect 2083 106 2084 146
-rect 2124 106 2125 146
-rect 2083 97 2125 106
-rect 2185 146 2227 183
+rect 2464 740 2528 772
+rect 2560 740 2592 772
+rect 0 712 2592 740
+rect 981 646 1013 712
+rect 981 604 1013 614
+rect 1083 646 1115 656
+rect 1004 482 1046 505
+rect 1004 442 1005 482
+rect 1045 442 1046 482
+rect 1004 419 1046 442
+rect 1083 350 1115 614
+rect 1185 646 1217 656
+rect 1083 340 1147 350
+rect 563 308 573 340
+rect 605 308 615 340
+rect 1083 308 1115 340
+rect 63 236 95 246
+rect 165 236 197 246
+rect 63 44 95 136
+rect 160 146 165 183
+rect 267 236 299 246
+rect 197 146 202 183
+rect 160 106 161 146
+rect 201 106 202 146
+rect 160 97 202 106
+rect 369 236 401 246
+rect 267 44 299 136
+rect 364 146 369 183
+rect 471 236 503 246
+rect 401 146 406 183
+rect 364 106 365 146
+rect 405 106 406 146
+rect 364 97 406 106
+rect 573 236 605 308
+rect 1083 298 1147 308
+rect 1185 340 1217 614
+rect 1287 646 1319 712
+rect 1287 604 1319 614
+rect 1389 646 1421 656
+rect 1389 416 1421 614
+rect 1757 646 1789 656
+rect 1616 482 1658 505
+rect 1616 442 1617 482
+rect 1657 442 1658 482
+rect 1616 419 1658 442
+rect 1757 416 1789 614
+rect 1871 646 1903 712
+rect 1871 604 1903 614
+rect 1985 626 2017 636
+rect 1911 416 1943 426
+rect 1389 384 1525 416
+rect 1557 384 1567 416
+rect 1757 384 1911 416
+rect 1321 340 1353 350
+rect 1185 308 1321 340
+rect 471 44 503 136
+rect 568 146 573 183
+rect 675 236 707 246
+rect 605 146 610 183
+rect 568 106 569 146
+rect 609 106 610 146
+rect 568 97 610 106
+rect 777 236 809 246
+rect 675 44 707 136
+rect 772 146 777 183
+rect 879 236 911 246
+rect 809 146 814 183
+rect 772 106 773 146
+rect 813 106 814 146
+rect 772 97 814 106
+rect 981 236 1013 246
+rect 879 44 911 136
+rect 976 146 981 183
+rect 1083 236 1115 298
+rect 1013 146 1018 183
+rect 976 106 977 146
+rect 1017 106 1018 146
+rect 1083 126 1115 136
+rect 1185 236 1217 308
+rect 1321 298 1353 308
+rect 1287 236 1319 246
+rect 1185 126 1217 136
+rect 1282 146 1287 183
+rect 1389 236 1421 384
+rect 1678 344 1720 367
+rect 1678 304 1679 344
+rect 1719 304 1720 344
+rect 1678 281 1720 304
+rect 1319 146 1324 183
+rect 976 97 1018 106
+rect 1282 106 1283 146
+rect 1323 106 1324 146
+rect 1389 126 1421 136
+rect 1491 220 1523 230
+rect 1282 97 1324 106
+rect 1655 220 1687 230
+rect 1491 44 1523 120
+rect 1650 146 1655 183
+rect 1757 220 1789 384
+rect 1911 374 1943 384
+rect 1831 316 1863 326
+rect 1985 316 2017 594
+rect 2149 626 2181 712
+rect 2149 584 2181 594
+rect 2246 650 2288 668
+rect 2246 610 2247 650
+rect 2287 610 2288 650
+rect 2246 580 2288 610
+rect 2359 632 2391 712
+rect 2359 454 2391 464
+rect 2461 632 2493 642
+rect 2136 436 2178 439
+rect 2115 430 2178 436
+rect 2115 426 2137 430
+rect 2177 426 2178 430
+rect 2285 426 2317 436
+rect 2177 394 2285 426
+rect 2115 390 2137 394
+rect 2177 390 2178 394
+rect 2115 384 2178 390
+rect 2285 384 2317 394
+rect 2136 381 2178 384
+rect 2393 316 2425 326
+rect 1863 284 2393 316
+rect 1831 274 1863 284
+rect 1687 146 1692 183
+rect 1650 106 1651 146
+rect 1691 106 1692 146
+rect 1985 220 2017 284
+rect 2393 274 2425 284
+rect 1757 110 1789 120
+rect 1871 142 1903 152
+rect 2149 220 2181 230
+rect 1985 110 2017 120
+rect 2144 146 2149 183
+rect 2359 220 2391 230
+rect 2461 229 2493 464
+rect 2181 146 2186 183
+rect 1650 97 1692 106
+rect 1871 44 1903 110
+rect 2144 106 2145 146
 rect 2185 106 2186 146
-rect 2226 106 2227 146
-rect 2185 97 2227 106
-rect 2298 44 2330 120
-rect 2400 229 2432 464
-rect 2400 220 2469 229
-rect 2468 180 2469 220
-rect 2432 171 2469 180
-rect 2400 110 2432 120
-rect 0 16 2496 44
+rect 2144 97 2186 106
+rect 2246 146 2288 183
+rect 2246 106 2247 146
+rect 2287 106 2288 146
+rect 2246 97 2288 106
+rect 2427 220 2493 229
+rect 2427 180 2428 220
+rect 2427 171 2461 180
+rect 2359 44 2391 120
+rect 2461 110 2493 120
+rect 0 16 2592 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -655,127 +674,129 @@ rect 2080 -16 2144 16
 rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
-rect 2464 -16 2496 16
-rect 0 -44 2496 -16
+rect 2464 -16 2528 16
+rect 2560 -16 2592 16
+rect 0 -44 2592 -16
 << via1 >>
-rect 1006 478 1046 482
-rect 1006 446 1010 478
-rect 1010 446 1042 478
-rect 1042 446 1046 478
-rect 1006 442 1046 446
-rect 162 136 166 146
-rect 166 136 198 146
-rect 198 136 202 146
-rect 162 106 202 136
-rect 366 136 370 146
-rect 370 136 402 146
-rect 402 136 406 146
-rect 366 106 406 136
-rect 1618 478 1658 482
-rect 1618 446 1622 478
-rect 1622 446 1654 478
-rect 1654 446 1658 478
-rect 1618 442 1658 446
-rect 570 136 574 146
-rect 574 136 606 146
-rect 606 136 610 146
-rect 570 106 610 136
-rect 774 136 778 146
-rect 778 136 810 146
-rect 810 136 814 146
-rect 774 106 814 136
-rect 978 136 982 146
-rect 982 136 1014 146
-rect 1014 136 1018 146
-rect 978 106 1018 136
-rect 1680 340 1720 344
-rect 1680 308 1684 340
-rect 1684 308 1716 340
-rect 1716 308 1720 340
-rect 1680 304 1720 308
-rect 1284 136 1288 146
-rect 1288 136 1320 146
-rect 1320 136 1324 146
-rect 1284 106 1324 136
-rect 2186 646 2226 650
-rect 2186 614 2190 646
-rect 2190 614 2222 646
-rect 2222 614 2226 646
-rect 2186 610 2226 614
-rect 2076 426 2116 430
-rect 2076 394 2086 426
-rect 2086 394 2116 426
-rect 2076 390 2116 394
-rect 1652 120 1656 146
-rect 1656 120 1688 146
-rect 1688 120 1692 146
-rect 1652 106 1692 120
-rect 2084 120 2088 146
-rect 2088 120 2120 146
-rect 2120 120 2124 146
-rect 2084 106 2124 120
-rect 2186 142 2226 146
-rect 2186 110 2190 142
-rect 2190 110 2222 142
-rect 2222 110 2226 142
-rect 2186 106 2226 110
-rect 2428 180 2432 220
-rect 2432 180 2468 220
+rect 1005 478 1045 482
+rect 1005 446 1009 478
+rect 1009 446 1041 478
+rect 1041 446 1045 478
+rect 1005 442 1045 446
+rect 161 136 165 146
+rect 165 136 197 146
+rect 197 136 201 146
+rect 161 106 201 136
+rect 365 136 369 146
+rect 369 136 401 146
+rect 401 136 405 146
+rect 365 106 405 136
+rect 1617 478 1657 482
+rect 1617 446 1621 478
+rect 1621 446 1653 478
+rect 1653 446 1657 478
+rect 1617 442 1657 446
+rect 569 136 573 146
+rect 573 136 605 146
+rect 605 136 609 146
+rect 569 106 609 136
+rect 773 136 777 146
+rect 777 136 809 146
+rect 809 136 813 146
+rect 773 106 813 136
+rect 977 136 981 146
+rect 981 136 1013 146
+rect 1013 136 1017 146
+rect 977 106 1017 136
+rect 1679 340 1719 344
+rect 1679 308 1683 340
+rect 1683 308 1715 340
+rect 1715 308 1719 340
+rect 1679 304 1719 308
+rect 1283 136 1287 146
+rect 1287 136 1319 146
+rect 1319 136 1323 146
+rect 1283 106 1323 136
+rect 2247 646 2287 650
+rect 2247 614 2251 646
+rect 2251 614 2283 646
+rect 2283 614 2287 646
+rect 2247 610 2287 614
+rect 2137 426 2177 430
+rect 2137 394 2147 426
+rect 2147 394 2177 426
+rect 2137 390 2177 394
+rect 1651 120 1655 146
+rect 1655 120 1687 146
+rect 1687 120 1691 146
+rect 1651 106 1691 120
+rect 2145 120 2149 146
+rect 2149 120 2181 146
+rect 2181 120 2185 146
+rect 2145 106 2185 120
+rect 2247 142 2287 146
+rect 2247 110 2251 142
+rect 2251 110 2283 142
+rect 2283 110 2287 142
+rect 2247 106 2287 110
+rect 2428 180 2461 220
+rect 2461 180 2468 220
 << metal2 >>
-rect 1006 482 1046 542
-rect 1006 390 1046 442
-rect 1618 482 1658 542
-rect 1618 390 1658 442
+rect 1005 482 1045 542
+rect 1005 390 1045 442
+rect 1617 482 1657 542
+rect 1617 390 1657 442
 rect 2044 430 2084 660
-rect 2186 650 2226 659
-rect 2044 390 2076 430
-rect 2116 390 2125 430
-rect 2186 344 2226 610
-rect 1671 304 1680 344
-rect 1720 304 2226 344
-rect 2186 146 2226 304
-rect 153 106 162 146
-rect 202 106 366 146
-rect 406 106 570 146
-rect 610 106 774 146
-rect 814 106 978 146
-rect 1018 106 1284 146
-rect 1324 106 1333 146
-rect 1643 106 1652 146
-rect 1692 106 2084 146
-rect 2124 106 2133 146
-rect 2186 97 2226 106
+rect 2247 650 2287 659
+rect 2044 390 2137 430
+rect 2177 390 2186 430
+rect 2247 344 2287 610
+rect 1670 304 1679 344
+rect 1719 304 2287 344
+rect 2247 146 2287 304
+rect 152 106 161 146
+rect 201 106 365 146
+rect 405 106 569 146
+rect 609 106 773 146
+rect 813 106 977 146
+rect 1017 106 1283 146
+rect 1323 106 1332 146
+rect 1642 106 1651 146
+rect 1691 106 2145 146
+rect 2185 106 2194 146
+rect 2247 97 2287 106
 rect 2428 220 2468 640
 rect 2428 100 2468 180
 << via2 >>
-rect 1006 442 1046 482
-rect 1618 442 1658 482
+rect 1005 442 1045 482
+rect 1617 442 1657 482
 << metal3 >>
-rect 997 442 1006 482
-rect 1046 442 1618 482
-rect 1658 442 1667 482
+rect 996 442 1005 482
+rect 1045 442 1617 482
+rect 1657 442 1666 482
 << labels >>
-rlabel metal1 1100 540 1100 540 0 C1
-rlabel metal1 1202 540 1202 540 0 C2
-rlabel metal1 1406 540 1406 540 0 CKD
-rlabel metal1 1304 240 1304 240 0 VG
-rlabel ndiffc 1672 180 1672 180 0 P
-rlabel ndiff 1590 156 1590 156 0 N2
-rlabel metal2 2206 520 2206 520 0 DB
-rlabel metal1 1774 540 1774 540 0 X
-rlabel metal1 2002 540 2002 540 0 XB
-rlabel metal3 997 442 1667 482 0 CLK
+rlabel metal1 1099 540 1099 540 0 C1
+rlabel metal1 1201 540 1201 540 0 C2
+rlabel metal1 1405 540 1405 540 0 CKD
+rlabel metal1 1303 240 1303 240 0 VG
+rlabel ndiffc 1671 180 1671 180 0 P
+rlabel ndiff 1589 156 1589 156 0 N2
+rlabel metal2 2267 520 2267 520 0 DB
+rlabel metal1 1773 540 1773 540 0 X
+rlabel metal1 2001 540 2001 540 0 XB
+rlabel metal3 996 442 1666 482 0 CLK
 port 1 nsew clock input
 rlabel metal2 2044 390 2084 660 0 D
 port 2 nsew signal input
 rlabel metal2 2428 100 2468 640 0 Q
 port 3 nsew signal output
-rlabel metal1 0 712 2496 800 0 VDD
+rlabel metal1 0 712 2592 800 0 VDD
 port 4 nsew power bidirectional abutment
-rlabel metal1 0 -44 2496 44 0 VSS
+rlabel metal1 0 -44 2592 44 0 VSS
 port 5 nsew ground bidirectional abutment
+rlabel pdiff 2083 610 2083 610 0 NU
 << properties >>
-string FIXED_BBOX 0 0 2496 756
+string FIXED_BBOX 0 0 2592 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
