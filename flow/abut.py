@@ -13,21 +13,11 @@
 #        rail contacts (centred on the rail, the kit's way): gap D - 0.08 (Cnt.b 0.18 <=> D >= 0.26).
 # Prints `top <name>` and a coverage summary; exit 2 on bad input.
 import sys
+import os
 import klayout.db as db
 
-
-def rd_args():
-    """-rd key=value pairs, from the command line ($PYTHON_EXE) or klayout -rd globals."""
-    a = {}
-    argv = sys.argv[1:]
-    for i, w in enumerate(argv):
-        if w == "-rd" and i + 1 < len(argv) and "=" in argv[i + 1]:
-            k, v = argv[i + 1].split("=", 1)
-            a[k] = v
-    for k in ("cell", "gds", "kit_gds", "height", "site", "out", "shift_x", "shift_y", "probe"):
-        if k not in a and k in globals():
-            a[k] = str(globals()[k])
-    return a
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from rdargs import rd_args  # noqa: E402
 
 
 def die(msg):
@@ -35,7 +25,7 @@ def die(msg):
     sys.exit(2)
 
 
-A = rd_args()
+A = rd_args(("cell", "gds", "kit_gds", "height", "site", "out", "shift_x", "shift_y", "probe"), globals())
 for k in ("cell", "gds", "kit_gds", "height", "site", "out"):
     if k not in A:
         die("missing -rd %s=..." % k)

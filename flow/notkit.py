@@ -6,7 +6,11 @@
 #   equal <ours> <kitcell> <orientation> <alignment>    (a copy: the Tcl driver fails on it)
 #   nearest <ours> <kitcell> <orientation> <xor_um2> <our_area_um2>   (closest kit cell, information)
 import sys
+import os
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+from rdargs import rd_args  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 DBU = 0.001
@@ -17,19 +21,6 @@ ORIENT = {
     "MXR90": db.Trans(db.Trans.R90) * db.Trans(db.Trans.M0),
     "MYR90": db.Trans(db.Trans.R90) * db.Trans(db.Trans.M90),
 }
-
-
-def rd_args():
-    a = {}
-    argv = sys.argv[1:]
-    for i, w in enumerate(argv):
-        if w == "-rd" and i + 1 < len(argv) and "=" in argv[i + 1]:
-            k, v = argv[i + 1].split("=", 1)
-            a[k] = v
-    for k in ("gds", "kit_gds"):
-        if k not in a and k in globals():
-            a[k] = str(globals()[k])
-    return a
 
 
 def shapes(path):
@@ -62,7 +53,7 @@ def layer_box(regs):
     return b
 
 
-A = rd_args()
+A = rd_args(("gds", "kit_gds"), globals())
 if "gds" not in A or "kit_gds" not in A:
     print("notkit.py: needs -rd gds=... -rd kit_gds=...", file=sys.stderr)
     sys.exit(2)
