@@ -712,7 +712,9 @@ proc chardeck::dcap_block {d1s cl step vdd} {
     foreach {v from to} {dh0r a1r a1f dh0f a1f g0a dl0r a2r a2f dl0f a2f a3r dh1f a4f a4r dh1r a4r g1a dl1f a5f a5r dl1r a5r tstop} {
         lappend t " meas tran $v integ i(vd) from=\$&$from to=\$&$to"
     }
-    lappend t " meas tran qa find v(q) at=\$&c1a" " meas tran qb find v(q) at=\$&tstop"
+    # Q at the end is read 50 ps before the stop time: a `find at` on the very last point can miss
+    lappend t " let qbt = tstop - 0.05e-9"
+    lappend t " meas tran qa find v(q) at=\$&c1a" " meas tran qb find v(q) at=\$&qbt"
     lappend t " echo RES dcap \$&ii 0 rise_ck1_q0 \$&dh0r fall_ck1_q0 \$&dh0f rise_ck0_q0 \$&dl0r fall_ck0_q0 \$&dl0f fall_ck1_q1 \$&dh1f rise_ck1_q1 \$&dh1r fall_ck0_q1 \$&dl1f rise_ck0_q1 \$&dl1r q_before \$&qa q_after \$&qb slew \$slew"
     lappend t " destroy all"
     lappend t " let ii = ii + 1"
