@@ -36,3 +36,12 @@ export PDN_TCL = $(WL_SR8)/pdn.tcl
 # right through Metal2..Metal5 via stacks every row, and a pin beside one took the detailed
 # router 27 iterations (2 min) to clear.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
+
+# Hold padding from the finer delay cells: one sg13g2_dlygate4sd3_1 (about 0.6 ns at slow) per
+# stage is too little for the latch's hold and two break setup; the repair then stops short.
+export DONT_USE_CELLS += sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd2_1
+
+# Hold repair aims this far past zero: the flow repairs against its own parasitic estimate, while
+# sign-off timing uses the kit's OpenRCX rules (more wire capacitance), so a repair to zero slack
+# left -0.015 ns at slow after extraction. Setup has about 0.45 ns to spare at slow.
+export HOLD_SLACK_MARGIN = 0.10
