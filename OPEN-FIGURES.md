@@ -9,6 +9,10 @@ Comparison of wl_etl2_1 with sg13g2_dfrbpq_1: the same bench on both (flow/compa
 
 | figure | target (kit register) | today (wl_etl2_1) | why / plan |
 |---|---|---|---|
-| compare.clk_charge_fF | < 4.41 fF | 5.58 fF | CLK drives MP1, MN1 (0.6 um) and MNM1 (0.74 um) plus a 3.2 um Metal3 strap; the R+C extraction adds about 0.8 fF of split-node ground capacitance on CLK that the kit's C-only figure lacks (C-only: 4.72 fF). Plan: narrower MNM1, CLK strap shortened, same extraction for both. |
-| compare.clkq_rise_ps | < 243.6 ps | 254.3 ps | three-NMOS write stack into XB, output inverter at _1 drive. Plan: wider stack, smaller storage load on XB. |
-| compare.clkq_fall_ps | < 249.3 ps | 414 ps | Q falls when XB rises through the weak 0.22 um keeper PMOS (the write only pulls X down). Plan: an output stage that is pulled by the actively written node on both edges. |
+| compare.clk_charge_fF | < 4.41 fF | 5.89 fF | CLK drives MP1, MN1 (0.9 um, sized up for hold) and MNM1 (0.74 um) plus the Metal3 strap; the R+C extraction also adds split-node ground capacitance the kit's C-only figure lacks. Plan: narrower MNM1 and MN1 once the hold is won elsewhere, the same extraction for both cells. |
+| compare.clkq_rise_ps | < 243.6 ps | 278.5 ps | three-NMOS write stack into XB against the keeper, output at _1 drive. Plan: wider stack (costs CLK charge), smaller XB load. |
+| compare.clkq_fall_ps | < 249.3 ps | 323 ps | Q falls when XB rises; the data-gated pull-up (MPUD, MPUX) took it from 414 ps, still behind. Plan: wider pull-up pair. |
+
+Also not better than the kit, though no row is required by the comparison: area (48.99 um2, equal to
+sg13g2_dfrbpq_1: the nine-finger footer that buys the hold time costs five sites) and hold time
+(0.47 ns typ / 0.87 ns slow at the fastest slews, so sr8 needs about four delay cells per stage).

@@ -37,7 +37,9 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
 
     make test
 
-`.ci/run` installs what is missing, checks the tools and runs that test command.
+`.ci/run` installs what is missing, checks the tools and runs that test command. On this 8-core
+machine `make lib` takes about 12 minutes (two characterisation sessions, one per corner, side by
+side) and the tests about 9 more.
 
 ## What each produces
 
@@ -53,6 +55,25 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
   an independent re-simulation bench, the sr8 block, the not-a-kit-cell XOR, the spec test, damaged
   copies that each gate must catch, just-past-limit cases, `nokit`, and the comparison with
   sg13g2_dfrbpq_1. It prints OPEN-FIGURES.md and the closing count.
+
+## The tests (`tests/t_*.tcl`, run four files at a time)
+
+| file | gate | damaged copies and just-past cases that must fail |
+|---|---|---|
+| t_01_nokit | build and tests stop with `nokit` on a missing or unknown kit | PDK_ROOT empty, a fake kit, unset |
+| t_10_drc_cell | run_drc.py (no density, extra rules on) reports 0 items on the cell | a Metal1 gap 0.01 um under M1.b (exactly one item); `--max` one below the count |
+| t_11_lvs_cell | netgen and the kit's KLayout deck both match the hand-written CDL | only contact of a node removed, D and CLK labels swapped, CKD cut, one W off by 0.01 um |
+| t_12_abut | 0 items on arrays built outside Magic: the cell tiled, rows mirrored, kit cells on both sides and across both rails | a kit tie contact 0.01 um inside Cnt.b; our cell moved 0.01 um |
+| t_13_notkit | XOR of Activ, GatPoly, Metal1 against every kit cell in 8 orientations finds no equal or near-equal cell | kit cells renamed and turned; a one-shape 5 nm look-alike |
+| t_14_lef | committed LEF equals the regenerated one; pins inside their shapes and on the template tracks | a pin moved 0.5 um and 0.01 um off its shape; a number changed; SIZE off the site grid |
+| t_15_libcheck | each committed Liberty figure within 1 % or 0.5 ps of the regenerated one; OpenSTA reads it cleanly | CLK->Q halved, hold halved, figures 1.1 % high and low (0.9 % passes), an arc removed |
+| t_20_func | ngspice on the parasitic netlist equals the Verilog model in Icarus for 64 seeded cycles, typ and slow | one expected sample flipped; 63 cycles |
+| t_21_swing | the low-swing node's swing stays under the datasheet bound, typ and slow | bound 10 mV under the measurement; the footer diode bridged (swing and function) |
+| t_30_char | Liberty has the spec's indices, units and worst-case capacitances; Verilog compiles | broken groups, an index 0.1 % off, a negative delay |
+| t_40_resim | a second bench (buffer-driven, its own measurements) agrees with every Liberty entry type | delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, min taken for max, CLK->Q 5.5 % off (4.5 % passes) |
+| t_41_compare | the comparison bench reproduces the kit register's known figures; OPEN-FIGURES.md lists exactly the figures not yet beaten | a missing row, a row for a beaten figure |
+| t_50_block | sr8 routes; setup and hold met at typ and slow with the spec SDC, derates and OpenRCX rules; merged GDS has 0 DRC items and matches LVS | timing 5 ps past zero, a Metal1 sliver, two nets swapped, a port label removed |
+| t_51_spec | the SDC, derates, limits, corner-to-RC pairs and Liberty names in the flow equal the spec | each value kind changed once |
 
 ## Where things are
 
