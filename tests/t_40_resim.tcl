@@ -129,7 +129,9 @@ foreach {arc f} {cell_rise 1.055 cell_rise 0.945 cell_fall 1.055 cell_fall 0.945
     set k [expr {$f * $m / [dict get $libv $arc]}]
     damaged ${arc}_[expr {$f > 1 ? "plus" : "minus"}]5.5pct [ld::scale $text $cell Q rising_edge $arc $k] $arc
 }
-foreach {fr ff} {1.045 0.955 0.955 1.045} {
+# (both arcs moved the same way: moved apart they would swap a rise/fall order the bench measures,
+# which the ordering rule rightly fails once rise and fall differ by a few percent)
+foreach {fr ff} {1.045 1.045 0.955 0.955} {
     set kr [expr {$fr * [dict get $am cell_rise_ns] / [dict get $libv cell_rise]}]
     set kf [expr {$ff * [dict get $am cell_fall_ns] / [dict get $libv cell_fall]}]
     set t2 [ld::scale $text $cell Q rising_edge cell_rise $kr]
