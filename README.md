@@ -39,7 +39,7 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
 
 `.ci/run` installs what is missing, checks the tools and runs that test command. On this 8-core
 machine `make lib` takes about 12 minutes (two characterisation sessions, one per corner, side by
-side) and the tests about 9 more.
+side) and the tests about 6 more; the whole CI run took 18 minutes (1075 s) on a clean clone.
 
 ## What each produces
 
