@@ -20,10 +20,7 @@ if {[catch {array set opt [cmdline::getoptions ::argv $options $usage]} msg]} { 
 if {[llength $::argv] != 1} { wl::die [cmdline::usage $options $usage] }
 set cellname [lindex $::argv 0]
 set k [wl::kit]
-set gds [expr {$opt(gds) ne "" ? [file normalize $opt(gds)] : [wl::view $cellname gds]}]
-if {![file exists $gds]} { wl::die "no GDS $gds (run make export)" }
-set dir [expr {$opt(run_dir) ne "" ? [file normalize $opt(run_dir)] : [wl::rundir abut $cellname]}]
-file mkdir $dir
+lassign [wl::cell_gds_and_dir abut $cellname $opt(gds) $opt(run_dir)] gds dir
 set tpl [wl::template]
 set kitgds [file join $k libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
 set array [file join $dir abut_$cellname.gds]

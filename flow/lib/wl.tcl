@@ -155,3 +155,13 @@ proc wl::view {cellname kind} {
         default { error "unknown view kind $kind" }
     }
 }
+
+# The GDS a per-cell check reads (--gds, else the cell's exported view) and its run folder
+# (--run_dir, else build/<check>/<cell>); stops with a clear message when the GDS is missing.
+proc wl::cell_gds_and_dir {check cellname gds_opt dir_opt} {
+    set gds [expr {$gds_opt ne "" ? [file normalize $gds_opt] : [wl::view $cellname gds]}]
+    if {![file exists $gds]} { wl::die "no GDS $gds (run make export)" }
+    set dir [expr {$dir_opt ne "" ? [file normalize $dir_opt] : [wl::rundir $check $cellname]}]
+    file mkdir $dir
+    return [list $gds $dir]
+}
