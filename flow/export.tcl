@@ -3,10 +3,11 @@
 #   <cell>.lef        abstract (lef write -nomaster -pinonly): CORE, site and symmetry from the
 #                     template, pin direction/use from cells/<cell>/cell.tcl, rails as abutment pins
 #   <cell>.lvs.spice  extracted netlist for LVS (ext2spice lvs: no parasitics)
-#   <cell>.pex.spice  extracted netlist with parasitic R (extresist) and C (cthresh 0)
+#   <cell>.pex.spice  netlist of the extraction recipe (spec: extraction recipe; R+C), every figure's
+#   <cell>.alt.spice  the other kind (C only), for the comparison's second table
 #   <cell>.magic_drc.txt  Magic's own DRC (drc(full)) count and reasons
 # Everything a cell needs is in its folder (the .mag and cell.tcl): a new cell is a new folder.
-source [file join [file dirname [info script]] lib wl.tcl]
+source [file join [file dirname [info script]] lib extraction.tcl]
 package require cmdline
 
 set usage "export.tcl <cell>..."
@@ -48,15 +49,6 @@ extract path $out
 extract all
 ext2spice lvs
 ext2spice -o $out/$c.lvs.spice
-# parasitic netlist: resistance networks (extresist) and every capacitance
-extract do resistance
-extract all
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o $out/$c.pex.spice
 quit -noprompt
 }
 
@@ -75,24 +67,6 @@ proc gds_fix_dates {f} {
     }
     set fh [open $f wb]; puts -nonewline $fh $b; close $fh
 }
-# ext2spice lists coupling capacitors in hash order: sort them (and the resistors) by their
-# terminals and renumber, so the parasitic netlist is the same on every run.
-proc spice_sort_rc {f} {
-    set lines [split [wl::readfile $f] \n]
-    foreach kind {C R} {
-        set idx [lsearch -all -regexp $lines "^${kind}\\d+ "]
-        if {![llength $idx]} continue
-        set body [lmap i $idx {
-            lassign [lindex $lines $i] name a b v
-            if {$kind eq "C" && [string compare $a $b] > 0} { lassign [list $b $a] a b }
-            list $a $b $v
-        }]
-        set k 0
-        foreach i $idx e [lsort $body] { lset lines $i "$kind$k [join $e { }]"; incr k }
-    }
-    wl::writefile $f [join $lines \n]
-}
-
 set rc 0
 foreach c $argv {
     set t0 [clock milliseconds]
@@ -112,17 +86,22 @@ foreach c $argv {
     set log [file join $out export.log]
     set mrc [wl::magic $out $sf $log]
     set missing {}
-    foreach kind {gds lef lvs pex} { if {![file exists [wl::view $c $kind]]} { lappend missing $kind } }
+    foreach kind {gds lef lvs} { if {![file exists [wl::view $c $kind]]} { lappend missing $kind } }
     if {$mrc != 0 || [llength $missing]} {
         puts "FAIL export $c: magic exit $mrc, missing [join $missing ,]; see $log"
         set rc 2
         continue
     }
     gds_fix_dates [wl::view $c gds]
-    spice_sort_rc [wl::view $c pex]
+    # the parasitic netlists: the recipe's own Magic session (its technology, flow/lib/extraction.tcl)
+    if {[catch {wl::extract_cell [list "load [file rootname $mag]"] $c $out} msg]} {
+        puts "FAIL export $c: $msg"
+        set rc 2
+        continue
+    }
     set drc [wl::readfile [file join $out $c.magic_drc.txt]]
     regexp {count (\d+)} $drc -> ndrc
-    puts [format "export %s: gds lef lvs pex in %s (%d ms); Magic DRC %d" $c $out \
+    puts [format "export %s: gds lef lvs pex alt in %s (%d ms); Magic DRC %d" $c $out \
               [expr {[clock milliseconds] - $t0}] $ndrc]
 }
 exit $rc

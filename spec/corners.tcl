@@ -7,6 +7,7 @@ set spec [dict create \
     fast {models mos_ff vdd 1.32 temp -40 lib wordlatch_fast_1p32V_m40C rcx ihp-sg13g2.min.magic.rules kitlib sg13g2_stdcell_fast_1p32V_m40C}
   } \
   characterised {typ slow} \
+  extraction {recipe rc other c extresist_tolerance 10 sidewall_scale 0.5} \
   sdc {
     clock_name clk clock_period 2.0
     uncertainty_setup 0.10 uncertainty_hold 0.05
@@ -23,5 +24,9 @@ set spec [dict create \
     time_unit 1ns capacitive_load_unit {1 pf} leakage_power_unit 1pW voltage_unit 1V
   } \
 ]
+# extraction: the kind of Magic netlist (flow/magic/extract.tcl) every figure comes from (Liberty,
+# datasheet, comparison, OPEN-FIGURES): rc = extresist R networks + all capacitance once; the other
+# kind (c = capacitance only) is printed beside it in the comparison; sidewall_scale: the factor on
+# the kit's Magic sidewall coefficients (flow/lib/extraction.tcl, wl::extract_tech, says why).
 # Units: V, C, ns, pF. Liberty index_1 of delay tables is input transition (ns), index_2 load (pF);
 # constraint tables are 4x4 on (related pin transition x constrained pin transition).

@@ -77,6 +77,13 @@ proc wl::rundir {args} {
     return $d
 }
 
+# A folder below an absolute one (a run folder given by the user), made when missing.
+proc wl::rundir_abs {dir args} {
+    set d [file join $dir {*}$args]
+    file mkdir $d
+    return $d
+}
+
 # Run a command, its output to a log file; returns the exit code (never throws on non-zero).
 proc wl::run {log args} {
     set rc [catch {exec -ignorestderr {*}$args >& $log} msg opts]
@@ -150,6 +157,7 @@ proc wl::view {cellname kind} {
         lef  { return [file join $d $cellname.lef] }
         lvs  { return [file join $d $cellname.lvs.spice] }
         pex  { return [file join $d $cellname.pex.spice] }
+        alt  { return [file join $d $cellname.alt.spice] }
         sch  { return [file join $d $cellname.sch.spice] }
         char { return [file join $d char] }
         default { error "unknown view kind $kind" }
@@ -164,4 +172,46 @@ proc wl::cell_gds_and_dir {check cellname gds_opt dir_opt} {
     set dir [expr {$dir_opt ne "" ? [file normalize $dir_opt] : [wl::rundir $check $cellname]}]
     file mkdir $dir
     return [list $gds $dir]
+}
+
+# Run commands side by side, never more at once than `nproc` (each must use one thread). jobs: a
+# list of {key command-list}; each command's output goes to its log file <logdir>/<key>.log.
+# Returns a dict key -> exit code (the order of the jobs is kept).
+proc wl::parallel {jobs logdir {limit 0}} {
+    variable par
+    set n [expr {$limit > 0 ? $limit : [exec nproc]}]
+    array unset par
+    set par(running) 0
+    set queue $jobs
+    set codes {}
+    foreach j $jobs { dict set codes [lindex $j 0] "" }
+    while {[llength $queue] || $par(running)} {
+        while {$par(running) < $n && [llength $queue]} {
+            lassign [lindex $queue 0] key cmd
+            set queue [lrange $queue 1 end]
+            set log [open [file join $logdir $key.log] w]
+            set chan [open "|[list {*}$cmd] 2>@1" r]
+            fconfigure $chan -blocking 0
+            fileevent $chan readable [list wl::parallel_read $key $chan $log]
+            incr par(running)
+        }
+        vwait wl::par(tick)
+        foreach {k c} [array get par code,*] { dict set codes [string range $k 5 end] $c; unset par($k) }
+    }
+    return $codes
+}
+proc wl::parallel_read {key chan log} {
+    variable par
+    puts -nonewline $log [read $chan]
+    if {![eof $chan]} return
+    fconfigure $chan -blocking 1
+    set code 0
+    if {[catch {close $chan} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+    }
+    close $log
+    set par(code,$key) $code
+    incr par(running) -1
+    set par(tick) 1
 }

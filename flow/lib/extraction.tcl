@@ -1,0 +1,234 @@
+# The tclsh side of the extraction recipe (the Magic side is flow/magic/extract.tcl): the Magic
+# lines that extract a loaded cell in both kinds, and the finishing of the netlists Magic writes
+# (deterministic order of R and C cards, a header naming the kind and the recipe, the file names
+# of the views). Used by flow/export.tcl (our cells) and flow/extract.tcl (a cell from a GDS).
+source [file join [file dirname [info script]] wl.tcl]
+package require md5
+
+# {recipe rc other c extresist_tolerance 10}
+proc wl::extraction {} { return [dict get [wl::spec] extraction] }
+
+# The recipe's identity: the Magic procs, the finishing here and the spec's options. Two
+# netlists with the same header line were extracted by the same scripts with the same options.
+proc wl::recipe_id {} {
+    variable root
+    set blob [wl::readfile [file join $root flow magic extract.tcl]]
+    foreach p {extract_lines extract_tech extract_finish rc_with_caps piece sort_rc} {
+        append blob [info args wl::$p] [info body wl::$p]
+    }
+    append blob [wl::extraction]
+    return [string range [string tolower [md5::md5 -hex $blob]] 0 11]
+}
+
+# Magic lines (after the cell is loaded) that write <dir>/<cell>.{c,rc}.spice
+proc wl::extract_lines {cell dir} {
+    variable root
+    set tol [dict get [wl::extraction] extresist_tolerance]
+    return [list "source [file join $root flow magic extract.tcl]" \
+                "wl_extract $cell $dir c $tol" "wl_extract $cell $dir rc $tol"]
+}
+
+# The Magic technology the recipe extracts with: the kit's, every `defaultsidewall` coefficient
+# (same-layer wire-to-wire coupling, aF/um at the spacing plus offset) scaled by the spec's
+# sidewall_scale. Why 0.5: this machine's Magic (8.3.629) applies the full coefficient to each pair
+# of facing edges; Magic from 8.3.679 on and klayout-pex's 2.5D engine apply half of it, and so
+# does the analytic estimate (Sakurai-Tamaru: 1.08 fF for 10 um of Metal1 at 0.18 um, where the
+# full coefficient gives 2.21 fF and half 1.17 fF). Everything else (area, perimeter, overlap
+# capacitance) is the kit's file as installed. Written once per content under build/tech/.
+proc wl::extract_tech {} {
+    set src [file join [wl::kit] libs.tech magic]
+    set scale [dict get [wl::extraction] sidewall_scale]
+    set files [lsort [glob -directory $src ihp-sg13g2*.tech]]
+    set key [string range [string tolower [md5::md5 -hex [join [lmap f $files {wl::readfile $f}]]$scale]] 0 11]
+    set dir [wl::rundir tech $key]
+    set tech [file join $dir ihp-sg13g2.tech]
+    if {[file exists $tech]} { return $tech }
+    foreach f $files {
+        set t [wl::readfile $f]
+        if {[file tail $f] eq "ihp-sg13g2-extract.tech"} {
+            set n 0
+            set t [join [lmap l [split $t \n] {
+                if {[regexp {^(\s*defaultsidewall\s+\S+\s+\S+\s+)(\S+)(\s+\S+\s*)$} $l -> a c b]} {
+                    set l $a[format %.6g [expr {$c * $scale}]]$b; incr n
+                }
+                set l
+            }] \n]
+            if {$n == 0} { error "extract tech: no defaultsidewall line in $f" }
+        }
+        wl::writefile [file join $dir [file tail $f]].tmp $t
+        file rename -force [file join $dir [file tail $f]].tmp [file join $dir [file tail $f]]
+    }
+    return $tech
+}
+
+# After Magic: <dir>/<cell>.pex.spice (the recipe kind) and <dir>/<cell>.alt.spice (the other),
+# each with the header line `* wordlatch extraction: <kind> recipe <id>`. Returns both paths.
+#   c:  Magic's capacitance-only netlist as written.
+#   rc: Magic's extresist netlist (devices on the pieces of split nets, their resistors) with its
+#       capacitors replaced by those of the c netlist, each end on the piece of its net that Magic
+#       gave the largest share. Magic's own capacitors there are wrong (tests/t_17_extract.tcl):
+#       for a labelled net ext2spice keeps the .ext's substrate and coupling capacitors and adds
+#       the rnode capacitance of .res.ext, which extresist made of the net's coupling capacitance
+#       moved to substrate, so every coupling capacitance is counted twice; for an unlabelled net
+#       extresist kills the node, its coupling capacitors and substrate capacitance go, and only
+#       the coupling moved to substrate is left.
+proc wl::extract_finish {cell dir} {
+    set e [wl::extraction]
+    set c [split [wl::readfile [file join $dir $cell.c.spice]] \n]
+    set rc [wl::rc_with_caps [split [wl::readfile [file join $dir $cell.rc.spice]] \n] $c \
+                [file join $dir $cell.res.ext]]
+    set out {}
+    foreach {view kind} [list pex [dict get $e recipe] alt [dict get $e other]] {
+        set lines [wl::sort_rc [expr {$kind eq "c" ? $c : $rc}]]
+        set f [file join $dir $cell.$view.spice]
+        wl::writefile $f [join [linsert $lines 0 [wl::extract_header $kind]] \n]
+        lappend out $f
+    }
+    return $out
+}
+
+# The rc netlist's lines without its C cards, with the c netlist's C cards mapped onto its nodes.
+proc wl::rc_with_caps {rc c resext} {
+    # the nodes of the rc netlist, and Magic's capacitance share of each piece
+    set nodes {}
+    foreach l $rc {
+        # every node an X, R or C card or the .subckt line names (a net may have capacitors only)
+        if {[regexp -nocase {^([XRC]|\.subckt)} $l]} {
+            foreach n [lrange $l 1 end] { if {![string match *=* $n]} { dict set nodes $n 1 } }
+        }
+    }
+    set share {}
+    if {[file exists $resext]} {
+        foreach l [split [wl::readfile $resext] \n] {
+            if {[regexp {^rnode\s+"([^"]+)"\s+\S+\s+(\S+)} $l -> n cap]} { dict set share $n $cap }
+        }
+    }
+    set map {}
+    set out {}
+    foreach l $rc {
+        if {[regexp {^[Cc]} $l]} continue
+        if {[regexp -nocase {^\.ends} $l]} {
+            foreach cl $c {
+                if {![regexp {^[Cc](\S*)\s+(\S+)\s+(\S+)\s+(.*)$} $cl -> id a b rest]} continue
+                lappend out "C$id [wl::piece $a $nodes $share] [wl::piece $b $nodes $share] $rest"
+            }
+        }
+        lappend out $l
+    }
+    return $out
+}
+
+# The node of the rc netlist that stands for net n of the c netlist: n itself when the rc netlist
+# has it, else the piece of n (n without '#', then .tK / .nK) of the largest share.
+proc wl::piece {n nodes share} {
+    if {[dict exists $nodes $n] || $n eq "0"} { return $n }
+    set base [string trimright $n #]
+    set best ""; set bc -1
+    foreach p [lsort -dictionary [dict keys $nodes]] {
+        if {[string first $base. $p] != 0 || ![regexp {^[tn]\d+$} [string range $p [string length $base.] end]]} continue
+        set v [expr {[dict exists $share $p] ? [dict get $share $p] : 0}]
+        if {$v > $bc} { set best $p; set bc $v }
+    }
+    if {$best eq ""} { error "extraction: net $n of the c netlist has no node in the rc netlist" }
+    return $best
+}
+
+proc wl::extract_header {kind} { return "* wordlatch extraction: $kind recipe [wl::recipe_id]" }
+
+# {kind id} from a netlist's header line, or {} when it has none
+proc wl::netlist_extraction {f} {
+    set fh [open $f]; gets $fh l; close $fh
+    if {[regexp {^\* wordlatch extraction: (\S+) recipe (\S+)$} $l -> kind id]} { return [list $kind $id] }
+    return {}
+}
+
+# ext2spice lists coupling capacitors in hash order: sort them (and the resistors) by their
+# terminals and renumber, so the parasitic netlist is the same on every run.
+proc wl::sort_rc {lines} {
+    foreach kind {C R} {
+        set idx [lsearch -all -regexp $lines "^${kind}\\d+ "]
+        if {![llength $idx]} continue
+        set body [lmap i $idx {
+            lassign [lindex $lines $i] name a b v
+            if {$kind eq "C" && [string compare $a $b] > 0} { lassign [list $b $a] a b }
+            list $a $b $v
+        }]
+        set k 0
+        foreach i $idx e [lsort $body] { lset lines $i "$kind$k [join $e { }]"; incr k }
+    }
+    return $lines
+}
+
+# Total capacitance of each net of a Magic netlist (fF): ground plus coupling, summed over the
+# pieces of a split net (NET, NET.t0, NET.n1 ... are one net); a coupling capacitor counts for
+# both of its nets. Returns a dict net -> fF; nets of no capacitor are absent.
+proc wl::net_caps {netlist} {
+    set caps {}
+    foreach l [split [string map {"\n+" " "} [wl::readfile $netlist]] \n] {
+        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} continue
+        set f [wl::spice_value $v]
+        foreach n [list $a $b] {
+            set n [string trimright [regsub {\.[tn]\d+$} $n {}] #]
+            dict set caps $n [expr {([dict exists $caps $n] ? [dict get $caps $n] : 0) + $f * 1e15}]
+        }
+    }
+    return $caps
+}
+
+# A SPICE number with its scale suffix, in SI units.
+proc wl::spice_value {v} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> x s]} { error "not a SPICE number: $v" }
+    set m [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $s]]
+    return [expr {$x * $m}]
+}
+
+# Extract a cell with the recipe: <dir>/<cell>.pex.spice and <dir>/<cell>.alt.spice, as
+# flow/export.tcl makes them for our cells (Magic's raw <cell>.c.spice and <cell>.rc.spice stay
+# beside them). load: Magic lines that load the cell (a .mag, or a GDS read).
+proc wl::extract_cell {load cell dir} {
+    set lines [list "tech load [wl::extract_tech] -noprompt" {*}$load "select top cell" \
+        {*}[wl::extract_lines $cell $dir] "quit -noprompt"]
+    wl::extract_run $cell $dir $lines
+    return [wl::extract_finish $cell $dir]
+}
+proc wl::extract_gds {gds cell dir} {
+    return [wl::extract_cell [list "gds read [file normalize $gds]" "load $cell"] $cell $dir]
+}
+# The kit register as KIT-NOTES measured it (the kit's Magic tech as installed, capacitance only):
+# <dir>/<cell>.kittech.spice, only to show that the comparison bench reproduces KIT-NOTES.
+proc wl::extract_gds_kittech {gds cell dir} {
+    set tol [dict get [wl::extraction] extresist_tolerance]
+    wl::extract_run $cell $dir [list "gds read [file normalize $gds]" "load $cell" "select top cell" \
+        "source [file join $wl::root flow magic extract.tcl]" "wl_extract $cell $dir c $tol" "quit -noprompt"]
+    set f [file join $dir $cell.kittech.spice]
+    wl::writefile $f [join [linsert [wl::sort_rc [split [wl::readfile [file join $dir $cell.c.spice]] \n]] 0 \
+        "* wordlatch extraction: c_kittech recipe [wl::recipe_id]"] \n]
+    return $f
+}
+proc wl::extract_run {cell dir lines} {
+    file mkdir $dir
+    set sf [file join $dir extract.magic.tcl]
+    wl::writefile $sf [join $lines \n]\n
+    set log [file join $dir extract.log]
+    set rc [wl::magic $dir $sf $log]
+    if {$rc != 0} { error "Magic extraction of $cell failed (exit $rc): $log" }
+}
+
+# 1 when every netlist of files has the header of this recipe, all of one kind (kind, when not
+# empty); why_var gets the reason either way.
+proc wl::recipe_same {files kind why_var} {
+    upvar $why_var why
+    set seen {}
+    foreach f $files {
+        if {![file exists $f]} { set why "no netlist $f"; return 0 }
+        set h [wl::netlist_extraction $f]
+        if {![llength $h]} { set why "[file tail $f] has no extraction header (not extracted by the recipe)"; return 0 }
+        lappend seen "[file tail $f]: [lindex $h 0] [lindex $h 1]"
+        lappend kinds [lindex $h 0]; lappend ids [lindex $h 1]
+    }
+    set why [join $seen {; }]
+    if {[llength [lsort -unique $kinds]] != 1} { append why " (kinds differ)"; return 0 }
+    if {$kind ne "" && [lindex $kinds 0] ne $kind} { append why " (kind $kind expected)"; return 0 }
+    if {[lsort -unique $ids] ne [list [wl::recipe_id]]} { append why " (recipe [wl::recipe_id] expected)"; return 0 }
+    return 1
+}
