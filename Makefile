@@ -4,7 +4,7 @@ CELLS   := $(notdir $(patsubst %/cell.tcl,%,$(wildcard cells/*/cell.tcl)))
 CORNERS := typ slow
 TCL     := tclsh
 
-.PHONY: lib test kitcheck export char views promote block clean
+.PHONY: lib test kitcheck export char views promote compare block clean
 
 lib: kitcheck export char views
 
@@ -30,11 +30,16 @@ views: char
 promote: views
 	$(TCL) flow/promote.tcl
 
+# the comparison with the kit register (build/compare/compare.md); exit 1 = a check failed with
+# the report written (the tests say which), so the tests still run; any other failure stops
+compare: export
+	$(TCL) flow/compare.tcl --corner typ --run_dir build/compare || [ $$? -eq 1 ]
+
 # the sr8 block through Yosys + OpenROAD, timing and sign-off
 block: lib
 	$(TCL) flow/block.tcl sr8
 
-test: lib
+test: lib compare
 	$(TCL) tests/run.tcl
 
 clean:

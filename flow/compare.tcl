@@ -1,28 +1,30 @@
-# Compare wl_etl2_1 with the kit register sg13g2_dfrbpq_1 on one bench, same conditions:
-# typ, load 4 x sg13g2_mux4_1 A0 (Liberty 11.13 fF, as a capacitor or as real kit mux4_1
-# instances: --load cap|mux4), 250 MHz, CLK and D driven by kit buffers tuned to ~97 ps slews
-# (20-80 %). The kit cell is extracted here from the kit GDS with batch Magic (R and C).
+# Compare a register of ours (default wl_etl2_1) with the kit register sg13g2_dfrbpq_1 on one
+# bench, same conditions: typ, load 4 x sg13g2_mux4_1 A0 (Liberty 11.13 fF, as a capacitor or as
+# real kit mux4_1 instances: --load cap|mux4), 250 MHz, CLK and D driven by kit buffers tuned to
+# ~97 ps slews (20-80 %). Both cells are extracted by the one recipe of every figure
+# (flow/magic/extract.tcl, spec: extraction): ours by flow/export.tcl, the kit register here from
+# the kit GDS with the same Magic procs and options; flow/recipe_check.tcl must find the same
+# header on both. The first table is the recipe's kind, the second the other kind.
 # Figures: CLK pin charge/VDD, CLK->Q rise/fall, energy per cycle idle / 50 % / 100 % data
-# activity (i() of a supply feeding only the cell, and a second method: a current-controlled
-# integrator in the circuit). Writes <run_dir>/compare.json and compare.md.
-#   tclsh flow/compare.tcl --corner typ [--run_dir build/compare] [--netlist ours.pex.spice]
+# activity (-VDD x integral of i() of a source feeding only the cell; the separate-supply check
+# is flow/energy_xcheck.tcl). The four runs (two cells, two kinds) go side by side.
+# Writes <run_dir>/compare.json and compare.md.
+#   tclsh flow/compare.tcl --corner typ [--run_dir build/compare] [--cell wl_etl2_1]
 source [file join [file dirname [info script]] lib spicebench.tcl]
+source [file join [file dirname [info script]] lib extraction.tcl]
 package require cmdline
 package require json::write
 
 set opts {
     {corner.arg typ "corner"}
     {run_dir.arg "" "run folder (default build/compare)"}
-    {netlist.arg "" "our netlist (default build/cells/wl_etl2_1/wl_etl2_1.pex.spice)"}
+    {cell.arg wl_etl2_1 "our register"}
     {load.arg cap "cap: 11.13 fF capacitor; mux4: 4 kit sg13g2_mux4_1 A0 inputs"}
     {slew.arg 0.097 "target CLK and D slew at the pins, ns (20-80 %)"}
     {step.arg 2 "transient step, ps"}
-    {kit_extract.arg c "c or rc: Magic extraction style of the kit register"}
     {kit_ref.arg "" "KIT-NOTES figures of the kit register to reproduce (default tests/fixtures/kit-notes-register.md)"}
-    {cross.arg 1 "1: also measure both cells in the other's extraction style (kit with extresist, ours capacitance-only from our GDS)"}
     {slew_edge.arg rise "rise: tune the rising slews to the target (the kit buffer falls faster); mean: mean of rise and fall"}
-    {kit_netlist.arg "" "use this netlist of the kit register instead of extracting it (experiments)"}
-    {only.arg "" "kit or ours: measure one cell only (experiments; writes no result files)"}
+    {_measure.arg "" "internal: measure <who> <view> <netlist> and write <run_dir>/<who>.json"}
 }
 set usage "tclsh flow/compare.tcl --corner typ \[options\]"
 if {[catch {array set A [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }
@@ -31,33 +33,9 @@ set cdef [wl::corner $corner]
 set vdd [dict get $cdef vdd]
 set rd [expr {$A(run_dir) eq "" ? [wl::rundir compare] : [file normalize $A(run_dir)]}]
 file mkdir $rd
-set ours [expr {$A(netlist) eq "" ? [wl::view wl_etl2_1 pex] : [file normalize $A(netlist)]}]
-if {![file exists $ours]} { wl::die "no netlist $ours (run make export)" }
 set kitcell sg13g2_dfrbpq_1
 set period 4e-9
 set cload 11.13e-15   ;# 4 x 2.7824 fF, sg13g2_mux4_1 A0 in the kit typ Liberty
-
-# --- the kit register, extracted from the kit GDS (read only; nothing copied into the repo) ---
-# style c: capacitance only (reproduces KIT-NOTES; default). rc: with extresist, as our pex
-# netlist is made; on this Magic extresist adds node-to-substrate capacitance on the split nodes
-# (kit CLK: 0.07 fF in the .ext, 0.44 fF after extresist), so both styles are compared (--cross).
-proc extract_cell {dir gds cell style} {
-    set out [file join $dir $cell.$style.spice]
-    file mkdir $dir
-    set s [list "gds read $gds" "load $cell" "extract path ."]
-    if {$style eq "rc"} {
-        lappend s "extract do resistance" "extract all" "ext2sim labels on" "ext2sim" \
-            "extresist tolerance 10" "extresist all" "ext2spice lvs" "ext2spice cthresh 0" \
-            "ext2spice extresist on"
-    } else {
-        lappend s "extract all" "ext2spice lvs" "ext2spice cthresh 0"
-    }
-    lappend s "ext2spice -o $out" "quit -noprompt"
-    wl::writefile [file join $dir extract.tcl] [join $s \n]\n
-    set rc [wl::magic $dir extract.tcl [file join $dir extract.log]]
-    if {$rc != 0 || ![file exists $out]} { wl::die "Magic extraction of $cell failed: $dir/extract.log" }
-    return $out
-}
 
 # --- one device under test on the bench ---
 # pins: port -> net. Nets: ck, d (pins), q; vdut supplies the cell only.
@@ -91,6 +69,7 @@ proc bench {d tag ckcap dcap pat {meas {}}} {
     global corner vdd period A rd
     set ncyc [llength $pat]
     set lines [sb::head "$tag bench" $corner [list [dict get $d netlist]] [file join $rd drivers.spice]]
+    # each measurement runs in a folder of its own (wl::spicedir writes .spiceinit there)
     set ck "pulse(0 $vdd 1n 50p 50p [expr {$period / 2 - 50e-12}] $period)"
     # D for cycle k is set at the falling edge of cycle k-1
     set times {}; set levels {}
@@ -98,12 +77,9 @@ proc bench {d tag ckcap dcap pat {meas {}}} {
     foreach v $pat { lappend times [expr {[edge $k] - $period / 2}]; lappend levels $v; incr k }
     lappend lines {*}[sb::driven_pin ck $ck $ckcap] {*}[sb::driven_pin d [sb::pwl $times $levels $vdd 50e-12] $dcap]
     lappend lines {*}[dut_lines $d]
-    # second energy method: a current-controlled current source copies the cell's supply
-    # current into a 1 pF integrating capacitor (E = VDD * 1 pF * dV), solved with the circuit
-    lappend lines "Fint 0 eint Vdut -1" "Cint eint 0 1p" "Rint eint 0 1e15" ".ic v(eint)=0"
     lappend lines ".tran [expr {$A(step)}]p [expr {[edge $ncyc] + 0.5e-9}] 0 [expr {$A(step)}]p"
     lappend lines {*}$meas
-    return [sb::run $rd $tag $lines]
+    return [sb::run [wl::rundir_abs $rd $::A_tag] $tag $lines]
 }
 
 # Tune the two slew capacitors so the pin slews (mean of rise and fall) hit the target.
@@ -163,11 +139,10 @@ proc measure {d tag} {
         # cycle k: from 0.5 ns before its D change (falling CLK edge of cycle k-1) for one period
         set t0 [expr {[edge $k0] - $period / 2 - 0.5e-9}]; set t1 [expr {$t0 + $nc * $period}]
         lappend m ".meas tran q_$n integ i(Vdut) from=$t0 to=$t1"
-        lappend m ".meas tran vi0_$n find v(eint) at=$t0" ".meas tran vi1_$n find v(eint) at=$t1"
     }
     set r [bench $d $tag $cck $cd [pattern] $m]
     set out [dict create cell [dict get $d cell] netlist [dict get $d netlist] \
-        clk_slew_cap_fF [expr {$cck * 1e15}] d_slew_cap_fF [expr {$cd * 1e15}]]
+        extraction [wl::netlist_extraction [dict get $d netlist]] clk_slew_cap_fF [expr {$cck * 1e15}] d_slew_cap_fF [expr {$cd * 1e15}]]
     foreach k {ckr ckf dr df} { dict set out slew_${k}_ps [expr {[sb::get $r $k] * 1e12}] }
     dict set out clkq_rise_ps [expr {[sb::get $r tcq_r] * 1e12}]
     dict set out clkq_fall_ps [expr {[sb::get $r tcq_f] * 1e12}]
@@ -176,10 +151,7 @@ proc measure {d tag} {
     foreach w $windows {
         lassign $w n k0 nc
         # the supply delivers -i(Vdut); E = VDD * charge
-        set ea [expr {-[sb::get $r q_$n] * $vdd / $nc * 1e15}]
-        set eb [expr {([sb::get $r vi1_$n] - [sb::get $r vi0_$n]) * 1e-12 * $vdd / $nc * 1e15}]
-        dict set out energy_${n}_fJ $ea
-        dict set out energy_${n}_int_fJ $eb
+        dict set out energy_${n}_fJ [expr {-[sb::get $r q_$n] * $vdd / $nc * 1e15}]
     }
     # energy the D driver spends charging the D pin: C_D VDD^2 per rising D; rising D per cycle
     foreach {n rate} {idle0 0 idle1 0 act100 0.5 act50 0.25} {
@@ -188,26 +160,65 @@ proc measure {d tag} {
     return $out
 }
 
+# --- one measurement, in a process of its own (the parent runs four side by side) ---
+set pins(ours) {CLK ck D d Q q VDD vdut VSS 0}
+set pins(kit) {CLK ck D d Q q VDD vdut VSS 0 RESET_B vdut}
+if {$A(_measure) ne ""} {
+    lassign $A(_measure) who tag netlist
+    set ::A_tag $tag
+    set cellname [expr {$who eq "kit" ? $kitcell : $A(cell)}]
+    set r [measure [dict create cell $cellname netlist $netlist pins $pins($who)] $tag]
+    dict set r pins $pins($who)
+    dict set r netlist_md5 [string tolower [md5::md5 -hex -file $netlist]]
+    wl::writefile [file join $rd $tag.json] $r
+    exit 0
+}
+
 set t0 [clock milliseconds]
 set kitgds [file join [wl::kit] libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
 sb::kit_subckts [file join $rd drivers.spice] {sg13g2_buf_1 sg13g2_mux4_1}
-set kitnet [expr {$A(kit_netlist) ne "" ? [file normalize $A(kit_netlist)] : [extract_cell [file join $rd kitext] $kitgds $kitcell $A(kit_extract)]}]
-set kit [dict create cell $kitcell netlist $kitnet pins {CLK ck D d Q q VDD vdut VSS 0 RESET_B vdut}]
-set our [dict create cell wl_etl2_1 netlist $ours pins {CLK ck D d Q q VDD vdut VSS 0}]
-foreach who {kit ours} {
-    if {$A(only) ne "" && $A(only) ne $who} continue
-    set res($who) [measure [set [expr {$who eq "kit" ? "kit" : "our"}]] $who]
-    puts "$who: [dict map {k v} $res($who) {expr {[string is double $v] ? [format %.4g $v] : $v}}]"
+# both cells by the one recipe: views pex (the recipe's kind) and alt (the other kind)
+if {[catch {wl::extract_gds $kitgds $kitcell [file join $rd kitext]} kitnets]} { wl::die $kitnets }
+set net(kit,pex) [lindex $kitnets 0]; set net(kit,alt) [lindex $kitnets 1]
+# and as KIT-NOTES measured it (the kit's Magic tech as installed, C only): the bench must
+# reproduce those figures before its comparison is trusted
+if {[catch {wl::extract_gds_kittech $kitgds $kitcell [file join $rd kitext_kittech]} net(kit,kittech)]} { wl::die $net(kit,kittech) }
+foreach v {pex alt} {
+    set net(ours,$v) [wl::view $A(cell) $v]
+    if {![file exists $net(ours,$v)]} { wl::die "no netlist $net(ours,$v) (run make export)" }
 }
-if {$A(only) ne ""} exit
-if {$A(cross)} {
-    set kitrc [extract_cell [file join $rd kitext] $kitgds $kitcell rc]
-    set res(kit_rc) [measure [dict replace $kit netlist $kitrc] kit_rc]
-    set ourc [extract_cell [file join $rd ourext] [wl::view wl_etl2_1 gds] wl_etl2_1 c]
-    set res(ours_c) [measure [dict replace $our netlist $ourc] ours_c]
+set ext [wl::extraction]
+set kind(pex) [dict get $ext recipe]; set kind(alt) [dict get $ext other]
+set ok 1
+set same {}
+foreach v {pex alt} {
+    set s [wl::recipe_same [list $net(ours,$v) $net(kit,$v)] $kind($v) why]
+    dict set same $v [dict create kind $kind($v) same $s detail $why]
+    if {!$s} { set ok 0; puts "recipe check ($v): $why" }
+}
+# tags: ours, kit (the recipe's kind), ours_alt, kit_alt (the other kind)
+set jobs {}
+foreach v {pex alt} {
+    foreach who {ours kit} {
+        set tag [expr {$v eq "pex" ? $who : "${who}_alt"}]
+        set cmd [list [info nameofexecutable] [info script] --corner $corner --run_dir $rd --cell $A(cell) \
+            --load $A(load) --slew $A(slew) --step $A(step) --slew_edge $A(slew_edge) \
+            --_measure [list $who $tag $net($who,$v)]]
+        lappend jobs [list $tag $cmd]
+    }
+}
+lappend jobs [list kit_kittech [list [info nameofexecutable] [info script] --corner $corner --run_dir $rd --cell $A(cell) \
+    --load $A(load) --slew $A(slew) --step $A(step) --slew_edge $A(slew_edge) \
+    --_measure [list kit kit_kittech $net(kit,kittech)]]]
+set codes [wl::parallel $jobs [wl::rundir_abs $rd jobs]]
+dict for {tag code} $codes {
+    set jf [file join $rd $tag.json]
+    if {$code != 0 || ![file exists $jf]} { wl::die "compare: the $tag run failed (exit $code): $rd/jobs/$tag.log" }
+    set res($tag) [wl::readfile $jf]
+    puts "$tag: [dict map {k v} $res($tag) {expr {[string is double -strict $v] ? [format %.4g $v] : $v}}]"
 }
 
-# --- figures, kit reproduction, energy methods ---
+# --- figures, kit reproduction, tables ---
 # a cell's figures: CLK charge is the largest over the measured edges (states), idle energy the
 # mean of D=0 and D=1 idle cycles (both kept in the json)
 proc figures {r} {
@@ -230,72 +241,82 @@ set units {clk_charge_fF fF clkq_rise_ps ps clkq_fall_ps ps energy_idle_fJ fJ en
 set titles {clk_charge_fF "CLK pin charge / VDD" clkq_rise_ps "CLK->Q rise" clkq_fall_ps "CLK->Q fall"
     energy_idle_fJ "energy per cycle, idle" energy_act50_fJ "energy per cycle, 50 % data activity"
     energy_act100_fJ "energy per cycle, 100 % data activity"}
-set fo [figures $res(ours)]
-set fk [figures $res(kit)]
+set kindname {rc "R+C (extresist networks, every capacitance once)" c "C only"}
+foreach tag [array names res] { set fig($tag) [figures $res($tag)] }
+
+# the kit register against KIT-NOTES, extracted as KIT-NOTES did (kit tech as installed, C only)
+set ckit kit_kittech
 set reff [expr {$A(kit_ref) eq "" ? [file join $wl::root tests fixtures kit-notes-register.md] : $A(kit_ref)}]
 set ref [kit_reference $reff]
-set ok 1
 set repro {}
 dict for {k v} $ref {
-    set dev [expr {[dict get $fk $k] / $v - 1}]
-    dict set repro $k [dict create notes $v bench [dict get $fk $k] dev_pct [expr {100 * $dev}]]
+    set dev [expr {[dict get $fig($ckit) $k] / $v - 1}]
+    dict set repro $k [dict create notes $v bench [dict get $fig($ckit) $k] dev_pct [expr {100 * $dev}]]
     if {abs($dev) > 0.03} { set ok 0 }
 }
-set methods {}
-set worst 0
-foreach who [lsort [array names res]] {
-    foreach w $windows {
-        set n [lindex $w 0]
-        set a [dict get $res($who) energy_${n}_fJ]; set b [dict get $res($who) energy_${n}_int_fJ]
-        set dev [expr {100 * ($b / $a - 1)}]
-        dict set methods $who $n [dict create integ_i_fJ $a integrator_fJ $b dev_pct $dev]
-        set worst [expr {max($worst, abs($dev))}]
+
+proc table {md_var o k} {
+    upvar $md_var md
+    global fig titles units
+    lappend md "| figure | $o | $k | $o vs $k | better? |" "|---|---|---|---|---|"
+    dict for {n ov} $fig($o) {
+        set kv [dict get $fig($k) $n]
+        lappend md [format "| %s (%s) | %.4g | %.4g | %+.1f %% | %s |" [dict get $titles $n] [dict get $units $n] \
+            $ov $kv [expr {100 * ($ov / $kv - 1)}] [expr {$ov < $kv ? "yes" : "no"}]]
     }
 }
-if {$worst > 1.0} { set ok 0 }
-
 set figs {}
-set md [list "# wl_etl2_1 vs sg13g2_dfrbpq_1 ($corner, [dict get $cdef vdd] V, [dict get $cdef temp] C)" "" \
+dict for {n ov} $fig(ours) {
+    set kv [dict get $fig(kit) $n]
+    lappend figs [json::write object name [json::write string $n] title [json::write string [dict get $titles $n]] \
+        unit [json::write string [dict get $units $n]] ours $ov kit $kv better [expr {$ov < $kv ? "true" : "false"}] \
+        ours_alt [dict get $fig(ours_alt) $n] kit_alt [dict get $fig(kit_alt) $n]]
+}
+set md [list "# $A(cell) vs $kitcell ($corner, [dict get $cdef vdd] V, [dict get $cdef temp] C)" "" \
     "Same bench for both: load [expr {$A(load) eq "cap" ? "11.13 fF capacitor (4 x sg13g2_mux4_1 A0, kit Liberty)" : "4 kit sg13g2_mux4_1 A0 inputs"}], 250 MHz," \
     "CLK and D driven by kit sg13g2_buf_1 with capacitors tuned to [expr {$A(slew) * 1000}] ps [expr {$A(slew_edge) eq "rise" ? "rising" : "mean"}] slews (20-80 %)." \
-    "Energy: supply feeding only the cell (includes charging the load). Lower is better for every figure." \
-    "" "| figure | ours | kit | better? |" "|---|---|---|---|"]
-foreach k [dict keys $fo] {
-    set o [dict get $fo $k]; set kv [dict get $fk $k]
-    set better [expr {$o < $kv}]
-    lappend figs [json::write object name [json::write string $k] title [json::write string [dict get $titles $k]] \
-        unit [json::write string [dict get $units $k]] ours $o kit $kv better [expr {$better ? "true" : "false"}]]
-    lappend md [format "| %s (%s) | %.4g | %.4g | %s |" [dict get $titles $k] [dict get $units $k] $o $kv [expr {$better ? "yes" : "no"}]]
-}
-if {$A(cross)} {
-    set fkr [figures $res(kit_rc)]; set foc [figures $res(ours_c)]
-    lappend md "" "Same extraction style for both (information; the table above is ours as extracted by the flow vs the kit as in KIT-NOTES):" "" \
-        "| figure | ours C only | kit C only | ours R+C (pex) | kit R+C |" "|---|---|---|---|---|"
-    foreach k [dict keys $fo] {
-        lappend md [format "| %s (%s) | %.4g | %.4g | %.4g | %.4g |" [dict get $titles $k] [dict get $units $k] [dict get $foc $k] [dict get $fk $k] [dict get $fo $k] [dict get $fkr $k]]
-    }
-}
+    "Energy: -VDD x the charge of a source feeding only the cell (includes charging the load). Lower is better for every figure." \
+    "" "## Both cells extracted by the recipe: [dict get $kindname $kind(pex)]" "" \
+    "Every figure of the library (Liberty, datasheet, OPEN-FIGURES) comes from this kind. [dict get $same pex detail]." ""]
+table md ours kit
+lappend md "" "## Both cells extracted by the other kind: [dict get $kindname $kind(alt)]" "" \
+    "The same layouts and capacitors without the resistance networks: the difference from the table above is what the wires' resistance does. [dict get $same alt detail]." ""
+table md ours_alt kit_alt
 lappend md "" [format "D driver energy for charging the D pin (C_D VDD^2 per rising D), not in the figures above: ours %.2f / %.2f fJ, kit %.2f / %.2f fJ per cycle at 50 / 100 %% activity." \
     [dict get $res(ours) d_driver_energy_act50_fJ] [dict get $res(ours) d_driver_energy_act100_fJ] [dict get $res(kit) d_driver_energy_act50_fJ] [dict get $res(kit) d_driver_energy_act100_fJ]]
 lappend md "" "D pin charge / VDD (rising D): ours [format %.3g [dict get $res(ours) d_charge_rise_fF]] fF, kit [format %.3g [dict get $res(kit) d_charge_rise_fF]] fF. D drives gates only in both cells (no pass transistor), so the D driver's energy is reported beside the figures, not added to them." \
-    "Second energy method (current-controlled integrator in the circuit) agrees within [format %.3f $worst] %." \
-    "Kit reproduction (KIT-NOTES): [join [lmap {k v} $repro {format "%s %+.2f %%" $k [dict get $v dev_pct]}] {, }]."
+    "" "Kit reproduction (KIT-NOTES: the kit's Magic tech as installed, C only; this bench on the kit register extracted the same way): [join [lmap {k v} $repro {format "%s %+.2f %%" $k [dict get $v dev_pct]}] {, }]."
 proc jdict {d} {
     json::write object {*}[dict map {k v} $d {expr {[string is double -strict $v] ? $v : [json::write string $v]}}]
 }
 proc jnest {d} { json::write object {*}[dict map {k v} $d {jdict $v}] }
-set json [json::write object corner [json::write string $corner] \
-    conditions [json::write object vdd [dict get $cdef vdd] temp [dict get $cdef temp] period_ns [expr {$period * 1e9}] \
-        load [json::write string $A(load)] load_fF [expr {$cload * 1e15}] slew_ps [expr {$A(slew) * 1000}] \
-        slew_edge [json::write string $A(slew_edge)] step_ps $A(step) kit_extract [json::write string $A(kit_extract)]] \
+set wins [lmap w $windows {lassign $w n k0 nc; json::write object name [json::write string $n] first $k0 cycles $nc}]
+set bench [json::write object corner [json::write string $corner] vdd $vdd temp [dict get $cdef temp] \
+    period_ns [expr {$period * 1e9}] first_edge_ns [expr {[edge 0] * 1e9}] step_ps $A(step) \
+    load [json::write string $A(load)] load_fF [expr {$cload * 1e15}] slew_ps [expr {$A(slew) * 1000}] \
+    slew_edge [json::write string $A(slew_edge)] \
+    ck_source [json::write string "pulse(0 $vdd 1n 50p 50p [expr {$period / 2 - 50e-12}] $period)"] \
+    pattern [json::write array {*}[pattern]] \
+    d_change [json::write string "D for cycle k switches at edge(k) - period/2 with 50 ps ramps"] \
+    windows [json::write array {*}$wins] \
+    window_start [json::write string "edge(first) - period/2 - 0.5 ns"] \
+    drivers [json::write string [file join $rd drivers.spice]]]
+set cells {}
+foreach tag [lsort [array names res]] {
+    set r $res($tag)
+    set p [dict get $r pins]; dict unset r pins
+    set e [dict get $r extraction]; dict set r extraction [join $e " "]
+    lappend cells $tag [json::write object {*}[dict map {k v} $r {expr {[string is double -strict $v] ? $v : [json::write string $v]}}] \
+        pins [jdict $p]]
+}
+set json [json::write object corner [json::write string $corner] ok [expr {$ok ? "true" : "false"}] bench $bench \
+    extraction [jnest $same] \
     figures [json::write array {*}$figs] \
     kit_reproduction [jnest $repro] \
-    energy_methods [json::write object {*}[concat {*}[dict values [dict map {w v} $methods {list $w [jnest $v]}]]]] \
-    worst_method_dev_pct $worst \
-    cells [json::write object {*}[concat {*}[lmap w [lsort [array names res]] {list $w [jdict $res($w)]}]]]]
+    cells [json::write object {*}$cells]]
 wl::writefile [file join $rd compare.json] $json\n
 wl::writefile [file join $rd compare.md] [join $md \n]\n
 puts [join $md \n]
 set secs [expr {([clock milliseconds] - $t0) / 1000}]
-wl::verdict compare $ok "kit reproduced within 3 % ([join [lmap {k v} $repro {format "%s %+.2f%%" $k [dict get $v dev_pct]}] {, }]), energy methods within [format %.3f $worst] % (1 % allowed); $secs s"
+wl::verdict compare $ok "both cells by one recipe per table: [expr {[dict get $same pex same] && [dict get $same alt same] ? "yes" : "NO"}]; kit reproduced within 3 % ([join [lmap {k v} $repro {format "%s %+.2f%%" $k [dict get $v dev_pct]}] {, }]); $secs s"
 exit [expr {$ok ? 0 : 1}]

@@ -1,41 +1,61 @@
 # Comparison with the kit register (flow/compare.tcl) and the open-figures consistency check
-# (flow/openfig_check.tcl). Does not fail because ours is worse than the kit; fails when the bench
-# does not reproduce the kit register's KIT-NOTES figures within 3 %, when the two energy methods
-# differ by more than 1 %, when the table is not produced, or when OPEN-FIGURES.md does not hold
-# exactly one row per figure not yet beaten.
+# (flow/openfig_check.tcl). Does not fail because ours is worse than the kit; fails when the two
+# sides of a table were not extracted by one recipe (flow/recipe_check.tcl: header kind and recipe
+# id), when the bench does not reproduce the kit register's KIT-NOTES figures within 3 % (C-only
+# run, as KIT-NOTES), when the tables are not produced, or when OPEN-FIGURES.md does not hold
+# exactly one row per figure not yet beaten. The energy cross-check is tests/t_42_energy_xcheck.tcl.
 source [file join [file dirname [info script]] lib.tcl]
 package require json
 
 set flow [file join $wl::root flow]
-set dir [t::casedir compare bench]
-lassign [t::gate tclsh $flow/compare.tcl --corner typ --run_dir $dir] code out
-t::check compare_runs [expr {$code == 0}] "exit $code; [t::last $out]"
+# the comparison of the build (make compare: build/compare), as the README's test command makes it
+set dir [file join $wl::build compare]
 set jf [file join $dir compare.json]
 if {![file exists $jf]} {
-    t::check compare_json 0 "no $jf"
+    t::check compare_json 0 "no $jf (make compare)"
     exit 0
 }
 set j [json::json2dict [wl::readfile $jf]]
+t::check compare_ok [dict get $j ok] "compare.tcl's own verdict (one recipe per table, kit reproduced)"
 
 # the kit register reproduced within 3 % of each KIT-NOTES figure
 dict for {k v} [dict get $j kit_reproduction] {
     set dev [dict get $v dev_pct]
     t::check kit_repro_$k [expr {abs($dev) <= 3.0}] [format "bench %.4g vs KIT-NOTES %.4g (%+.2f %%, 3 %% allowed)" [dict get $v bench] [dict get $v notes] $dev]
 }
-# energy: integral of the supply current vs the in-circuit integrator, every window, both cells
-dict for {who ws} [dict get $j energy_methods] {
-    dict for {w v} $ws {
-        set dev [dict get $v dev_pct]
-        t::check energy_methods_${who}_$w [expr {abs($dev) <= 1.0}] [format "integ i() %.4g fJ, integrator %.4g fJ (%+.3f %%, 1 %% allowed)" [dict get $v integ_i_fJ] [dict get $v integrator_fJ] $dev]
-    }
+# both sides of each table by one recipe, the recipe's kind first
+source [file join $flow lib extraction.tcl]
+set ext [wl::extraction]
+foreach {v k} [list pex [dict get $ext recipe] alt [dict get $ext other]] {
+    set e [dict get $j extraction $v]
+    t::check compare_one_recipe_$v [expr {[dict get $e same] && [dict get $e kind] eq $k}] "[dict get $e kind]: [dict get $e detail]"
 }
-# the table
+# the tables: the recipe's and the other kind's, one row per figure each
 set md [file join $dir compare.md]
-set rows [expr {[file exists $md] ? [regexp -all -line {^\| [^-].* \| (yes|no) \|$} [wl::readfile $md]] : 0}]
-t::check compare_table [expr {$rows == [llength [dict get $j figures]] && $rows >= 6}] "$rows figure rows in $md"
+set txt [expr {[file exists $md] ? [wl::readfile $md] : ""}]
+set rows [regexp -all -line {^\| [^-|].* \| (yes|no) \|$} $txt]
+set nf [llength [dict get $j figures]]
+t::check compare_tables [expr {$rows == 2 * $nf && $nf >= 6 && [string match "*## Both cells extracted by the recipe*## Both cells extracted by the other kind*" $txt]}] \
+    "$rows figure rows in $md ($nf figures, two tables)"
 foreach f [dict get $j figures] {
-    puts [format "INFO %-18s ours %8.4g  kit %8.4g %s  better: %s" [dict get $f name] [dict get $f ours] [dict get $f kit] [dict get $f unit] [dict get $f better]]
+    puts [format "INFO %-18s ours %8.4g  kit %8.4g %s  better: %s  (other kind: ours %8.4g  kit %8.4g)" [dict get $f name] \
+        [dict get $f ours] [dict get $f kit] [dict get $f unit] [dict get $f better] [dict get $f ours_alt] [dict get $f kit_alt]]
 }
+
+# the recipe check itself: same recipe passes; kinds differ, no header, another recipe fail
+set rc [list [info nameofexecutable] [file join $flow recipe_check.tcl]]
+set kp [file join $dir kitext sg13g2_dfrbpq_1.pex.spice]
+set ka [file join $dir kitext sg13g2_dfrbpq_1.alt.spice]
+set op [wl::view wl_etl2_1 pex]
+set rd [t::casedir compare recipe]
+t::must_pass recipe_same {*}$rc --kind [dict get $ext recipe] $op $kp
+t::must_fail recipe_kinds_differ {*}$rc $op $ka
+t::must_fail recipe_wrong_kind {*}$rc --kind [dict get $ext other] $op $kp
+set lines [split [wl::readfile $kp] \n]
+wl::writefile $rd/noheader.spice [join [lrange $lines 1 end] \n]
+t::must_fail recipe_no_header {*}$rc $op $rd/noheader.spice
+wl::writefile $rd/other.spice [join [lreplace $lines 0 0 [regsub {recipe \S+$} [lindex $lines 0] {recipe 000000000000}]] \n]
+t::must_fail recipe_other_id {*}$rc $op $rd/other.spice
 
 # OPEN-FIGURES.md of the repo against these figures
 t::must_pass openfig_repo tclsh $flow/openfig_check.tcl --json $jf
