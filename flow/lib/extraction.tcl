@@ -177,8 +177,10 @@ proc wl::net_caps {netlist} {
 
 # A SPICE number with its scale suffix, in SI units.
 proc wl::spice_value {v} {
-    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])?$} $v -> x s]} { error "not a SPICE number: $v" }
-    set m [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $s]]
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[afpnumkgt])?$} $v -> x s] || ![string is double -strict $x]} {
+        error "not a SPICE number: $v"
+    }
+    set m [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $s]]
     return [expr {$x * $m}]
 }
 
