@@ -6,7 +6,7 @@
 package require cmdline
 package require json::write
 package require md5
-source [file join [file dirname [info script]] lib wl.tcl]
+source [file join [file dirname [info script]] lib extraction.tcl]
 source [file join [file dirname [info script]] lib chardeck.tcl]
 
 set opts {
@@ -325,6 +325,7 @@ foreach job $jobs {
         cell [jstr $cellname] corner [jstr $corner] models [jstr [dict get $cd models]] \
         vdd [num $vdd] temp [num [dict get $cd temp]] netlist [jstr $nl] \
         netlist_md5 [jstr [string tolower [md5::md5 -hex -file [file join $dir netlist.spice]]]] \
+        extraction [jstr [join [wl::netlist_extraction [file join $dir netlist.spice]] " recipe "]] \
         bench [json::write object \
             stimulus [jstr "driver-shaped edges: the output waveform of a kit $chardeck::driver driving [format %g [expr {$chardeck::drv_cap * 1e15}]] fF (same corner, simulated in the session), normalised and scaled in time so that its 20-80 % transition equals the index ($chardeck::npts points per edge, 0.2 % to 99.5 % of the swing); narrow pulses are the superposition of their two edges"] \
             driver_waveform $shape \

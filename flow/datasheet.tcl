@@ -4,7 +4,7 @@
 # numbers the Liberty carries), the area from the LEF, the picture from the GDS (KLayout).
 package require cmdline
 package require json
-source [file join [file dirname [info script]] lib wl.tcl]
+source [file join [file dirname [info script]] lib extraction.tcl]
 
 set opts {
     {corners.arg "typ slow" "corners (columns)"}
@@ -136,7 +136,14 @@ foreach cellname $cells {
     lappend t "- Leakage: the Liberty's"
     lappend t "  cell_leakage_power is the mean of the 8 (CLK, D, Q) states, each also given with its `when`."
     set r0 [dict get $R [lindex $o(corners) 0]]
-    lappend t "- Netlist: [file tail [dict get $r0 netlist]] (md5 [dict get $r0 netlist_md5])."
+    # the header of the characterised netlist (char.json; older runs: the netlist file itself)
+    set ex [expr {[dict exists $r0 extraction] ? [dict get $r0 extraction] : ""}]
+    if {$ex eq "" && [file exists [dict get $r0 netlist]]} { set ex [join [wl::netlist_extraction [dict get $r0 netlist]] " recipe "] }
+    if {$ex eq ""} { set ex "none (not extracted by the recipe)" }
+    lappend t "- Netlist: [file tail [dict get $r0 netlist]] (md5 [dict get $r0 netlist_md5]), extraction $ex:"
+    lappend t "  the recipe of every figure (spec/corners.tcl, flow/magic/extract.tcl): Magic's extresist"
+    lappend t "  resistance networks with the capacitance of the capacitance-only extraction, each once, on"
+    lappend t "  the kit's Magic technology with its sidewall coupling coefficients halved (README)."
     set notes {}
     foreach corner $o(corners) { foreach n [dict get $R $corner notes] { lappend notes "$corner: $n" } }
     if {[llength $notes]} { lappend t "" "Notes:" {*}[lmap n $notes {format "- %s" $n}] }

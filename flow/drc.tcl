@@ -34,11 +34,19 @@ set stampf [file join $dir drc.stamp]
 set stamp "[md5::md5 -hex -file $gds] $opt(top)"
 set dbs [glob -nocomplain -directory $dir *.lyrdb]
 if {!$opt(reuse) || ![file exists $stampf] || [wl::readfile $stampf] ne $stamp || ![llength $dbs]} {
-    foreach f $dbs { file delete $f }
-    file delete $stampf
-    # run_drc.py exits 1 when it finds violations: the verdict is read from the report
-    wl::run [file join $dir run_drc.log] $py $k/libs.tech/klayout/tech/drc/run_drc.py \
-        --path=$gds --topcell=$opt(top) --run_dir=$dir --no_density --density_thr=2
+    # run_drc.py exits 1 when it finds violations: the verdict is read from the report. A run that
+    # stopped before its closing line (seen once under load: KLayout gone during the second rule
+    # table, a report of the first table only) is not counted: it is run once more, then refused.
+    for {set try 0} {$try < 2} {incr try} {
+        foreach f [glob -nocomplain -directory $dir *.lyrdb] { file delete $f }
+        file delete $stampf
+        set log [file join $dir run_drc.log]
+        set rc [wl::run $log $py $k/libs.tech/klayout/tech/drc/run_drc.py \
+            --path=$gds --topcell=$opt(top) --run_dir=$dir --no_density --density_thr=2]
+        if {[string match "*Total DRC Run time*" [wl::readfile $log]]} break
+        puts stderr "drc: run_drc.py stopped before its end (exit $rc; $log)"
+    }
+    if {$try == 2} { wl::die "drc: run_drc.py did not complete twice (see $log)" }
     set dbs [glob -nocomplain -directory $dir *.lyrdb]
     if {[llength $dbs]} { wl::writefile $stampf $stamp }
 }

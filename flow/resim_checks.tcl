@@ -7,7 +7,9 @@
 #    measured CLK transition and load (bilinear). x2 / x0.5 are +100 % / -50 %. A rise/fall swap
 #    moves each value by the rise-fall difference: caught by the 5 % when they differ by more than
 #    about 10 %; below that the ordering is checked explicitly (sign of lib rise - lib fall must
-#    equal the measured sign whenever the measured difference exceeds max(2 ps, 1 %)).
+#    equal the measured sign whenever the measured difference exceeds max(2 ps, 1 %)), for the
+#    delays also at a second load, where the Liberty's rise and fall differ most (tables that cross
+#    over the loads hide a swap where they are nearly equal).
 #  setup/hold rise/fall_constraint: |lib - meas| <= max(10 %, 15 ps) at the measured CLK and D
 #    transitions (criterion: CLK->Q no more than 10 % above its value with data far from the edge,
 #    Q settles within 10 % of VDD without glitching back). Halving a constraint of more than 30 ps
@@ -71,10 +73,21 @@ foreach {a b} {cell_rise cell_fall rise_transition fall_transition} {
     set ma [dict get $am ${a}_ns]; set mb [dict get $am ${b}_ns]
     set la [dict get $lv $a]; set lb [dict get $lv $b]
     set ord [ordered $la $lb $ma $mb [expr {max(0.002, 0.01 * max($ma, $mb))}]]
+    # delays: the ordering also at the second point (resim_measure.tcl 1b)
+    set ord2 1; set at2txt ""
+    if {$a eq "cell_rise"} {
+        set a2 [dict get $M arc2]
+        set at2 [dict create input_net_transition [dict get $a2 clk_slew_rise_ns] total_output_net_capacitance [dict get $a2 load_pF]]
+        set l2a [tabval $arc cell_rise $at2]; set l2b [tabval $arc cell_fall $at2]
+        set m2a [dict get $a2 cell_rise_ns]; set m2b [dict get $a2 cell_fall_ns]
+        set ord2 [ordered $l2a $l2b $m2a $m2b [expr {max(0.002, 0.01 * max($m2a, $m2b))}]]
+        set at2txt [format "; ordering at load %.4f pF: lib rise/fall %.4f / %.4f ns, measured %.4f / %.4f ns%s" \
+            [dict get $a2 load_pF] $l2a $l2b $m2a $m2b [expr {$ord2 ? "" : " (differs)"}]]
+    }
     foreach n [list $a $b] ln [list $la $lb] mn [list $ma $mb] {
-        set ok [expr {[within $ln $mn 0.05 0.002] && $ord}]
-        check $n $ok [format "lib %.4f ns vs measured %.4f ns (%+.2f %%; max(5 %%, 2 ps)) at CLK %.4f ns, load %.4f pF%s" \
-            $ln $mn [pct $ln $mn] [dict get $am clk_slew_rise_ns] [dict get $am load_pF] [expr {$ord ? "" : "; rise/fall ordering differs from the measurement"}]]
+        set ok [expr {[within $ln $mn 0.05 0.002] && $ord && $ord2}]
+        check $n $ok [format "lib %.4f ns vs measured %.4f ns (%+.2f %%; max(5 %%, 2 ps)) at CLK %.4f ns, load %.4f pF%s%s" \
+            $ln $mn [pct $ln $mn] [dict get $am clk_slew_rise_ns] [dict get $am load_pF] [expr {$ord ? "" : "; rise/fall ordering differs from the measurement"}] $at2txt]
     }
 }
 

@@ -116,6 +116,31 @@ dict set arcm quiet_power_W [expr {$quiet(f) / 0.9e-9}]
 foreach {n nc} {e_idle0 2 e_idle1 2 e_qr 1 e_qf 1} { dict set arcm ${n}_pJ [expr {-[sb::get $r $n] * $vdd / $nc * 1e12}] }
 foreach n {e_drise e_dfall} x {r f} { dict set arcm ${n}_pJ [expr {(-[sb::get $r $n] * $vdd - $quiet($x)) * 1e12}] }
 dict set M arc $arcm
+
+# ---- 1b. the CLK->Q ordering at a second load: where the Liberty's cell_rise and cell_fall differ
+# most (loads midway between neighbouring indices from the 2nd on, the transition of point 1).
+# A cell whose rise and fall delays cross over the loads has them nearly equal somewhere; a swap
+# of the two tables is seen where they differ.
+set cft [lp::table $L [lp::group $arc cell_fall]]
+set i2 [dict get $crt idx2]
+set best -1
+for {set j 1} {$j < [llength $i2] - 1} {incr j} {
+    set at2 [dict create input_net_transition [expr {$s_arc * 1e9}] total_output_net_capacitance \
+        [expr {([lindex $i2 $j] + [lindex $i2 [expr {$j + 1}]]) / 2.0}]]
+    set rr [lp::interp $crt $at2]; set ff [lp::interp $cft $at2]
+    set d [expr {abs($rr - $ff) / min($rr, $ff)}]
+    if {$d > $best} { set best $d; set c_arc2 [expr {[dict get $at2 total_output_net_capacitance] * 1e-12}] }
+}
+set m {}
+lappend m [delay_meas cell_rise ck rise q rise [expr {[ev 4] - 0.1e-9}]]
+lappend m [delay_meas cell_fall ck rise q fall [expr {[ev 7] - 0.1e-9}]]
+lappend m [slew_meas ck_slew_r4 ck rise [expr {[ev 4] - 0.1e-9}]] [slew_meas ck_slew_r7 ck rise [expr {[ev 7] - 0.1e-9}]]
+set r [experiment arc2 $ck_arc $ckev $dcap_arc 0 $dev $c_arc2 [expr {[ev 8]}] [expr {$A(step) * 1e-12}] $m]
+foreach k {cell_rise cell_fall ck_slew_r4 ck_slew_r7} {
+    if {[sb::get $r $k] eq ""} { wl::die "arc2 run: $k not measured (the cell did not switch?)" }
+}
+dict set M arc2 [dict create cell_rise_ns [expr {[sb::get $r cell_rise] * 1e9}] cell_fall_ns [expr {[sb::get $r cell_fall] * 1e9}] \
+    clk_slew_rise_ns [expr {([sb::get $r ck_slew_r4] + [sb::get $r ck_slew_r7]) / 2 / $derate * 1e9}] load_pF [expr {$c_arc2 * 1e12}]]
 puts "measured arc: [dict map {k v} $arcm {format %.5g $v}]"
 
 # ---- 2. setup and hold by bisection (count-limited) ----

@@ -566,7 +566,8 @@ proc chardeck::cons_block {cis cl step vdd} {
 # capture-only criterion would accept clocks on which the delay tables do not hold.
 # The bisection runs on the nominal width (50 % of the rising edge to 50 % of the falling edge);
 # a pulse narrower than its edges is their superposition (it may not reach VDD), and the result
-# is the width at 50 % that the pin saw in the last passing trial. Fail ends: no pulse (width 0).
+# is the width at 50 % that the pin saw in the last passing trial; a trial whose pulse does not
+# cross 50 % counts as failing (it has no width at 50 %). Fail ends: no pulse (width 0).
 proc chardeck::mpw_block {cis cl step dslew vdd} {
     variable recover
     set t {}
@@ -651,6 +652,11 @@ proc chardeck::mpw_block {cis cl step dslew vdd} {
         lappend t "   let ${v}w = ${v}m"
         lappend t "  else"
         lappend t "   if ${v}d > 1.1*${v}ref"
+        lappend t "    let ${v}ok = 0"
+        lappend t "   end"
+        # a dip whose edges superpose short of 50 % has no width at 50 %: it counts as failing
+        # (the cell may still respond to it; the result is then the narrowest pulse crossing 50 %)
+        lappend t "   if ${v}m < 0"
         lappend t "    let ${v}ok = 0"
         lappend t "   end"
         lappend t "   if ${v}ok > 0.5"
