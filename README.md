@@ -41,17 +41,67 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
 machine `make lib` takes about 12 minutes (two characterisation sessions, one per corner, side by
 side) and the tests about 6 more; the whole CI run took 18 minutes (1075 s) on a clean clone.
 
+## The extraction recipe: which netlist the figures come from
+
+Every figure — Liberty, datasheet, the comparison with the kit register, OPEN-FIGURES — comes from
+one netlist per cell, `build/cells/<cell>/<cell>.pex.spice`, made by one recipe (`spec/corners.tcl`,
+key `extraction`; Magic procs in `flow/magic/extract.tcl`, finishing in `flow/lib/extraction.tcl`).
+The comparison extracts the kit's `sg13g2_dfrbpq_1` from the kit GDS with the same procs and options
+(`flow/extract.tcl`), and every netlist carries a header `* wordlatch extraction: <kind> recipe <id>`
+that `flow/recipe_check.tcl` compares on both sides.
+
+The recipe's kind is **R+C**: Magic's `extresist` resistance networks (devices on the pieces of split
+nets, the resistors between them) with the capacitors of Magic's capacitance-only extraction, each
+on the piece of its net that Magic gave the largest share. The other kind, **C only**
+(`<cell>.alt.spice`), carries the same capacitors without the resistors; the comparison prints it as
+a second table, and the difference between the two tables is what the wires' resistance does
+(about 2 ps of CLK->Q on each cell, nothing on charge and energy).
+
+Why not Magic's R+C netlist as written (the first flow's recipe): it counts capacitance wrongly.
+`extresist` gives each piece of a split net (`rnode` in `.res.ext`) a share of the net's *coupling*
+capacitance as capacitance to substrate. For a labelled net, `ext2spice extresist on` keeps the
+`.ext`'s substrate and coupling capacitors and adds those rnode capacitances on top, so every
+coupling capacitance is counted twice, once between the nets and once to ground; for an unlabelled
+net, `extresist` kills the node, its coupling capacitors and its substrate capacitance are dropped,
+and only the coupling moved to ground is left. On the two-piece wire of `tests/t_17_extract.tcl`
+(Metal1 20.75 x 0.20 um, split by extresist, 0.30 um from a second wire) Magic's R+C netlist carries
+5.80 fF on the wire where the C-only netlist carries 3.50 fF: 2.30 fF more, exactly the 2.30 fF
+coupling to the neighbour; an isolated wire beside them carries 1.739 fF in both, equal to its area
+and perimeter times the kit's Metal1 coefficients. On wl_etl2_1 Magic's R+C netlist carried 22.8 fF
+in all against 10.9 fF; with the recipe both kinds carry the same capacitance, net by net.
+
+The recipe extracts with the kit's Magic technology with one change, made by command at build time
+(`wl::extract_tech`, spec key `sidewall_scale`): every `defaultsidewall` coefficient (same-layer
+wire-to-wire coupling) is halved. This machine's Magic (8.3.629) applies the full coefficient to each
+pair of facing edges; Magic from 8.3.679 on and klayout-pex's 2.5D engine apply half of it, and so
+does an analytic estimate: 10 um of Metal1 at 0.18 um spacing couple by 2.21 fF with the full
+coefficient, 1.17 fF with half, 1.08 fF by Sakurai-Tamaru. With the full coefficient Magic and
+klayout-pex disagreed by 15-76 % on 24 of 32 signal nets; everything else they extract (area,
+perimeter, overlap capacitance) agrees within 2 % on test wires. The two-piece wire test checks the
+recipe's coupling against the halved coefficient by hand. The comparison still extracts the kit
+register once more with the kit's technology as installed, to show that its bench reproduces the
+KIT-NOTES figures (which were measured that way) within 3 %.
+
+A second extractor, klayout-pex (2.5D, installed into a venv by `flow/kpex_install.sh`), checks the
+recipe net by net (`flow/xext.tcl`; tolerance 15 % or 0.05 fF, the larger, and its reasons in that
+file).
+
 ## What each produces
 
-- `make lib`: `build/cells/<cell>/` GDS, LEF, LVS netlist, parasitic (R, C) netlist;
+- `make lib`: `build/cells/<cell>/` GDS, LEF, LVS netlist, recipe netlist (`.pex.spice`, R+C) and
+  the other kind (`.alt.spice`, C only);
   `build/cells/<cell>/char/<corner>.json` characterisation; `build/lib/wordlatch_<corner>.lib`;
   `build/verilog/wordlatch.v` (model with a specify block from the Liberty); `build/datasheets/`.
 - `make promote`: copies the regenerated LEF, Liberty, Verilog and datasheets over `views/` (the
   committed views; the tests hold the committed copies to the regenerated ones).
+- `make compare`: the comparison with the kit register, `build/compare/compare.md` (two tables:
+  both cells by the recipe, both by the other kind) and `compare.json` (its figures, the bench,
+  each cell's netlist and md5); `make test` makes it before the tests read it.
 - `make block`: the `sr8` block (8-stage shift register of wl_etl2_1) through Yosys and OpenROAD,
   timing at typ and slow, DRC and LVS of the merged GDS, under `build/block/`.
 - `make test`: DRC of the cell and of abutment arrays with kit cells, LVS (netgen and the kit's
-  KLayout deck), post-layout function, low swing, Liberty and LEF against the committed views,
+  KLayout deck), the extraction recipe (each capacitance once; klayout-pex per net), post-layout
+  function, low swing, Liberty and LEF against the committed views,
   an independent re-simulation bench, the sr8 block, the not-a-kit-cell XOR, the spec test, damaged
   copies that each gate must catch, just-past-limit cases, `nokit`, and the comparison with
   sg13g2_dfrbpq_1. It prints OPEN-FIGURES.md and the closing count.
@@ -67,11 +117,14 @@ side) and the tests about 6 more; the whole CI run took 18 minutes (1075 s) on a
 | t_13_notkit | XOR of Activ, GatPoly, Metal1 against every kit cell in 8 orientations finds no equal or near-equal cell | kit cells renamed and turned; a one-shape 5 nm look-alike |
 | t_14_lef | committed LEF equals the regenerated one; pins inside their shapes and on the template tracks | a pin moved 0.5 um and 0.01 um off its shape; a number changed; SIZE off the site grid |
 | t_15_libcheck | each committed Liberty figure within 1 % or 0.5 ps of the regenerated one; OpenSTA reads it cleanly | CLK->Q halved, hold halved, figures 1.1 % high and low (0.9 % passes), an arc removed |
+| t_16_xext | each signal net's total capacitance within 15 % or 0.05 fF (the larger) of klayout-pex's, nets paired by connectivity, on every cell and sg13g2_dfrbpq_1 | one net 5 % of its limit past the tolerance above and below, on the relative limit and on the floor (5 % inside passes); a device terminal moved to a new net (unpaired) |
+| t_17_extract | the recipe counts each capacitance once: on a two-piece wire of known capacitance, and net by net (R+C = C only) on every cell and the kit register | Magic's own R+C netlist (the coupling counted twice) on the wire, every cell and the kit register; two nets moved 0.15 % up or down (0.09 % passes) |
 | t_20_func | ngspice on the parasitic netlist equals the Verilog model in Icarus for 64 seeded cycles, typ and slow | one expected sample flipped; 63 cycles |
 | t_21_swing | the low-swing node's swing stays under the datasheet bound, typ and slow | bound 10 mV under the measurement; the footer diode bridged (swing and function) |
 | t_30_char | Liberty has the spec's indices, units and worst-case capacitances; Verilog compiles | broken groups, an index 0.1 % off, a negative delay |
 | t_40_resim | a second bench (buffer-driven, its own measurements) agrees with every Liberty entry type | delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, min taken for max, CLK->Q 5.5 % off (4.5 % passes) |
-| t_41_compare | the comparison bench reproduces the kit register's known figures; OPEN-FIGURES.md lists exactly the figures not yet beaten | a missing row, a row for a beaten figure |
+| t_41_compare | both cells of each table extracted by one recipe (header kind and recipe id); the bench reproduces the kit register's known C-only figures within 3 %; OPEN-FIGURES.md lists exactly the figures not yet beaten | a kit netlist of the other kind, of another recipe id, without a header; a missing row, a row for a beaten figure |
+| t_42_energy_xcheck | the comparison's energy per cycle (idle, 50 %, 100 %; both cells, both kinds) within 1 % of a second bench where each cell is fed only from a pre-charged 100 nF capacitor (C/2 (V0^2 - V1^2)) | compare's own deck with the CLK driver on the cell's supply; one window 1.01 % off, above and below (0.99 % passes) |
 | t_50_block | sr8 routes; setup and hold met at typ and slow with the spec SDC, derates and OpenRCX rules; merged GDS has 0 DRC items and matches LVS | timing 5 ps past zero, a Metal1 sliver, two nets swapped, a port label removed |
 | t_51_spec | the SDC, derates, limits, corner-to-RC pairs and Liberty names in the flow equal the spec | each value kind changed once |
 
@@ -83,7 +136,8 @@ side) and the tests about 6 more; the whole CI run took 18 minutes (1075 s) on a
 | `spec/corners.tcl` | corners, block SDC, derates, limits, Liberty indices |
 | `cells/<cell>/` | source `.mag`, hand-written `.cdl`, `cell.tcl` (pins, function, arcs) |
 | `flow/` | one Tcl script per flow stage or check (KLayout Python where KLayout needs it) |
-| `flow/lib/wl.tcl` | shared helpers: paths, the kit check, spec access, tool runs |
+| `flow/lib/wl.tcl` | shared helpers: paths, the kit check, spec access, tool runs, parallel jobs |
+| `flow/magic/extract.tcl`, `flow/lib/extraction.tcl` | the extraction recipe (Magic side, finishing) |
 | `block/sr8/` | the block's Verilog, ORFS config and SDC |
 | `views/` | committed LEF, Liberty, Verilog, datasheets |
 | `tests/` | `t_*.tcl` test files, `cases/` inputs we write, `fixtures/` inputs from elsewhere |

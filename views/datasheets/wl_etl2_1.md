@@ -27,7 +27,7 @@ each rising edge (the delayed clock must recover).
 
 | Pin | Direction | Use | Layer | Capacitance (typ) |
 |---|---|---|---|---|
-| D | input | signal | Metal2 | 5.79 / 5.87 fF (rise / fall, worst case; see below) |
+| D | input | signal | Metal2 | 4.45 / 4.52 fF (rise / fall, worst case; see below) |
 | CLK | input | clock | Metal3 | see below (depends on the stored state and the edge) |
 | Q | output | signal | Metal2 |  |
 | VDD | inout | power | Metal1 |  |
@@ -40,21 +40,21 @@ pulse width at CLK and D transitions 0.0186 ns (20-80 %); pin capacitance at 0.0
 
 | Figure | typ | slow |
 |---|---|---|
-| CLK->Q rise / fall (ps) | 322 / 354 | 500 / 554 |
-| Q transition rise / fall (ps) | 142 / 95 | 224 / 154 |
-| Setup, D rise / fall (ps) | -61 / 39 | -100 / 64 |
-| Hold, D rise / fall (ps) | 431 / 397 | 809 / 767 |
-| Min. pulse width CLK high / low (ps) | 220 / 397 | 355 / 746 |
-| CLK capacitance, Q=0: rise / fall (fF) | 5.61 / 5.59 | 5.36 / 5.36 |
-| CLK capacitance, Q=1: rise / fall (fF) | 5.61 / 5.61 | 5.36 / 5.34 |
-| CLK capacitance, capturing edge Q rises / falls (fF) | 5.85 / 5.93 | 5.59 / 5.67 |
-| D capacitance, CLK low, Q=0: rise / fall (fF) | 4.98 / 4.97 | 4.86 / 4.88 |
-| D capacitance, CLK low, Q=1: rise / fall (fF) | 5.79 / 5.79 | 5.59 / 5.59 |
-| D capacitance, CLK high, Q=0: rise / fall (fF) | 4.99 / 4.96 | 4.91 / 4.90 |
-| D capacitance, CLK high, Q=1: rise / fall (fF) | 5.79 / 5.87 | 5.58 / 5.65 |
-| Energy per cycle, idle (fJ) | 17.71 | 13.91 |
-| Energy per cycle, Q toggling every cycle (fJ) | 65.97 | 52.81 |
-| Leakage, mean of 8 states / worst (pW) | 246 / 279 | 1112 / 1347 |
+| CLK->Q rise / fall (ps) | 289 / 303 | 445 / 470 |
+| Q transition rise / fall (ps) | 129 / 89 | 203 / 146 |
+| Setup, D rise / fall (ps) | -47 / 12 | -74 / 21 |
+| Hold, D rise / fall (ps) | 338 / 330 | 615 / 624 |
+| Min. pulse width CLK high / low (ps) | 186 / 301 | 307 / 571 |
+| CLK capacitance, Q=0: rise / fall (fF) | 4.52 / 4.51 | 4.30 / 4.29 |
+| CLK capacitance, Q=1: rise / fall (fF) | 4.52 / 4.52 | 4.30 / 4.28 |
+| CLK capacitance, capturing edge Q rises / falls (fF) | 4.78 / 4.84 | 4.54 / 4.59 |
+| D capacitance, CLK low, Q=0: rise / fall (fF) | 3.62 / 3.62 | 3.50 / 3.52 |
+| D capacitance, CLK low, Q=1: rise / fall (fF) | 4.45 / 4.44 | 4.23 / 4.25 |
+| D capacitance, CLK high, Q=0: rise / fall (fF) | 3.63 / 3.63 | 3.51 / 3.53 |
+| D capacitance, CLK high, Q=1: rise / fall (fF) | 4.44 / 4.52 | 4.23 / 4.30 |
+| Energy per cycle, idle (fJ) | 14.05 | 11.10 |
+| Energy per cycle, Q toggling every cycle (fJ) | 55.41 | 44.39 |
+| Leakage, mean of 8 states / worst (pW) | 242 / 275 | 1108 / 1343 |
 | Low-swing bound on CKD (V) | 1.00 | 0.88 |
 
 ## Bench and criteria
@@ -69,4 +69,7 @@ pulse width at CLK and D transitions 0.0186 ns (20-80 %); pin capacitance at 0.0
 - Pin capacitance: charge drawn from the pin's source over the edge / VDD. CLK: rising edges that keep Q (Q = 0, 1) and that capture (Q rises, falls), falling edges (Q = 0, 1); the Liberty gives the worst case of each direction. D: edges with CLK low and with CLK high after the window closed, stored Q = 0 and 1; the Liberty gives the worst case of each direction.
 - Leakage: the Liberty's
   cell_leakage_power is the mean of the 8 (CLK, D, Q) states, each also given with its `when`.
-- Netlist: wl_etl2_1.pex.spice (md5 9112bae3d049fbddd279c04f850c76d1).
+- Netlist: wl_etl2_1.pex.spice (md5 55618ab55165e546a948327774f4af71), extraction rc recipe 97f1ac722cf8:
+  the recipe of every figure (spec/corners.tcl, flow/magic/extract.tcl): Magic's extresist
+  resistance networks with the capacitance of the capacitance-only extraction, each once, on
+  the kit's Magic technology with its sidewall coupling coefficients halved (README).
