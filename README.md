@@ -37,9 +37,10 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
 
     make test
 
-`.ci/run` installs what is missing, checks the tools and runs that test command. On this 8-core
-machine `make lib` takes about 12 minutes (two characterisation sessions, one per corner, side by
-side) and the tests about 6 more; the whole CI run took 18 minutes (1075 s) on a clean clone.
+`.ci/run` installs what is missing (klayout-pex into `build/venv-kpex`, about 30 s), checks the
+tools and runs that test command. On this 8-core machine `make lib` takes about 12 minutes (two
+characterisation sessions, one per corner, side by side), `make compare` about 2 (five benches side
+by side) and the tests about 7 more; the whole CI run took 21 minutes (1284 s) on a clean clone.
 
 ## The extraction recipe: which netlist the figures come from
 
@@ -65,10 +66,15 @@ coupling capacitance is counted twice, once between the nets and once to ground;
 net, `extresist` kills the node, its coupling capacitors and its substrate capacitance are dropped,
 and only the coupling moved to ground is left. On the two-piece wire of `tests/t_17_extract.tcl`
 (Metal1 20.75 x 0.20 um, split by extresist, 0.30 um from a second wire) Magic's R+C netlist carries
-5.80 fF on the wire where the C-only netlist carries 3.50 fF: 2.30 fF more, exactly the 2.30 fF
-coupling to the neighbour; an isolated wire beside them carries 1.739 fF in both, equal to its area
-and perimeter times the kit's Metal1 coefficients. On wl_etl2_1 Magic's R+C netlist carried 22.8 fF
-in all against 10.9 fF; with the recipe both kinds carry the same capacitance, net by net.
+3.50 fF on the wire where the C-only netlist carries 2.35 fF: 1.15 fF more, exactly the 1.15 fF
+coupling to the neighbour (5.80 against 3.50 fF, 2.30 fF of coupling, with the kit's technology as
+installed); an isolated wire beside them carries 1.739 fF in both, equal to its area and perimeter
+times the kit's Metal1 coefficients. On wl_etl2_1 Magic's R+C netlist carried 22.8 fF in all against
+10.9 fF C-only; with the recipe both kinds carry the same capacitance, net by net.
+
+The Liberty, the datasheets and the comparison come from the R+C kind because it is the fuller model
+of the same capacitors; the resistances move CLK->Q by about 2 ps (1 %) and nothing else, so the
+choice between the two kinds decides no figure. The capacitance is what decides them.
 
 The recipe extracts with the kit's Magic technology with one change, made by command at build time
 (`wl::extract_tech`, spec key `sidewall_scale`): every `defaultsidewall` coefficient (same-layer
