@@ -53,64 +53,6 @@ foreach o {tol_pct tol_fF} {
 
 namespace eval xext {}
 
-# A SPICE number with an optional scale suffix, in fF.
-proc xext::fF {v} { return [expr {[wl::spice_value $v] * 1e15}] }
-# Net key: the KLayout reader upper-cases names and keeps kpex's escapes (\$12); compare on both,
-# and without Magic's trailing '#' (see xext::base).
-proc xext::key {n} { return [string trimright [string toupper [string map {\\ ""} $n]] #] }
-# The base net of a recipe piece: NET.t0 -> NET; Magic's unlabelled a_1_2# splits into a_1_2.t0 ...
-proc xext::base {n} { return [string trimright [lindex [split $n .] 0] #] }
-# Nodes that are ground but no net of the cell (kpex merges its VSUBS into VSS; Magic's substrate
-# is VSS in our cells): a capacitor to one of these counts for its other end only.
-proc xext::is_gnd {n} { return [expr {[string toupper $n] in {0 GND VSUBS}}] }
-
-# Per-net total capacitance of one netlist's subckt <cell>: dict key -> {name fF}, plus problems
-# (R lines between different nets, which would break the grouping by base name).
-proc xext::totals {file cell} {
-    set lines {}
-    foreach l [split [wl::readfile $file] \n] {
-        if {[string match +* $l] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $l 1 end]"
-        } else { lappend lines $l }
-    }
-    set in 0; set tot {}; set bad {}; set self 0.0
-    foreach l $lines {
-        set w [regexp -all -inline {\S+} $l]
-        if {![llength $w]} continue
-        set c0 [string tolower [lindex $w 0]]
-        if {$c0 eq ".subckt"} { set in [expr {[xext::key [lindex $w 1]] eq [xext::key $cell]}]; set pins [lrange $w 2 end]; continue }
-        if {$c0 in {.ends .end}} { set in 0; continue }
-        if {!$in || [string index $c0 0] eq "*"} continue
-        set nodes {}
-        switch -- [string index $c0 0] {
-            c - r { set nodes [lrange $w 1 2] }
-            x { set nodes [lrange $w 1 end-1]
-                set nodes [lmap n $nodes {expr {[string first = $n] < 0 ? $n : [break]}}]
-                set nodes [lrange $nodes 0 end-1] }
-        }
-        foreach n $nodes {
-            if {[xext::is_gnd $n]} continue
-            set kk [xext::key [xext::base $n]]
-            if {![dict exists $tot $kk]} { dict set tot $kk [list [string map {\\ ""} [xext::base $n]] 0.0] }
-        }
-        if {[string index $c0 0] eq "r"} {
-            lassign $nodes a b
-            if {[xext::key [xext::base $a]] ne [xext::key [xext::base $b]]} { lappend bad "[lindex $w 0] joins $a and $b" }
-        } elseif {[string index $c0 0] eq "c"} {
-            lassign $nodes a b
-            set v [xext::fF [lindex $w 3]]
-            set ka [expr {[xext::is_gnd $a] ? "" : [xext::key [xext::base $a]]}]
-            set kb [expr {[xext::is_gnd $b] ? "" : [xext::key [xext::base $b]]}]
-            if {$ka eq $kb} { set self [expr {$self + $v}]; continue }
-            foreach kk [list $ka $kb] {
-                if {$kk ne ""} { dict set tot $kk [list [lindex [dict get $tot $kk] 0] [expr {[lindex [dict get $tot $kk] 1] + $v}]] }
-            }
-        }
-    }
-    if {![info exists pins]} { wl::die "no subckt $cell in $file" }
-    return [list $tot $bad $self]
-}
-
 # The cell's subckt from a CDL (the kit's holds every stdcell) into the run folder, for kpex.
 proc xext::subckt_cdl {src cell dst} {
     set out {}; set in 0
@@ -166,20 +108,20 @@ package require json
 set P [json::json2dict [wl::readfile $pj]]
 
 # --- totals and the table ---
-lassign [xext::totals $recipe $cell] rtot rbad rself
-lassign [xext::totals $knet $cell] ktot kbad kself
+lassign [wl::net_totals $recipe $cell] rtot rbad rself
+lassign [wl::net_totals $knet $cell] ktot kbad kself
 if {[llength $rbad]} { wl::die "recipe netlist: R lines between different nets: [join $rbad {; }]" }
 set supplies $A(supplies)
 if {$supplies eq "" && $libcell} {
     dict for {p d} [dict get [wl::cell $cell] pins] { if {[dict get $d use] in {power ground}} { lappend supplies $p } }
 }
 if {$supplies eq ""} { set supplies {VDD VSS} }
-set supplies [lmap s $supplies {xext::key $s}]
+set supplies [lmap s $supplies {wl::net_key $s}]
 
 set rows {}; set nbad 0; set problems {}; set rseen {}; set kseen {}
 foreach p [dict get $P pairs] {
     lassign $p a b st
-    set ka [xext::key $a]; set kb [xext::key $b]
+    set ka [wl::net_key $a]; set kb [wl::net_key $b]
     lappend rseen $ka; lappend kseen $kb
     set rn [expr {[dict exists $rtot $ka] ? [lindex [dict get $rtot $ka] 0] : $a}]
     set kn [expr {[dict exists $ktot $kb] ? [lindex [dict get $ktot $kb] 0] : $b}]
@@ -209,8 +151,8 @@ foreach {tot seen side} [list $rtot $rseen recipe $ktot $kseen kpex] {
         if {$kk ni $seen} { lappend problems "$side net [lindex $v 0] ([format %.3f [lindex $v 1]] fF) not paired" }
     }
 }
-foreach n [dict get $P unmatched_a] { if {[xext::key $n] ni [dict keys $rtot]} { lappend problems "recipe net $n not paired" } }
-foreach n [dict get $P unmatched_b] { if {[xext::key $n] ni [dict keys $ktot]} { lappend problems "kpex net $n not paired" } }
+foreach n [dict get $P unmatched_a] { if {[wl::net_key $n] ni [dict keys $rtot]} { lappend problems "recipe net $n not paired" } }
+foreach n [dict get $P unmatched_b] { if {[wl::net_key $n] ni [dict keys $ktot]} { lappend problems "kpex net $n not paired" } }
 if {![dict get $P equivalent]} { lappend problems "the two netlists are not equivalent (devices or nets differ; see $rd/match.log)" }
 
 set rows [lsort -command {apply {{a b} {string compare [dict get $a net] [dict get $b net]}}} $rows]

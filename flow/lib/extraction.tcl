@@ -159,20 +159,71 @@ proc wl::sort_rc {lines} {
     return $lines
 }
 
-# Total capacitance of each net of a Magic netlist (fF): ground plus coupling, summed over the
-# pieces of a split net (NET, NET.t0, NET.n1 ... are one net); a coupling capacitor counts for
-# both of its nets. Returns a dict net -> fF; nets of no capacitor are absent.
-proc wl::net_caps {netlist} {
-    set caps {}
-    foreach l [split [string map {"\n+" " "} [wl::readfile $netlist]] \n] {
-        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} continue
-        set f [wl::spice_value $v]
-        foreach n [list $a $b] {
-            set n [string trimright [regsub {\.[tn]\d+$} $n {}] #]
-            dict set caps $n [expr {([dict exists $caps $n] ? [dict get $caps $n] : 0) + $f * 1e15}]
+# Net key: the KLayout reader upper-cases names and keeps kpex's escapes (\$12); compare on both,
+# and without Magic's trailing '#' (see wl::net_base).
+proc wl::net_key {n} { return [string trimright [string toupper [string map {\\ ""} $n]] #] }
+# The base net of a recipe piece: NET.t0 -> NET; Magic's unlabelled a_1_2# splits into a_1_2.t0 ...
+proc wl::net_base {n} { return [string trimright [lindex [split $n .] 0] #] }
+# Nodes that are ground but no net of the cell (kpex merges its VSUBS into VSS; Magic's substrate
+# is VSS in our cells): a capacitor to one of these counts for its other end only.
+proc wl::is_gnd {n} { return [expr {[string toupper $n] in {0 GND VSUBS}}] }
+
+# Per-net total capacitance of one netlist's subckt <cell> (any subckt when cell is empty): ground
+# plus coupling, summed over the pieces of a split net (NET, NET.t0, NET.n1 ... are one net), a
+# coupling capacitor counting for both its nets. Returns {tot bad self}: tot a dict key -> {name
+# fF} of every net a card names, bad the R cards that join two different nets (they would break the
+# grouping by base name), self the capacitance between pieces of one net (counted for none).
+proc wl::net_totals {file cell} {
+    set lines {}
+    foreach l [split [wl::readfile $file] \n] {
+        if {[string match +* $l] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $l 1 end]"
+        } else { lappend lines $l }
+    }
+    set in 0; set tot {}; set bad {}; set self 0.0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        if {![llength $w]} continue
+        set c0 [string tolower [lindex $w 0]]
+        if {$c0 eq ".subckt"} { set in [expr {$cell eq "" || [wl::net_key [lindex $w 1]] eq [wl::net_key $cell]}]; set pins [lrange $w 2 end]; continue }
+        if {$c0 in {.ends .end}} { set in 0; continue }
+        if {!$in || [string index $c0 0] eq "*"} continue
+        set nodes {}
+        switch -- [string index $c0 0] {
+            c - r { set nodes [lrange $w 1 2] }
+            x { set nodes [lrange $w 1 end-1]
+                set nodes [lmap n $nodes {expr {[string first = $n] < 0 ? $n : [break]}}]
+                set nodes [lrange $nodes 0 end-1] }
+        }
+        foreach n $nodes {
+            if {[wl::is_gnd $n]} continue
+            set kk [wl::net_key [wl::net_base $n]]
+            if {![dict exists $tot $kk]} { dict set tot $kk [list [string map {\\ ""} [wl::net_base $n]] 0.0] }
+        }
+        if {[string index $c0 0] eq "r"} {
+            lassign $nodes a b
+            if {[wl::net_key [wl::net_base $a]] ne [wl::net_key [wl::net_base $b]]} { lappend bad "[lindex $w 0] joins $a and $b" }
+        } elseif {[string index $c0 0] eq "c"} {
+            lassign $nodes a b
+            set v [expr {[wl::spice_value [lindex $w 3]] * 1e15}]
+            set ka [expr {[wl::is_gnd $a] ? "" : [wl::net_key [wl::net_base $a]]}]
+            set kb [expr {[wl::is_gnd $b] ? "" : [wl::net_key [wl::net_base $b]]}]
+            if {$ka eq $kb} { set self [expr {$self + $v}]; continue }
+            foreach kk [list $ka $kb] {
+                if {$kk ne ""} { dict set tot $kk [list [lindex [dict get $tot $kk] 0] [expr {[lindex [dict get $tot $kk] 1] + $v}]] }
+            }
         }
     }
-    return $caps
+    if {![info exists pins]} { wl::die "no subckt $cell in $file" }
+    return [list $tot $bad $self]
+}
+
+# Total capacitance of each net of a netlist (fF): dict name -> fF (wl::net_totals).
+proc wl::net_caps {netlist {cell ""}} {
+    lassign [wl::net_totals $netlist $cell] tot
+    set out {}
+    dict for {k v} $tot { dict set out [lindex $v 0] [lindex $v 1] }
+    return $out
 }
 
 # A SPICE number with its scale suffix, in SI units.
