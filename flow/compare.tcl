@@ -7,7 +7,8 @@
 # header on both. The first table is the recipe's kind, the second the other kind.
 # Figures: CLK pin charge/VDD, CLK->Q rise/fall, energy per cycle idle / 50 % / 100 % data
 # activity (-VDD x integral of i() of a source feeding only the cell; the separate-supply check
-# is flow/energy_xcheck.tcl). The four runs (two cells, two kinds) go side by side.
+# is flow/energy_xcheck.tcl). The five runs (two cells, two kinds, and the kit register as KIT-NOTES
+# extracted it) go side by side.
 # Writes <run_dir>/compare.json and compare.md.
 #   tclsh flow/compare.tcl --corner typ [--run_dir build/compare] [--cell wl_etl2_1]
 source [file join [file dirname [info script]] lib spicebench.tcl]
@@ -65,12 +66,16 @@ set windows {{idle0 2 4} {idle1 8 4} {act100 14 8} {act50 27 8}}
 
 proc edge {k} { global period; expr {1e-9 + $k * $period} }   ;# rising edge at the buffer input
 
+# the CLK buffer's input: a 50 % square wave, first rising edge at 1 ns
+proc ck_source {} { global vdd period; return "pulse(0 $vdd 1n 50p 50p [expr {$period / 2 - 50e-12}] $period)" }
+
+# d: cell, netlist, pins and dir, the measurement's own run folder (wl::spicedir writes .spiceinit
+# there, so side-by-side runs must not share one)
 proc bench {d tag ckcap dcap pat {meas {}}} {
     global corner vdd period A rd
     set ncyc [llength $pat]
     set lines [sb::head "$tag bench" $corner [list [dict get $d netlist]] [file join $rd drivers.spice]]
-    # each measurement runs in a folder of its own (wl::spicedir writes .spiceinit there)
-    set ck "pulse(0 $vdd 1n 50p 50p [expr {$period / 2 - 50e-12}] $period)"
+    set ck [ck_source]
     # D for cycle k is set at the falling edge of cycle k-1
     set times {}; set levels {}
     set k 0
@@ -79,7 +84,7 @@ proc bench {d tag ckcap dcap pat {meas {}}} {
     lappend lines {*}[dut_lines $d]
     lappend lines ".tran [expr {$A(step)}]p [expr {[edge $ncyc] + 0.5e-9}] 0 [expr {$A(step)}]p"
     lappend lines {*}$meas
-    return [sb::run [wl::rundir_abs $rd $::A_tag] $tag $lines]
+    return [sb::run [dict get $d dir] $tag $lines]
 }
 
 # Tune the two slew capacitors so the pin slews (mean of rise and fall) hit the target.
@@ -160,14 +165,13 @@ proc measure {d tag} {
     return $out
 }
 
-# --- one measurement, in a process of its own (the parent runs four side by side) ---
+# --- one measurement, in a process of its own (the parent runs five side by side) ---
 set pins(ours) {CLK ck D d Q q VDD vdut VSS 0}
 set pins(kit) {CLK ck D d Q q VDD vdut VSS 0 RESET_B vdut}
 if {$A(_measure) ne ""} {
     lassign $A(_measure) who tag netlist
-    set ::A_tag $tag
     set cellname [expr {$who eq "kit" ? $kitcell : $A(cell)}]
-    set r [measure [dict create cell $cellname netlist $netlist pins $pins($who)] $tag]
+    set r [measure [dict create cell $cellname netlist $netlist pins $pins($who) dir [wl::rundir_abs $rd $tag]] $tag]
     dict set r pins $pins($who)
     dict set r netlist_md5 [string tolower [md5::md5 -hex -file $netlist]]
     wl::writefile [file join $rd $tag.json] $r
@@ -295,7 +299,7 @@ set bench [json::write object corner [json::write string $corner] vdd $vdd temp 
     period_ns [expr {$period * 1e9}] first_edge_ns [expr {[edge 0] * 1e9}] step_ps $A(step) \
     load [json::write string $A(load)] load_fF [expr {$cload * 1e15}] slew_ps [expr {$A(slew) * 1000}] \
     slew_edge [json::write string $A(slew_edge)] \
-    ck_source [json::write string "pulse(0 $vdd 1n 50p 50p [expr {$period / 2 - 50e-12}] $period)"] \
+    ck_source [json::write string [ck_source]] \
     pattern [json::write array {*}[pattern]] \
     d_change [json::write string "D for cycle k switches at edge(k) - period/2 with 50 ps ramps"] \
     windows [json::write array {*}$wins] \
