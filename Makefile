@@ -1,7 +1,8 @@
 # wordlatch: `make lib` builds every cell's views on the installed kit; `make test` runs the tests.
 # Each stage is one target and one Tcl script under flow/; outputs go to build/ (ignored by git).
 CELLS   := $(notdir $(patsubst %/cell.tcl,%,$(wildcard cells/*/cell.tcl)))
-CORNERS := typ slow
+# the characterised corners of the spec (spec/corners.tcl: characterised)
+CORNERS := $(shell echo 'source spec/corners.tcl; puts [dict get $$spec characterised]' | tclsh)
 TCL     := tclsh
 
 .PHONY: lib test kitcheck export char views promote compare block clean

@@ -1,15 +1,19 @@
 # The block flow (`make block`): a fresh ORFS run (Yosys, floorplan, place, CTS with hold repair,
-# route, fill, GDS merge) of block/<design>/config.mk, then sign-off timing at the characterised
-# corners (flow/block_sta.tcl) and DRC + LVS of the merged GDS (flow/block_signoff.tcl).
+# route, fill, GDS merge) of block/<design>/config.mk, the hold cells the flow inserted per register
+# (flow/block_holdcells.tcl), then sign-off timing at the characterised corners (flow/block_sta.tcl)
+# and DRC + LVS of the merged GDS (flow/block_signoff.tcl).
 #   tclsh flow/block.tcl ?options? design
-# Results under <run>/work (ORFS), <run>/sta, <run>/signoff; exit 0 only when every stage passes.
+# Results under <run>/work (ORFS), <run>/holdcells.json, <run>/sta, <run>/signoff; exit 0 only when
+# every stage passes. The config reads the checkout and the built views through WL_ROOT and
+# WL_BUILD, exported here, so a copy of the block folder runs as well (-config).
 source [file join [file dirname [info script]] lib wl.tcl]
 package require cmdline
 
 set options {
     {config.arg "" "ORFS design config (default block/<design>/config.mk)"}
     {run.arg    "" "run folder (default build/block/<design>)"}
-    {stages.arg "orfs sta signoff" "stages to run, in this order"}
+    {stages.arg "orfs holdcells sta signoff" "stages to run, in this order"}
+    {target.arg "" "ORFS make target (synth floorplan place cts route finish); runs the orfs stage only"}
     {kitonly      "bring-up only: a stand-in block of kit cells, no wordlatch views needed"}
 }
 set usage "?options? design"
@@ -26,7 +30,17 @@ file mkdir $opt(run)
 set run [file normalize $opt(run)]
 set config [file normalize $opt(config)]
 if {![file exists $config]} { wl::die "block: no config $config" }
-set odb [file join $run work results ihp-sg13g2 $design base 6_final.odb]
+set results [file join $run work results ihp-sg13g2 $design base]
+set odb [file join $results 6_final.odb]
+# the result each ORFS target leaves; a target stops the run after the orfs stage
+set products {synth 1_synth.odb floorplan 2_floorplan.odb place 3_place.odb cts 4_cts.odb
+              route 5_route.odb finish 6_final.odb}
+if {$opt(target) ne ""} {
+    if {![dict exists $products $opt(target)]} {
+        wl::die "block: unknown target $opt(target) ([dict keys $products])"
+    }
+    set opt(stages) orfs
+}
 set here [file dirname [file normalize [info script]]]
 set tcl [info nameofexecutable]
 set allok 1
@@ -57,18 +71,32 @@ foreach stage $opt(stages) {
         orfs {
             # always from scratch: the result must follow from the committed inputs alone
             file delete -force [file join $run work]
+            set ::env(WL_ROOT) $wl::root
             set ::env(WL_BUILD) $wl::build
             set ::env(TMPDIR) /tmp
             set log [file join $run orfs.log]
             set rc [wl::run $log make -f [file join $::env(FLOW_HOME) Makefile] \
-                DESIGN_CONFIG=$config WORK_HOME=[file join $run work]]
+                DESIGN_CONFIG=$config WORK_HOME=[file join $run work] {*}$opt(target)]
+            set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
+            if {$opt(target) ne ""} {
+                set product [file join $results [dict get $products $opt(target)]]
+                set ok [expr {$rc == 0 && [file exists $product]}]
+                wl::verdict orfs_$design $ok [format "make %s exit %d, %s %s (%.0f s); log %s" $opt(target) \
+                    $rc [file tail $product] [expr {[file exists $product] ? "written" : "missing"}] $secs $log]
+                if {!$ok} { set allok 0 }
+                break
+            }
             set drt [file join $run work reports ihp-sg13g2 $design base 5_route_drc.rpt]
             set nroute [expr {[file exists $drt] ? [regexp -all {violation type} [wl::readfile $drt]] : -1}]
             set ok [expr {$rc == 0 && [file exists $odb] && $nroute == 0}]
-            set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
             wl::verdict orfs_$design $ok [format "make exit %d, %d detailed-route violations (%.0f s); log %s" \
                 $rc $nroute $secs $log]
             if {!$ok} { set allok 0; break }
+        }
+        holdcells {
+            set rc [child $tcl [file join $here block_holdcells.tcl] -results $results -run $run $design]
+            puts [format "  (holdcells %.0f s)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+            if {$rc != 0} { set allok 0 }
         }
         sta {
             set a [list -odb $odb -run [file join $run sta]]
@@ -82,7 +110,7 @@ foreach stage $opt(stages) {
             puts [format "  (signoff %.0f s)" [expr {([clock milliseconds] - $t0) / 1000.0}]]
             if {$rc != 0} { set allok 0 }
         }
-        default { wl::die "block: unknown stage $stage (orfs sta signoff)" }
+        default { wl::die "block: unknown stage $stage (orfs holdcells sta signoff)" }
     }
 }
 wl::verdict block_$design $allok "stages {$opt(stages)} in $run"

@@ -1,6 +1,6 @@
 # Characterisation driver: one ngspice session per cell and corner (at most --jobs at once), each
 # running the deck of flow/lib/chardeck.tcl; results to build/cells/<cell>/char/<corner>.json.
-#   tclsh flow/char.tcl [--corners "typ slow"] [--netlist file | --view pex|sch] [--steps 9] <cells>
+#   tclsh flow/char.tcl [--corners "typ slow fast"] [--netlist file | --view pex|sch] [--steps 9] <cells>
 # Units in the JSON: ns, pF, pJ (energy per event), pW (leakage), V, C. Tables are lists of rows:
 # row i = index_1 (input / related transition), column j = index_2 (load / constrained transition).
 package require cmdline
@@ -10,11 +10,11 @@ source [file join [file dirname [info script]] lib extraction.tcl]
 source [file join [file dirname [info script]] lib chardeck.tcl]
 
 set opts {
-    {corners.arg "typ slow" "corners from spec/corners.tcl"}
+    {corners.arg ""   "corners from spec/corners.tcl (default: the spec's characterised corners)"}
     {netlist.arg ""   "netlist to characterise (one cell only); default: the --view netlist"}
     {view.arg    pex  "pex (extracted R+C, default) or sch (pre-layout, from the CDL)"}
     {steps.arg   9    "bisection steps per constraint (a count, not a tolerance)"}
-    {jobs.arg    2    "ngspice sessions at once"}
+    {jobs.arg    0    "ngspice sessions at once (0: nproc; each session is one thread)"}
     {out.arg     ""   "output folder (default build/cells/<cell>/char)"}
     {reuse            "do not simulate: re-read the last session's log (same deck)"}
     {blocks.arg  ""   "development only: a subset of the runs (delay cons mpw dcap leak)"}
@@ -25,11 +25,12 @@ set cells $argv
 if {![llength $cells]} { wl::die "usage: $usage" }
 if {$o(netlist) ne "" && [llength $cells] != 1} { wl::die "--netlist takes exactly one cell" }
 if {$o(view) ni {pex sch}} { wl::die "--view is pex or sch" }
-# the machine is shared: never more than 2 sessions at once
-if {![string is integer -strict $o(jobs)] || $o(jobs) < 1 || $o(jobs) > 2} { wl::die "--jobs: 1 or 2" }
+if {![string is integer -strict $o(jobs)] || $o(jobs) < 0} { wl::die "--jobs: a count >= 0 (0: nproc)" }
+if {$o(jobs) == 0 || $o(jobs) > [exec nproc]} { set o(jobs) [exec nproc] }
 if {![string is integer -strict $o(steps)] || $o(steps) < 4} { wl::die "--steps: an integer >= 4" }
 wl::kit
 set spec [wl::spec]
+if {$o(corners) eq ""} { set o(corners) [dict get $spec characterised] }
 foreach c $o(corners) { wl::corner $c }
 set blocks [expr {$o(blocks) eq "" ? {} : [list blocks $o(blocks)]}]
 

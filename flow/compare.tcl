@@ -231,7 +231,14 @@ proc figures {r} {
         clk_charge_fF [tcl::mathfunc::max {*}$ck] \
         clkq_rise_ps [dict get $r clkq_rise_ps] clkq_fall_ps [dict get $r clkq_fall_ps] \
         energy_idle_fJ [expr {([dict get $r energy_idle0_fJ] + [dict get $r energy_idle1_fJ]) / 2}] \
-        energy_act50_fJ [dict get $r energy_act50_fJ] energy_act100_fJ [dict get $r energy_act100_fJ]]
+        energy_act50_fJ [dict get $r energy_act50_fJ] energy_act100_fJ [dict get $r energy_act100_fJ] \
+        d_charge_fF [dict get $r d_charge_rise_fF]]
+}
+# cell area from a LEF's SIZE (um2)
+proc lef_area {lef cell} {
+    set t [wl::readfile $lef]
+    if {![regexp "MACRO $cell\\s.*?SIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $t -> w h]} { wl::die "no SIZE of $cell in $lef" }
+    return [expr {$w * $h}]
 }
 proc kit_reference {f} {
     set t [regsub -all {\s+} [wl::readfile $f] " "]
@@ -241,12 +248,22 @@ proc kit_reference {f} {
     return [dict create clk_charge_fF $c clkq_rise_ps $r clkq_fall_ps $f energy_idle_fJ $e0 \
         energy_act50_fJ $e50 energy_act100_fJ $e100]
 }
-set units {clk_charge_fF fF clkq_rise_ps ps clkq_fall_ps ps energy_idle_fJ fJ energy_act50_fJ fJ energy_act100_fJ fJ}
+set units {clk_charge_fF fF clkq_rise_ps ps clkq_fall_ps ps energy_idle_fJ fJ energy_act50_fJ fJ energy_act100_fJ fJ
+    d_charge_fF fF area_um2 um2}
 set titles {clk_charge_fF "CLK pin charge / VDD" clkq_rise_ps "CLK->Q rise" clkq_fall_ps "CLK->Q fall"
     energy_idle_fJ "energy per cycle, idle" energy_act50_fJ "energy per cycle, 50 % data activity"
-    energy_act100_fJ "energy per cycle, 100 % data activity"}
+    energy_act100_fJ "energy per cycle, 100 % data activity" d_charge_fF "D pin charge / VDD (rising D)"
+    area_um2 "cell area"}
 set kindname {rc "R+C (extresist networks, every capacitance once)" c "C only"}
-foreach tag [array names res] { set fig($tag) [figures $res($tag)] }
+set area(ours) [lef_area [wl::view $A(cell) lef] $A(cell)]
+set area(kit) [lef_area [file join [wl::kit] libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef] $kitcell]
+foreach tag [array names res] {
+    set fig($tag) [figures $res($tag)]
+    dict set fig($tag) area_um2 $area([expr {[string match kit* $tag] ? "kit" : "ours"}])
+}
+# the written targets: each figure at most this many times the kit register's (spec: targets)
+set targets [dict get [wl::spec] targets]
+foreach n [dict keys $fig(ours)] { if {![dict exists $targets $n]} { wl::die "compare: spec targets has no $n" } }
 
 # the kit register against KIT-NOTES, extracted as KIT-NOTES did (kit tech as installed, C only)
 set ckit kit_kittech
@@ -262,24 +279,28 @@ dict for {k v} $ref {
 proc table {md_var o k} {
     upvar $md_var md
     global fig titles units
-    lappend md "| figure | $o | $k | $o vs $k | better? |" "|---|---|---|---|---|"
+    global targets
+    lappend md "| figure | $o | $k | $o / $k | target | met? |" "|---|---|---|---|---|---|"
     dict for {n ov} $fig($o) {
         set kv [dict get $fig($k) $n]
-        lappend md [format "| %s (%s) | %.4g | %.4g | %+.1f %% | %s |" [dict get $titles $n] [dict get $units $n] \
-            $ov $kv [expr {100 * ($ov / $kv - 1)}] [expr {$ov < $kv ? "yes" : "no"}]]
+        set t [dict get $targets $n]
+        lappend md [format "| %s (%s) | %.4g | %.4g | %.3f | <= %.2f x | %s |" [dict get $titles $n] [dict get $units $n] \
+            $ov $kv [expr {$ov / $kv}] $t [expr {$ov <= $t * $kv ? "yes" : "no"}]]
     }
 }
 set figs {}
 dict for {n ov} $fig(ours) {
     set kv [dict get $fig(kit) $n]
+    set t [dict get $targets $n]
     lappend figs [json::write object name [json::write string $n] title [json::write string [dict get $titles $n]] \
         unit [json::write string [dict get $units $n]] ours $ov kit $kv better [expr {$ov < $kv ? "true" : "false"}] \
+        target_ratio $t target [expr {$t * $kv}] met [expr {$ov <= $t * $kv ? "true" : "false"}] \
         ours_alt [dict get $fig(ours_alt) $n] kit_alt [dict get $fig(kit_alt) $n]]
 }
 set md [list "# $A(cell) vs $kitcell ($corner, [dict get $cdef vdd] V, [dict get $cdef temp] C)" "" \
     "Same bench for both: load [expr {$A(load) eq "cap" ? "11.13 fF capacitor (4 x sg13g2_mux4_1 A0, kit Liberty)" : "4 kit sg13g2_mux4_1 A0 inputs"}], 250 MHz," \
     "CLK and D driven by kit sg13g2_buf_1 with capacitors tuned to [expr {$A(slew) * 1000}] ps [expr {$A(slew_edge) eq "rise" ? "rising" : "mean"}] slews (20-80 %)." \
-    "Energy: -VDD x the charge of a source feeding only the cell (includes charging the load). Lower is better for every figure." \
+    "Energy: -VDD x the charge of a source feeding only the cell (includes charging the load). Lower is better for every figure; the target is the spec's (spec/corners.tcl: targets), a factor on the kit register's figure." \
     "" "## Both cells extracted by the recipe: [dict get $kindname $kind(pex)]" "" \
     "Every figure of the library (Liberty, datasheet, OPEN-FIGURES) comes from this kind. [dict get $same pex detail]." ""]
 table md ours kit

@@ -1,5 +1,5 @@
 # One-page datasheet per cell: build/datasheets/<cell>.md and a picture of the layout <cell>.png.
-#   tclsh flow/datasheet.tcl [--corners "typ slow"] [--out dir] <cells>
+#   tclsh flow/datasheet.tcl [--corners "typ slow fast"] [--out dir] <cells>
 # Figures come from the characterisation results (build/cells/<cell>/char/<corner>.json, the same
 # numbers the Liberty carries), the area from the LEF, the picture from the GDS (KLayout).
 package require cmdline
@@ -7,12 +7,13 @@ package require json
 source [file join [file dirname [info script]] lib extraction.tcl]
 
 set opts {
-    {corners.arg "typ slow" "corners (columns)"}
+    {corners.arg "" "corners (columns) (default: the spec's characterised corners)"}
     {out.arg "" "output folder (default build/datasheets)"}
     {width.arg 600 "picture width (px)"}
 }
 set usage "datasheet.tcl \[options] cells..."
 if {[catch {array set o [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }
+if {$o(corners) eq ""} { set o(corners) [dict get [wl::spec] characterised] }
 set cells $argv
 if {![llength $cells]} { wl::die "usage: $usage" }
 if {$o(out) eq ""} { set o(out) [file join $wl::build datasheets] }
@@ -64,7 +65,8 @@ foreach cellname $cells {
     lappend t "A pulsed latch: D is sampled in a window that opens at the rising CLK edge and closes when the"
     lappend t "delayed clock ([dict get $c swing_node], low swing) falls, or when CLK falls if that comes first. The hold"
     lappend t "time is therefore large and positive (the whole window) and the setup time may be negative. Keep D"
-    lappend t "stable for the hold time after each edge: back-to-back latches need hold buffers between them."
+    lappend t "stable for the hold time after each edge."
+    if {[dict exists $c hold_note]} { lappend t "" "What sets the hold time: [regsub -all {\s+} [dict get $c hold_note] { }]" "" }
     lappend t "The figures below hold when CLK has been low for at least the low minimum pulse width before"
     lappend t "each rising edge (the delayed clock must recover)." ""
     lappend t "## Pins" "" "| Pin | Direction | Use | Layer | Capacitance (typ) |" "|---|---|---|---|---|"

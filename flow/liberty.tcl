@@ -1,6 +1,6 @@
 # Liberty per corner from the characterisation results: build/lib/<libname>.lib (names, units,
 # thresholds and indices from spec/corners.tcl; cell area from the LEF SIZE; pins from cell.tcl).
-#   tclsh flow/liberty.tcl [--corners "typ slow"] [--char dir] [--lef file] [--out dir] <cells>
+#   tclsh flow/liberty.tcl [--corners "typ slow fast"] [--char dir] [--lef file] [--out dir] <cells>
 # --char / --lef (one cell only) point at other results than build/cells/<cell>/ (tests, reviews).
 package require cmdline
 package require json
@@ -8,13 +8,14 @@ package require md5
 source [file join [file dirname [info script]] lib wl.tcl]
 
 set opts {
-    {corners.arg "typ slow" "corners"}
+    {corners.arg "" "corners (default: the spec's characterised corners)"}
     {char.arg ""  "folder with <corner>.json (default build/cells/<cell>/char)"}
     {lef.arg  ""  "LEF giving the area (default build/cells/<cell>/<cell>.lef)"}
     {out.arg  ""  "output folder (default build/lib)"}
 }
 set usage "liberty.tcl \[options] cells..."
 if {[catch {array set o [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }
+if {$o(corners) eq ""} { set o(corners) [dict get [wl::spec] characterised] }
 set cells $argv
 if {![llength $cells]} { wl::die "usage: $usage" }
 if {($o(char) ne "" || $o(lef) ne "") && [llength $cells] != 1} { wl::die "--char/--lef take one cell" }
@@ -162,12 +163,14 @@ foreach corner $o(corners) {
     lappend t "   Bench: CLK and D edges have the shape of a kit [lindex [split [dict get $w driver] ,] 0] output (simulated at this"
     lappend t "   corner into [string trim [lindex [split [dict get $w driver] ,] 1]], normalised, [dict get $w points] points per edge) scaled in time"
     lappend t "   so that the 20-80 % transition equals the index; delays at 50 %, transitions 20-80 %."
-    lappend t "   Setup/hold and min pulse width: Q correct, CLK->Q within 1.1 x its reference."
+    lappend t "   Setup/hold and min pulse width at a Q load of [dict get $b constraint_load_pf] pF: Q correct, CLK->Q within"
+    lappend t "   1.1 x its reference (the same load), so the constraints depend on that load."
     lappend t "   Every measured edge follows $low ns or more of CLK low (clock chain recovered)."
     lappend t "   Internal energy excludes leakage, CL*VDD^2 on Q rise and the no-change clock edge (given"
     lappend t "   on the CLK pin: rise + fall = one idle clock period). Pin capacitance = charge from the"
     lappend t "   pin's driver / VDD, worst case: CLK over the stored state and capturing edges, D over"
-    lappend t "   CLK low / high and the stored state. */"
+    lappend t "   CLK low / high and the stored state. D internal energy: D rising with Q = 0 stored and D"
+    lappend t "   falling with Q = 1 stored (the edges that change the next state), CLK low. */"
     lappend t "library ($libname) {"
     lappend t "  delay_model : table_lookup;"
     lappend t "  technology (cmos);"

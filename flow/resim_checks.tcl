@@ -29,7 +29,8 @@
 #    and fall cycles each within max(10 %, 2 fJ) when the Q-switching energy C V^2 is booked on
 #    the rise ("VDD-charge" convention) or half on each edge (both sum to the same total); D pin
 #    power within max(20 %, 1 fJ). x2 moves any of them by 100 %; a rise/fall swap moves each
-#    cycle by the rise-fall difference.
+#    cycle by the rise-fall difference. D pin power: D rising with Q = 0 stored and falling with
+#    Q = 1 stored, as the Liberty's header states.
 #  leakage_power: each `when` state within max(10 %, 1 pW) of the DC operating point of the
 #    matching states (mean); cell_leakage_power between the mean and the max over all states
 #    (+-10 %), so a best-case (min) leakage is caught when states differ by more than 20 %.
@@ -245,13 +246,16 @@ lappend det [format "Q rise cycle %.2f fJ, fall cycle %.2f fJ measured; lib (C V
     [expr {$mr * 1e3}] [expr {$mf * 1e3}] [expr {($pr + $cv2) * 1e3}] [expr {$pf * 1e3}] [expr {($pr + $cv2 / 2) * 1e3}] [expr {($pf + $cv2 / 2) * 1e3}] \
     [expr {[llength $conv] ? "matches [join $conv {, }]" : "matches neither split"}]]
 if {$have == 0} { set ok 0; lappend det "no CLK internal_power" }
-# D pin power, when the Liberty has it: D edges in the CLK-low phase, no capture
-foreach dir {rise fall} {
-    lassign [pin_power D "" $dir [dict create CLK 0 D [expr {$dir eq "rise" ? 0 : 1}] Q 0 IQ 0] [dict get $am d_slew_${dir}_ns] $ld] nd ed
+# D pin power, when the Liberty has it: D edges in the CLK-low phase, no capture, in the states
+# the Liberty's header states (D rising with Q = 0, D falling with Q = 1: the edges that change
+# the next state); the other state of each edge is printed beside it
+foreach dir {rise fall} q {0 1} mk {e_drise e_d1fall} other {e_d1rise e_dfall} {
+    lassign [pin_power D "" $dir [dict create CLK 0 D [expr {$dir eq "rise" ? 0 : 1}] Q $q IQ $q] [dict get $am d_slew_${dir}_ns] $ld] nd ed
     if {$nd == 0} continue
-    set mv [dict get $am e_d${dir}_pJ]
+    set mv [dict get $am ${mk}_pJ]
     if {![within $ed $mv 0.20 0.001]} { set ok 0 }
-    lappend det [format "D %s: lib %.2f fJ vs %.2f fJ" $dir [expr {$ed * 1e3}] [expr {$mv * 1e3}]]
+    lappend det [format "D %s (Q=%d): lib %.2f fJ vs %.2f fJ (Q=%d: %.2f fJ)" $dir $q [expr {$ed * 1e3}] [expr {$mv * 1e3}] \
+        [expr {1 - $q}] [expr {[dict get $am ${other}_pJ] * 1e3}]]
 }
 check internal_power $ok [join $det "; "]
 

@@ -44,7 +44,21 @@ foreach tg [lp::groups [lp::group $C pin CLK] timing] {
     }
     if {[llength [dict get $mt idx1]] > $ci} { set s_mpw [expr {[lindex [dict get $mt idx1] $ci] * 1e-9}] }
 }
-set M [dict create point [dict create clk_slew_target_ns [expr {$s_arc * 1e9}] load_pF [expr {$c_arc * 1e12}] \
+# the Q load of setup/hold and min pulse width: the one the Liberty's header states (their pass
+# criterion compares CLK->Q with its reference, so they depend on the load)
+if {![regexp {Setup/hold and min pulse width at a Q load of ([0-9.eE+-]+) pF} [wl::readfile $A(lib)] -> c_con]} {
+    wl::die "$A(lib) does not state the Q load of its setup/hold and min pulse width"
+}
+set c_con [expr {$c_con * 1e-12}]
+# the CLK low time every measured edge follows, as the Liberty's header states ("N ns or more"):
+# setup and hold trials use exactly that (the worst case of the statement) after a CLK high long
+# enough for the window to close; at slow the hold time depends on it (the clock chain's virtual
+# ground is still settling)
+if {![regexp {Every measured edge follows ([0-9.]+) ns or more of CLK low} [wl::readfile $A(lib)] -> low_min]} {
+    wl::die "$A(lib) does not state the CLK low time before its measured edges"
+}
+set low_min [expr {$low_min * 1e-9}]
+set M [dict create point [dict create clk_slew_target_ns [expr {$s_arc * 1e9}] load_pF [expr {$c_arc * 1e12}] constraint_load_pF [expr {$c_con * 1e12}] \
     constraint_clk_slew_target_ns [expr {$s_con * 1e9}] constraint_d_slew_target_ns [expr {$s_con_d * 1e9}] \
     mpw_clk_slew_target_ns [expr {$s_mpw * 1e9}]]]
 
@@ -89,6 +103,8 @@ foreach {n k0 nc} {e_idle0 2 2 e_idle1 5 2 e_qr 4 1 e_qf 7 1} {
 }
 lappend m ".meas tran e_drise integ i(Vdut) from=[expr {$t_dp - 0.05e-9}] to=[expr {$t_dp + 0.85e-9}]"
 lappend m ".meas tran e_dfall integ i(Vdut) from=[expr {$t_dp + 0.85e-9}] to=[expr {$t_dp + 1.75e-9}]"
+lappend m ".meas tran e_d1fall integ i(Vdut) from=[expr {$t_dp1 - 0.05e-9}] to=[expr {$t_dp1 + 0.85e-9}]"
+lappend m ".meas tran e_d1rise integ i(Vdut) from=[expr {$t_dp1 + 0.85e-9}] to=[expr {$t_dp1 + 1.75e-9}]"
 lappend m ".meas tran e_quiet_r integ i(Vdut) from=[expr {$t_qt - 0.05e-9}] to=[expr {$t_qt + 0.85e-9}]"
 lappend m ".meas tran e_quiet_f integ i(Vdut) from=[expr {$t_qt + 0.85e-9}] to=[expr {$t_qt + 1.75e-9}]"
 set r [experiment arc $ck_arc $ckev $dcap_arc 0 $dev $c_arc [expr {$t_dp1 + 1.9e-9}] [expr {$A(step) * 1e-12}] $m]
@@ -114,7 +130,8 @@ foreach n {ckq_rise_idle0 ckq_rise_idle1 ckq_rise_capr ckq_rise_capf ckq_fall_id
 foreach x {r f} { set quiet($x) [expr {-[sb::get $r e_quiet_$x] * $vdd}] }
 dict set arcm quiet_power_W [expr {$quiet(f) / 0.9e-9}]
 foreach {n nc} {e_idle0 2 e_idle1 2 e_qr 1 e_qf 1} { dict set arcm ${n}_pJ [expr {-[sb::get $r $n] * $vdd / $nc * 1e12}] }
-foreach n {e_drise e_dfall} x {r f} { dict set arcm ${n}_pJ [expr {(-[sb::get $r $n] * $vdd - $quiet($x)) * 1e12}] }
+# D energies: e_drise / e_dfall with Q = 0 stored, e_d1fall / e_d1rise with Q = 1 stored
+foreach n {e_drise e_dfall e_d1fall e_d1rise} x {r f r f} { dict set arcm ${n}_pJ [expr {(-[sb::get $r $n] * $vdd - $quiet($x)) * 1e12}] }
 dict set M arc $arcm
 
 # ---- 1b. the CLK->Q ordering at a second load: where the Liberty's cell_rise and cell_fall differ
@@ -151,7 +168,7 @@ set cstep [expr {$A(cstep) * 1e-12}]
 # One trial: capture at edge 1 (edge 0 sets the old state). kind setup|hold, dir rise|fall (of D).
 # x: setup: D changes x before edge 1 (input times); hold: D changes x after edge 1.
 proc ctrial {kind dir x tag} {
-    global ck_con d_con_r d_con_f c_arc cstep vdd th_in hp
+    global ck_con d_con_r d_con_f c_con cstep vdd th_in hp low_min
     set e0 [ev 0]; set e1 [ev 1]
     set dcap [expr {$dir eq "rise" ? $d_con_r : $d_con_f}]
     set new [expr {$dir eq "rise" ? 1 : 0}]   ;# D's level after its transition
@@ -175,7 +192,8 @@ proc ctrial {kind dir x tag} {
     lappend m ".meas tran qmax max v(q) from=$tq to=$tstop" ".meas tran qmin min v(q) from=$tq to=$tstop"
     # a second crossing of the output threshold after the edge: Q went back (glitch)
     lappend m ".meas tran qback when v(q)=[expr {0.5 * $vdd}] cross=2 td=[expr {$e1 - 0.1e-9}]"
-    set r [experiment $tag $ck_con [clock_events [list $e0 $e1] $hp] $dcap $init $dev $c_arc $tstop $cstep $m]
+    set ckev [list $e0 1 [expr {$e1 - $low_min}] 0 $e1 1 [expr {$e1 + $hp}] 0]
+    set r [experiment $tag $ck_con $ckev $dcap $init $dev $c_con $tstop $cstep $m]
     return [list $qdir $r]
 }
 # pass: Q reaches the captured value with CLK->Q within 10 % of its reference (data long
@@ -221,7 +239,7 @@ puts "measured constraints: $con"
 # CLK driven at the table point (rising edge tuned; the falling edge as that drive gives it)
 lassign [calibrate ck rise $s_mpw] ck_mpw ck_mpw_s ck_mpw_sf
 proc ptrial {kind w tag} {
-    global ck_mpw dcap_arc c_arc cstep vdd th_in hp
+    global ck_mpw dcap_arc c_con cstep vdd th_in hp
     set e0 [ev 0]; set e1 [ev 1]
     if {$kind eq "high"} {
         # edge 0 captures 0; D rises in the low phase; edge 1 is a high pulse of width w
@@ -242,7 +260,7 @@ proc ptrial {kind w tag} {
         lappend m ".meas tran tw trig v(ck) val=$h fall=1 td=[expr {$e0 + $hp - 0.1e-9}] targ v(ck) val=$h rise=1 td=[expr {$e0 + $hp - 0.1e-9}]"
     }
     lappend m ".meas tran qend find v(q) at=[expr {$tstop - 0.05e-9}]"
-    return [experiment $tag $ck_mpw $ckev $dcap_arc 0 $dev $c_arc $tstop $cstep $m]
+    return [experiment $tag $ck_mpw $ckev $dcap_arc 0 $dev $c_con $tstop $cstep $m]
 }
 proc ppass {r ref} {
     global vdd

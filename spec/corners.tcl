@@ -6,8 +6,14 @@ set spec [dict create \
     slow {models mos_ss vdd 1.08 temp 125 lib wordlatch_slow_1p08V_125C rcx ihp-sg13g2.max.magic.rules kitlib sg13g2_stdcell_slow_1p08V_125C}
     fast {models mos_ff vdd 1.32 temp -40 lib wordlatch_fast_1p32V_m40C rcx ihp-sg13g2.min.magic.rules kitlib sg13g2_stdcell_fast_1p32V_m40C}
   } \
-  characterised {typ slow} \
+  characterised {typ slow fast} \
   extraction {recipe rc other c extresist_tolerance 10 sidewall_scale 0.5} \
+  targets {
+    clk_charge_fF 0.70 clkq_rise_ps 1.10 clkq_fall_ps 1.10
+    energy_idle_fJ 0.60 energy_act50_fJ 0.75 energy_act100_fJ 0.85
+    d_charge_fF 2.00 area_um2 0.85
+    repath_margin_ps 100 block_hold_cells_per_stage 1
+  } \
   sdc {
     clock_name clk clock_period 2.0
     uncertainty_setup 0.10 uncertainty_hold 0.05
@@ -30,3 +36,7 @@ set spec [dict create \
 # the kit's Magic sidewall coefficients (flow/lib/extraction.tcl, wl::extract_tech, says why).
 # Units: V, C, ns, pF. Liberty index_1 of delay tables is input transition (ns), index_2 load (pF);
 # constraint tables are 4x4 on (related pin transition x constrained pin transition).
+# targets: the client's figures for each register (issue 6). The first eight are factors on the kit
+# register sg13g2_dfrbpq_1's figure on the same bench (flow/compare.tcl; at most this many times);
+# repath_margin_ps: the least register -> mux -> register hold margin at typ, slow and fast
+# (flow/repath.tcl); block_hold_cells_per_stage: the most hold cells the flow may put in one sr8 stage.

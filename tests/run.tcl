@@ -1,5 +1,6 @@
 # The test runner: runs every tests/t_*.tcl in its own process (several at once, never more than
-# nproc / 2 since each may run a 2-thread tool), in name order of their start, collects the
+# nproc / 2 since each may run a 2-thread tool), in name order of their start (t_9* last, after all
+# the others have finished), collects the
 # PASS/FAIL lines and ends with `N passed, N failed`.
 source [file join [file dirname [info script]] .. flow lib wl.tcl]
 # nokit: no test runs against a kit that is not installed or not known
@@ -9,6 +10,10 @@ set files [lsort [glob -nocomplain [file join $here t_*.tcl]]]
 if {[info exists ::env(WL_TESTS)]} {
     set files [lmap f $files {expr {[string match $::env(WL_TESTS) [file tail $f]] ? $f : [continue]}}]
 }
+# t_9* files read what the others write (e.g. the open-figures check): they start only after every
+# other file has finished
+set final [lmap f $files {expr {[string match t_9* [file tail $f]] ? $f : [continue]}}]
+set files [lmap f $files {expr {[string match t_9* [file tail $f]] ? [continue] : $f}}]
 set ncpu [exec nproc]
 set jobs [expr {max(1, $ncpu / 2)}]
 set passed 0; set failed 0
@@ -41,7 +46,8 @@ proc finish {f chan} {
     set ::tick 1
 }
 
-while {[llength $queue] || $running} {
+while {[llength $queue] || $running || [llength $final]} {
+    if {![llength $queue] && !$running} { set queue $final; set final {} }
     while {$running < $jobs && [llength $queue]} {
         set f [lindex $queue 0]; set queue [lrange $queue 1 end]
         set out($f) ""

@@ -5,7 +5,7 @@
 #     no_contact  the only contact of a node removed (the footer gate bar's poly contact, MNF1-9),
 #     swap_d_clk  D and CLK labels swapped,
 #     cut_ckd     an inner node (CKD) cut in two;
-#   just past on the property side: a copy of the CDL with one W 0.01 um off (MND 0.74 -> 0.75 um,
+#   just past on the property side: a copy of the CDL with one W 0.01 um off (MND 0.90 -> 0.91 um,
 #   written here) fails both, the true CDL passes (above).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] cases cell_cases.tcl]
@@ -36,8 +36,8 @@ foreach {case what} {
 # one property error: MND's width 0.01 um off in a copy of the CDL
 set dir [t::casedir lvs_cell w_off]
 set txt [wl::readfile $cdl]
-set n [regsub -line {^(MND\s.*\sW=)0\.74u} $txt {\10.75u} bad]
+set n [regsub -line {^(MND\s.*\sW=)0\.90u} $txt {\10.91u} bad]
 t::check "lvs $cell: W-off CDL written" [expr {$n == 1}] "$n line(s) changed"
 set badcdl [file join $dir $cell.w_off.cdl]
 wl::writefile $badcdl $bad
-both "MND W 0.75u in the CDL (0.74u drawn)" fail $cell [wl::view $cell lvs] [wl::view $cell gds] $badcdl $dir
+both "MND W 0.91u in the CDL (0.90u drawn)" fail $cell [wl::view $cell lvs] [wl::view $cell gds] $badcdl $dir

@@ -1,5 +1,5 @@
 # Low-swing test (flow/swing.tcl) of every cell with a swing_node, on its parasitic netlist:
-# typ and slow pass their cell.tcl bound; a bound 10 mV below the measured swing fails and 10 mV
+# each characterised corner (typ, slow, fast) passes its cell.tcl bound; a bound 10 mV below the measured swing fails and 10 mV
 # above passes; a damaged copy with the footer diode (cell.tcl footer) bridged drain to source
 # fails the swing test and, the latch no longer capturing, the function test too.
 source [file join [file dirname [info script]] lib.tcl]
@@ -47,7 +47,7 @@ foreach c [wl::cells] {
     if {![dict exists $def swing_node]} continue
     set pex [wl::view $c pex]
     if {![file exists $pex]} { t::check swing_$c 0 "no parasitic netlist $pex (make lib)"; continue }
-    foreach corner {typ slow} {
+    foreach corner [dict get [wl::spec] characterised] {
         lassign [t::gate $tclsh $swing --cell $c --corner $corner --netlist $pex \
             --run_dir [t::casedir swing ${c}_$corner]] code out
         t::check swing_${c}_$corner [expr {$code == 0}] "exit $code; [t::last $out]"
@@ -66,7 +66,7 @@ foreach c [wl::cells] {
     set n [bridge_footer $c $pex $bad]
     t::check swing_${c}_footer_found [expr {$n > 0}] "$n footer device(s) bridged in [file tail $bad]"
     if {!$n} continue
-    foreach corner {typ slow} {
+    foreach corner [dict get [wl::spec] characterised] {
         t::must_fail swing_${c}_${corner}_footer_bridged $tclsh $swing --cell $c --corner $corner \
             --netlist $bad --run_dir [file join $d swing_$corner]
     }

@@ -1,11 +1,11 @@
 # Independent re-simulation (flow/resim.tcl) of wl_etl2_1 against the characterised Liberty:
-# the real Liberty passes at typ and slow; damaged copies (delay x2, x0.5, cell_rise/cell_fall
-# swapped, setup/hold swapped, hold halved, min pulse width halved, CLK and D capacitance
-# min-for-max) fail at the entry they damage; a CLK->Q value 5.5 % off the measurement (beyond
+# the real Liberty passes at every characterised corner (typ, slow, fast); damaged copies (delay x2, x0.5, cell_rise/cell_fall
+# swapped, setup/hold swapped, hold halved, min pulse width halved, CLK capacitance min-for-max,
+# D capacitance 6 % low (4 % passes)) fail at the entry they damage; a CLK->Q value 5.5 % off the measurement (beyond
 # 2 ps) fails, 4.5 % passes; a min pulse width 10.5 % off fails, 9.5 % passes.
-# Time: typ and slow run at once (two resim processes, each one ngspice at a time, about 3-4 min
+# Time: the corners run at once (one resim process each, each one ngspice at a time, about 3-4 min
 # cold); the damaged copies start when typ is done and reuse its ngspice results (cache:
-# identical decks are not re-run), so they cost no simulation. Never more than 2 processes.
+# identical decks are not re-run), so they cost no simulation. At most nproc / 2 processes.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] libdamage.tcl]
 package require json
@@ -16,7 +16,8 @@ set netlist [wl::view $cell pex]
 set cache [t::casedir resim cache]
 
 # ---- at most 2 resim processes at once; results by name: {exit-code output measured.json} ----
-namespace eval job { variable queue {}; variable running 0; variable max 2; variable tick 0 }
+# at most half the cores at once: the runner runs other test files beside this one
+namespace eval job { variable queue {}; variable running 0; variable max [expr {max(1, [exec nproc] / 2)}]; variable tick 0 }
 proc job::pump {} {
     variable queue; variable running; variable max
     while {$running < $max && [llength $queue]} {
@@ -62,7 +63,7 @@ proc resim {lib corner case} {
 # WL_RESIM_LIBDIR: another folder of <libname>.lib files (development before `make lib`)
 set libdir [expr {[info exists ::env(WL_RESIM_LIBDIR)] ? $::env(WL_RESIM_LIBDIR) : [file join $wl::build lib]}]
 set reallib {}
-foreach corner {typ slow} {
+foreach corner [dict get [wl::spec] characterised] {
     set lib [file join $libdir [dict get [wl::corner $corner] lib].lib]
     if {![file exists $lib]} { t::check resim_real_$corner 0 "no Liberty $lib (make lib)"; continue }
     dict set reallib $corner [list $lib [resim $lib $corner real_$corner]]
@@ -77,7 +78,7 @@ proc real_result {corner} {
 real_result typ
 if {![dict exists $reallib typ] || ![file exists [lindex [dict get $reallib typ] 1]]} {
     t::check resim_damage 0 "no typ measurement to damage against"
-    real_result slow
+    foreach c [dict get [wl::spec] characterised] { if {$c ne "typ"} { real_result $c } }
     exit 0
 }
 lassign [dict get $reallib typ] lib mj
@@ -117,9 +118,15 @@ damaged mpw_halved [ld::scale $t2 $cell CLK min_pulse_width fall_constraint 0.5]
 set am [dict get $meas arc]
 set cmin [tcl::mathfunc::min {*}[lmap k [dict keys $am ckq_*_pF] {dict get $am $k}]]
 damaged clk_cap_min_for_max [ld::pin_attr $text $cell CLK capacitance [format %.6g $cmin]] capacitance_CLK
-# D capacitance: the stored state with the smaller pin charge (Q=0) instead of the worst case
-set dmin [tcl::mathfunc::min {*}[lmap k {dq_rise_pF dq_fall_pF dq1_rise_pF dq1_fall_pF} {dict get $am $k}]]
-damaged d_cap_min_for_max [ld::pin_attr $text $cell D capacitance [format %.6g $dmin]] capacitance_D
+# D capacitance: D drives one small inverter, so its charge hardly depends on the stored state
+# (min and max within 1 %) and a min-for-max swap moves nothing; the 5 % limit itself instead:
+# the worst case measured x 0.94 fails, x 0.96 passes (CLK above covers min-for-max)
+set dq [lmap k {dq_rise_pF dq_fall_pF dq1_rise_pF dq1_fall_pF} {dict get $am $k}]
+set dmax [tcl::mathfunc::max {*}$dq]
+t::check resim_d_cap_states [expr {[tcl::mathfunc::min {*}$dq] > 0.95 * $dmax}] \
+    [format "D pin charge over the stored states %s pF: within 5 %% (else a min-for-max case belongs here)" [lmap v $dq {format %.5f $v}]]
+damaged d_cap_6pct_low [ld::pin_attr $text $cell D capacitance [format %.6g [expr {0.94 * $dmax}]]] capacitance_D
+undamaged d_cap_4pct_low [ld::pin_attr $text $cell D capacitance [format %.6g [expr {0.96 * $dmax}]]]
 
 # just past the CLK->Q limit (5 % here, 2 ps is smaller): the table scaled so that its value at
 # the measured point is the measured CLK->Q times 1.055 / 0.945 (fail) or 1.045 / 0.955 (pass)
@@ -157,5 +164,5 @@ foreach c $cases {
         t::check resim_inside_$case [expr {$code == 0}] "exit $code (0 expected); [t::last $out]"
     }
 }
-real_result slow
+foreach c [dict get [wl::spec] characterised] { if {$c ne "typ"} { real_result $c } }
 exit 0

@@ -38,8 +38,9 @@ set nf [llength [dict get $j figures]]
 t::check compare_tables [expr {$rows == 2 * $nf && $nf >= 6 && [string match "*## Both cells extracted by the recipe*## Both cells extracted by the other kind*" $txt]}] \
     "$rows figure rows in $md ($nf figures, two tables)"
 foreach f [dict get $j figures] {
-    puts [format "INFO %-18s ours %8.4g  kit %8.4g %s  better: %s  (other kind: ours %8.4g  kit %8.4g)" [dict get $f name] \
-        [dict get $f ours] [dict get $f kit] [dict get $f unit] [dict get $f better] [dict get $f ours_alt] [dict get $f kit_alt]]
+    puts [format "INFO %-18s ours %8.4g  kit %8.4g %s  target <= %.2f x: %s  (other kind: ours %8.4g  kit %8.4g)" [dict get $f name] \
+        [dict get $f ours] [dict get $f kit] [dict get $f unit] [dict get $f target_ratio] [expr {[dict get $f met] ? "met" : "not met"}] \
+        [dict get $f ours_alt] [dict get $f kit_alt]]
 }
 
 # the recipe check itself: same recipe passes; kinds differ, no header, another recipe fail
@@ -57,28 +58,57 @@ t::must_fail recipe_no_header {*}$rc $op $rd/noheader.spice
 wl::writefile $rd/other.spice [join [lreplace $lines 0 0 [regsub {recipe \S+$} [lindex $lines 0] {recipe 000000000000}]] \n]
 t::must_fail recipe_other_id {*}$rc $op $rd/other.spice
 
-# OPEN-FIGURES.md of the repo against these figures
-t::must_pass openfig_repo tclsh $flow/openfig_check.tcl --json $jf
+# OPEN-FIGURES.md of the repo: tests/t_90_openfig.tcl (after every figure's source is written)
 
-# just-past cases on synthetic figures: two not beaten (a, b), one beaten (c)
+# just-past cases on synthetic figures: two not beaten (a, b), one beaten (c); d, e against their
+# target (1.1 x kit): d 0.1 % past it (open), e 0.1 % inside (met)
 set cd [t::casedir compare openfig]
 set fj [file join $cd figures.json]
 wl::writefile $fj {{"figures": [
  {"name": "fig_a", "unit": "ps", "ours": 290, "kit": 249, "better": false},
  {"name": "fig_b", "unit": "fF", "ours": 4.41, "kit": 4.41, "better": false},
- {"name": "fig_c", "unit": "fJ", "ours": 5.8, "kit": 26.3, "better": true}]}
+ {"name": "fig_c", "unit": "fJ", "ours": 5.8, "kit": 26.3, "better": true},
+ {"name": "fig_d", "unit": "ps", "ours": 275.275, "kit": 250, "target_ratio": 1.1, "better": false},
+ {"name": "fig_e", "unit": "ps", "ours": 274.725, "kit": 250, "target_ratio": 1.1, "better": false}]}
 }
 set head "# Open figures\n\n| figure | ours vs kit | note |\n|---|---|---|\n"
 set ra "| compare.fig_a | 290 vs 249 ps | x |\n"
 set rb "| `compare.fig_b` | 4.41 vs 4.41 fF | equal is not better |\n"
 set rc "| compare.fig_c | 5.8 vs 26.3 fJ | beaten |\n"
-wl::writefile $cd/exact.md $head$ra$rb
-wl::writefile $cd/missing.md $head$ra
-wl::writefile $cd/extra.md $head$ra$rb$rc
-wl::writefile $cd/unknown.md $head$ra$rb[string map {fig_a fig_z} $ra]
-t::must_pass openfig_exact tclsh $flow/openfig_check.tcl --json $fj --open $cd/exact.md
-t::must_fail openfig_missing_row tclsh $flow/openfig_check.tcl --json $fj --open $cd/missing.md
-t::must_fail openfig_row_for_beaten tclsh $flow/openfig_check.tcl --json $fj --open $cd/extra.md
-t::must_fail openfig_unknown_row tclsh $flow/openfig_check.tcl --json $fj --open $cd/unknown.md
-t::must_fail openfig_no_file tclsh $flow/openfig_check.tcl --json $fj --open $cd/none.md
+set rd_ "| compare.fig_d | 275.275 vs target 275 ps | 0.1 % past |\n"
+set re "| compare.fig_e | 274.725 vs target 275 ps | 0.1 % inside |\n"
+wl::writefile $cd/exact.md $head$ra$rb$rd_
+wl::writefile $cd/missing.md $head$ra$rd_
+wl::writefile $cd/missing_target.md $head$ra$rb
+wl::writefile $cd/extra.md $head$ra$rb$rc$rd_
+wl::writefile $cd/extra_target.md $head$ra$rb$rd_$re
+wl::writefile $cd/unknown.md $head$ra$rb$rd_[string map {fig_a fig_z} $ra]
+set oc [list tclsh $flow/openfig_check.tcl --json $fj --repath none --block none]
+t::must_pass openfig_exact {*}$oc --open $cd/exact.md
+t::must_fail openfig_missing_row {*}$oc --open $cd/missing.md
+t::must_fail openfig_missing_row_target_past {*}$oc --open $cd/missing_target.md
+t::must_fail openfig_row_for_beaten {*}$oc --open $cd/extra.md
+t::must_fail openfig_row_for_target_met {*}$oc --open $cd/extra_target.md
+t::must_fail openfig_unknown_row {*}$oc --open $cd/unknown.md
+t::must_fail openfig_no_file {*}$oc --open $cd/none.md
+
+# the two other sources: the hold margin (target >= 100 ps) 10 ps short needs a row, at 100 none;
+# hold cells per sr8 stage (target <= 1): 2 needs a row, 1 none
+wl::writefile $cd/repath.json {{"cells": {"cx": {"typ": {"margin_ps": 90}, "slow": {"margin_ps": 100}}}}}
+wl::writefile $cd/block.json {{"design": "bx", "max_per_stage": 2}}
+wl::writefile $cd/block1.json {{"design": "bx", "max_per_stage": 1}}
+set r90 "| repath.cx_typ_margin_ps | 90 ps | x |\n"
+set r100 "| repath.cx_slow_margin_ps | 100 ps | x |\n"
+set rbk "| block.bx_hold_cells_per_stage | 2 | x |\n"
+wl::writefile $cd/src_exact.md $head$ra$rb$rd_$r90$rbk
+wl::writefile $cd/src_no90.md $head$ra$rb$rd_$rbk
+wl::writefile $cd/src_100.md $head$ra$rb$rd_$r90$r100$rbk
+wl::writefile $cd/src_nob.md $head$ra$rb$rd_$r90
+set os [list tclsh $flow/openfig_check.tcl --json $fj --repath $cd/repath.json]
+t::must_pass openfig_sources_exact {*}$os --block $cd/block.json --open $cd/src_exact.md
+t::must_fail openfig_margin_10ps_short_no_row {*}$os --block $cd/block.json --open $cd/src_no90.md
+t::must_fail openfig_margin_at_target_row {*}$os --block $cd/block.json --open $cd/src_100.md
+t::must_fail openfig_hold_cells_2_no_row {*}$os --block $cd/block.json --open $cd/src_nob.md
+t::must_pass openfig_hold_cells_1_no_row {*}$os --block $cd/block1.json --open $cd/src_nob.md
+t::must_fail openfig_source_missing {*}$os --block $cd/nonesuch.json --open $cd/src_exact.md
 exit 0

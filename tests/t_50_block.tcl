@@ -1,11 +1,12 @@
 # Block test: the sr8 shift register of wl_etl2_1 through the whole block flow, in this test's own
 # folder (always a fresh ORFS run, also after `make block`: the runner runs tests in parallel and
 # the result must follow from the committed inputs and `make lib` alone). Checks: ORFS completes
-# with a clean detailed route; setup and hold met at typ and slow with the spec's SDC, derates and
-# OpenRCX rules; DRC zero items; LVS match with every port; the files the timing really read agree
-# with the spec. Then the gates on damaged inputs: timing just past zero slack on each side (setup
-# and hold, by the clock uncertainty), a DRC error added to the GDS, a net swapped in the netlist,
-# a port label removed.
+# with a clean detailed route; the hold cells are counted per register (holdcells.json, a figure,
+# not a gate); setup and hold met at every characterised corner (typ, slow, fast) with the spec's SDC, derates and OpenRCX rules;
+# DRC zero items; LVS match with every port; the files the timing really read agree with the spec.
+# Then the gates on damaged inputs: timing just past zero slack on each side (setup and hold, by
+# the clock uncertainty), a DRC error added to the GDS, a net swapped in the netlist, a port label
+# removed.
 source [file join [file dirname [info script]] lib.tcl]
 set tcl [info nameofexecutable]
 set flow [file join $wl::root flow]
@@ -21,7 +22,7 @@ proc line {name} {
     global lines
     return [lsearch -inline -regexp $lines "^(PASS|FAIL) $name:"]
 }
-foreach stage [list orfs_$design sta_typ sta_slow gds_pins drc_$design lvs_$design] {
+foreach stage [list orfs_$design holdcells_$design {*}[lmap c [dict get [wl::spec] characterised] {format sta_%s $c}] gds_pins drc_$design lvs_$design] {
     set l [line $stage]
     t::check block_$stage [string match PASS* $l] [expr {$l eq "" ? "no result line (flow exit $code)" : $l}]
 }
@@ -39,7 +40,7 @@ t::must_pass block_spec_used $tcl [file join $flow spec_check.tcl] \
 # the same amount. The kind under test is put 5 ps inside / past zero (the flow prints slacks to
 # 1 ps); the other kind 100 ps inside, so each case depends on its own kind only.
 set wns [dict create setup 1e9 hold 1e9]
-foreach c {typ slow} {
+foreach c [dict get [wl::spec] characterised] {
     if {[regexp {setup WNS (\S+) .* hold WNS (\S+) } [line sta_$c] -> s h]} {
         dict set wns setup [expr {min([dict get $wns setup], $s)}]
         dict set wns hold [expr {min([dict get $wns hold], $h)}]

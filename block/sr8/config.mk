@@ -1,9 +1,16 @@
 # sr8 through OpenROAD-flow-scripts on ihp-sg13g2. Run by flow/block.tcl:
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/sr8/config.mk WORK_HOME=build/block/sr8/work
-# Paths are taken from this file's place so the flow runs from any folder.
+# The block's own files are taken from this file's place; the checkout (spec/) and the built views
+# from WL_ROOT and WL_BUILD, which flow/block.tcl exports, so a copy of this folder runs anywhere.
+# Unset, WL_ROOT is the checkout this file sits in (block/sr8/../..).
 WL_SR8   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
-WL_ROOT  := $(abspath $(WL_SR8)/../..)
+WL_ROOT  ?= $(abspath $(WL_SR8)/../..)
+ifeq ($(wildcard $(WL_ROOT)/spec/template.tcl),)
+  $(error sr8: WL_ROOT=$(WL_ROOT) is not a wordlatch checkout (no spec/template.tcl); export WL_ROOT=<checkout> (flow/block.tcl does))
+endif
 WL_BUILD ?= $(WL_ROOT)/build
+# the cell template make_tracks.tcl reads
+export WL_TEMPLATE = $(WL_ROOT)/spec/template.tcl
 
 export DESIGN_NAME     = sr8
 export DESIGN_NICKNAME = sr8
@@ -16,10 +23,11 @@ export ADDITIONAL_LEFS      = $(WL_BUILD)/cells/wl_etl2_1/wl_etl2_1.lef
 export ADDITIONAL_GDS       = $(WL_BUILD)/cells/wl_etl2_1/wl_etl2_1.gds
 export ADDITIONAL_TYP_LIBS  = $(WL_BUILD)/lib/wordlatch_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(WL_BUILD)/lib/wordlatch_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(WL_BUILD)/lib/wordlatch_fast_1p32V_m40C.lib
 
-# repair setup and hold at both characterised corners, not at typ alone: the latch's hold time
-# grows from typ to slow faster than a buffer's delay
-export CORNERS = typ slow
+# repair setup and hold at every characterised corner, not at typ alone: the latch's hold time
+# and a buffer's delay do not scale alike from corner to corner
+export CORNERS = typ slow fast
 
 # Small fixed die. The core corner sits on a whole number of sites (0.48) and rows (3.78) from
 # the die corner; the margin holds the platform's TopMetal power ring (4.5 + 5 + 2 + 5 um).

@@ -4,7 +4,13 @@
 # (spec/template.tcl). Cells sit on sites of the rows, so the tracks must run on the same grid
 # counted from the row origin. The platform's make_tracks.tcl swaps the Metal2/Metal3 pitches
 # and counts from the die corner (KIT-NOTES); this file replaces it.
-source [file join [file dirname [file normalize [info script]]] .. .. spec template.tcl]
+# The template comes by WL_TEMPLATE (config.mk exports it from WL_ROOT), not by this file's place,
+# so a copy of the block folder runs as well.
+set mt_tpl [expr {[info exists ::env(WL_TEMPLATE)] ? $::env(WL_TEMPLATE) : ""}]
+if {$mt_tpl eq "" || ![file exists $mt_tpl]} {
+    error "make_tracks: WL_TEMPLATE must name spec/template.tcl of a wordlatch checkout (config.mk exports it from WL_ROOT); got '$mt_tpl'"
+}
+source $mt_tpl
 
 set mt_block [ord::get_db_block]
 set mt_dbu [$mt_block getDbUnitsPerMicron]

@@ -20,11 +20,20 @@ set cell [dict create \
   } \
   swing_node CKD \
   footer {MNF1 MNF2 MNF3 MNF4 MNF5 MNF6 MNF7 MNF8 MNF9} \
-  swing_bound {typ 1.00 slow 0.88} \
+  swing_bound {typ 1.00 slow 0.88 fast 1.12} \
+  hold_note {the window from the rising CLK edge until the delayed clock CKD, three inverters on the
+    footed virtual ground VG, has fallen far enough to turn the lower stack transistor MNM2 off,
+    less the data's own delay through the cell's two data inverters (D -> DB -> DI), which the stack
+    sees. The chain's second PMOS (1.0 um) is wide because its gate swings only down to VG; nine
+    footer fingers keep VG low. Behind one sg13g2_mux4_1 on one clock (the register-exchange path)
+    the next register keeps its data with margin at typ, slow and fast: tests/t_43_repath.tcl
+    measures it (flow/repath.tcl), and STA from this Liberty is never more optimistic than that
+    simulation (flow/repath_sta.tcl).} \
 ]
 # swing_node: the delayed inverted clock, low level held about a threshold above VSS by the footer.
 # footer: the diode-connected NMOS fingers whose bridging (drain-source short) the swing test must catch.
 # swing_bound: volts per corner, the most CKD may swing at 250 MHz (flow/swing.tcl): VDD - 0.20 V,
 #              i.e. the footer keeps the low level at least 0.20 V above VSS (a bridged footer swings
-#              the full VDD and fails by 0.2 V). Measured on the 26-site layout (nine footer
-#              fingers): typ 0.930 V (low 0.269 V), slow 0.799 V (low 0.280 V).
+#              the full VDD and fails by 0.2 V). Measured on the 29-site layout (nine footer
+#              fingers, issue 6 chain): typ 0.921 V (low 0.279 V), slow 0.809 V (low 0.270 V),
+#              fast 1.055 V (low 0.265 V).

@@ -9,13 +9,17 @@
 #            the footer: every MNF* finger of the CDL, NMOS only, alternating VSS and VG
 #            contacts so that the last one shares MN1's VG (nine fingers: VSS at the left edge)
 #   strip 2  C2 |MN2 C1| VG |MN3 C2| CKD                     (+ MP2, MP3 above)
-#   strip 3  VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS |MNXB X| XB |  | |MND D| P
-#   (PMOS)                               X |MPX XB| VDD |MPXB X| XB |MPUX X| NU |MPUD D| VDD
+#   strip 3  VSS |MNM2 CKD| N2 |MNM1 CLK| P |MNDB DB| X |MNX XB| VSS |MNXB X| XB |  | |MND DI| P
+#   (PMOS)                               X |MPX XB| VDD |MPXB X| XB |MPUX X| NU |MPUD DI| VDD
 #            the series pull-up VDD-MPUD-NU-MPUX-XB sits in the PMOS row over the XB drain, MND
-#            (MPUD shares MND's D gate) and P: MPUX's gate is a PMOS-only column ({g - MPUX}, the
+#            (MPUD shares MND's DI gate) and P: MPUX's gate is a PMOS-only column ({g - MPUX}, the
 #            NMOS diffusion runs on under it) reached from the MNXB/MPXB gate by a poly strap under
-#            the XB column. It costs 0.31 um of row, one site: the row had 0.29 um to spare at 26.
-#   strip 4  DB |MNI D| VSS |MNO XB| Q                       (+ MPI, MPO above)
+#            the XB column.
+#   strip 4  VSS |MNO XB| Q                                  (+ MPO above)
+#   strip 5  DB |MNI D| VSS |MNI2 DB| DI                     (+ MPI, MPI2 above)
+#            the data inverters sit past the output inverter, so XB reaches MNO in Metal1 across
+#            free channel only; DB (Metal2, low) goes back to MNDB and DI (Metal2, above it) to
+#            MND/MPUD over the output inverter, whose Q pin bar stays below them.
 # The footer sits at the left end, where the PMOS row above it is empty and nothing crosses it:
 # the clock chain's wires stay short (C1 reaches MN2 by a poly jumper under the C2 column, C2
 # reaches MN3 over the VG column, CKD reaches MNM2 across one break: CKD's capacitance slows the
@@ -23,8 +27,8 @@
 # the footer's middle VG contact. With no PMOS at the left end there is no pSD at the left edge
 # above the substrate tie (nothing for a neighbour's pSD to leave a notch against).
 # Metal1 carries the rails, the N-P drain columns and the gate wires in the channel between the
-# rows; Metal2 links the VG and the two P diffusions (low, over the NMOS row), carries DB
-# from its drains to MNDB, and the D and Q pins; Metal3 carries CLK.
+# rows; Metal2 links the VG and the two P diffusions (low, over the NMOS row), carries DB to MNDB
+# and DI to MND, and the D and Q pins; Metal3 carries CLK.
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 set cellname [file tail $here]
@@ -74,7 +78,8 @@ set cols [concat $fcols {
     {c vss5 VSS -}   {g MNM2 -} {s} {g MNM1 -}     {c p1   P   -}   {g MNDB -}   {c x    X   X}
     {g MNX MPX}      {c vss2 VSS VDD}  {g MNXB MPXB}   {c xb   XB  XB}
     {g - MPUX} {s}   {g MND MPUD}     {c p2   P   VDD} {b}
-    {c db   DB  DB}  {g MNI MPI}  {c vss3 VSS VDD} {g MNO MPO}  {c q    Q   Q}
+    {c vss4 VSS VDD} {g MNO MPO}  {c q    Q   Q}  {b}
+    {c db   DB  DB}  {g MNI MPI}  {c vss3 VSS VDD} {g MNI2 MPI2} {c di   DI  DI}
 }]
 proc wn {it} { lassign $it k n p; expr {$n eq "-" ? 0 : $::W($n)} }
 proc wp {it} { lassign $it k n p; expr {$p eq "-" ? 0 : $::W($p)} }
@@ -146,7 +151,7 @@ set width [expr {$site * ceil(($span + 2*$R(act_to_edge)) / $site - 1e-9)}]
 # The row is centred in the sites, unless the Q pin's Via1 pad (on the signal track nearest the Q
 # column, see "Q:" below) then comes closer than M1.b 0.18 to the contact column left of Q: then the
 # row moves left, at most down to the edge margin.
-set qi [lindex [lsearch -all -index 0 $cols c] end]
+set qi [lsearch -exact [lmap it $cols {lindex $it 1}] q]
 set qprev [lindex [lsearch -all -index 0 [lrange $cols 0 [expr {$qi - 1}]] c] end]
 set off [snap [expr {($width - $span) / 2.0}]]
 while {1} {
@@ -184,10 +189,13 @@ set yvp [expr {$yP1 - $R(cnt_c) - $R(cnt) / 2.0}]                 ;# Via1 row on
 # horizontal wire levels in the channel between the rows (centre lines)
 set Lb   1.50     ;# XB (over the 0.30-0.74 devices)
 set Lb2  1.62     ;# C1 jumper, C2, footer gate bar: Cnt.e 0.14 above the 0.90 chain/footer NMOS
-set Ld   1.62     ;# DB (Metal2) onto MNDB
+set Ld   1.65     ;# DB (Metal2) onto MNDB: M1.b above the 0.90 P contact column
 set Lckd 2.00     ;# CKD
 set La   2.00     ;# X
-set Lc   2.05     ;# D
+set Lc   2.10     ;# DI (Metal2) onto MND/MPUD, M2.b above DB
+set Ldb2 1.85     ;# DB (Metal1) onto MNI2
+set Ldiv 2.45     ;# DI Via1 on its column, clear of MNI2's poly contact
+set Ldin 1.20     ;# D onto MNI/MPI, its pin bar below DB's Metal2
 set Lx   $La      ;# X poly strap from MNXB/MPXB under the XB column to MPUX's PMOS-only gate
 set Lclk [expr {[T clock_track_offset] + 5 * [T clock_track_pitch]}]   ;# CLK Metal3 track (2.31)
 
@@ -290,8 +298,8 @@ foreach {ci gi side} [list 0 1 left [expr {$n-1}] [expr {$n-2}] right] {
 set pcs [list \
     [list MN1 -0.115 $Lclk via] [list MN3 -0.085 $Lb2 v] \
     [list MNM2 -0.085 $Lckd h]  [list MNM1 0.085 $Lclk via] [list MNDB -0.115 $Ld via] \
-    [list MNX  0.085 $Lb v]     [list MNXB -0.085 $La v]  [list MND 0.085 $Lc v] \
-    [list MNI -0.085 $Lc v]     [list MNO -0.085 $Lb v] ]
+    [list MNX  0.085 $Lb v]     [list MNXB -0.085 $La v]  [list MND 0.085 $Lc via] \
+    [list MNI 0.115 $Ldin via]  [list MNI2 -0.085 $Ldb2 v] [list MNO -0.085 $Lb v] ]
 proc pcon {xc y ext} {
     global R
     rect poly [expr {$xc - 0.15}] [expr {$y - 0.15}] [expr {$xc + 0.15}] [expr {$y + 0.15}]
@@ -335,7 +343,7 @@ proc via1 {x y} { rect via1 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.
 proc via2 {x y} { rect via2 [expr {$x - 0.10}] [expr {$y - 0.10}] [expr {$x + 0.10}] [expr {$y + 0.10}] }
 # Metal1 pad under a Via1 at (x,y), tall enough for M1 minimum area
 proc v1pad {x y {dn 0.145} {up 0.285}} { rect metal1 [expr {$x - 0.105}] [expr {$y - $dn}] [expr {$x + 0.105}] [expr {$y + $up}] }
-set m2bar {DB}   ;# drain pairs joined in Metal2 instead of a Metal1 column
+set m2bar {}     ;# drain pairs joined in Metal2 instead of a Metal1 column
 for {set i 0} {$i < $n} {incr i} {
     set it [lindex $cols $i]
     if {[lindex $it 0] ne "c"} continue
@@ -378,23 +386,25 @@ foreach d {MN1 MNM1} {
 set clk_m3 [list [expr {$PCX(MN1) - 0.145}] [expr {$Lclk - [T clock_pin_width]/2}] \
                  [expr {$PCX(MNM1) + 0.145}] [expr {$Lclk + [T clock_pin_width]/2}]]
 rect metal3 {*}$clk_m3
-# DB: drains joined by a Metal2 bar, Metal2 to MNDB's gate
-v1pad [cx db] $yv; via1 [cx db] $yv
-v1pad [cx db] $yvp 0.25 0.19; via1 [cx db] $yvp
-rect metal2 [expr {[cx db] - 0.10}] [expr {$yv - 0.145}] [expr {[cx db] + 0.10}] [expr {$yvp + 0.145}]
-rect metal2 [expr {$PCX(MNDB) - 0.145}] [expr {$Ld - 0.10}] [cx1 db] [expr {$Ld + 0.10}]
+# DB: its drain column to MNI2's gate in Metal1, and in Metal2 over the output inverter and the
+# XB side of the latch to MNDB's gate
+rect metal1 [cx1 db] [expr {$Ldb2 - 0.08}] [expr {$PCX(MNI2) + 0.08}] [expr {$Ldb2 + 0.08}]
+v1pad [cx db] $Ld 0.145 [expr {$Ldb2 + 0.08 - $Ld}]; via1 [cx db] $Ld
+rect metal2 [expr {$PCX(MNDB) - 0.145}] [expr {$Ld - 0.10}] [expr {[cx db] + 0.145}] [expr {$Ld + 0.10}]
 # X -> MNXB/MPXB gate, XB -> MNX/MPX and MNO/MPO gates
 rect metal1 [cx1 x] [expr {$La - 0.08}] [expr {$PCX(MNXB) + 0.08}] [expr {$La + 0.08}]
 # X -> MPUX: a poly strap from the MNXB/MPXB gate, under the XB column's Metal1, to MPUX's gate
 rect poly [gx0 MNXB] [expr {$Lx - 0.08}] [gx1 MPUX] [expr {$Lx + 0.08}]
 rect metal1 [expr {$PCX(MNX) - 0.08}] [expr {$Lb - 0.08}] [expr {$PCX(MNO) + 0.08}] [expr {$Lb + 0.08}]
-# D: MND and MNI/MPI gates, Via1 to the D pin bar
-rect metal1 [expr {$PCX(MND) - 0.08}] [expr {$Lc - 0.08}] [expr {$PCX(MNI) + 0.08}] [expr {$Lc + 0.08}]
-set xdv [expr {$PCX(MND) + 0.13}]
-v1pad $xdv $Lc 0.145 0.145; via1 $xdv $Lc
-set xd [track [expr {$xdv - 0.28}]]
-rect metal2 [expr {$xd - 0.10}] [expr {$Lc - 0.10}] [expr {$xdv + 0.145}] [expr {$Lc + 0.10}]
-set d_m2 [list [expr {$xd - [T signal_pin_width]/2}] [expr {$Lc - 0.10}] [expr {$xd + [T signal_pin_width]/2}] $yP1]
+# DI: its drain column in Metal2, above DB's, back over the output inverter to the MND/MPUD gate
+v1pad [cx di] $Ldiv 0.145 0.145; via1 [cx di] $Ldiv
+rect metal2 [expr {[cx di] - 0.10}] [expr {$Lc - 0.10}] [expr {[cx di] + 0.10}] [expr {$Ldiv + 0.15}]
+rect metal2 [expr {$PCX(MND) - 0.145}] [expr {$Lc - 0.10}] [expr {[cx di] + 0.10}] [expr {$Lc + 0.10}]
+# D: the MNI/MPI gate only (its poly contact carries the Via1), the pin bar below DB's Metal2
+set xdv $PCX(MNI)
+set xd [track $xdv]
+rect metal2 [expr {min($xd - 0.10, $xdv - 0.145)}] [expr {$Ldin - 0.10}] [expr {max($xd + 0.10, $xdv + 0.145)}] [expr {$Ldin + 0.10}]
+set d_m2 [list [expr {$xd - [T signal_pin_width]/2}] 0.50 [expr {$xd + [T signal_pin_width]/2}] [expr {$Ldin + 0.10}]]
 rect metal2 {*}$d_m2
 # Q: pin bar on the track over the Q column
 set xq [track [cx q]]
@@ -402,7 +412,7 @@ set yq 1.00
 v1pad $xq $yq 0.145 0.145; via1 $xq $yq
 # the track need not lie over the Q column: Metal1 from the column to the via pad
 rect metal1 [expr {min([cx0 q], $xq - 0.105)}] [expr {$yq - 0.145}] [expr {max([cx1 q], $xq + 0.105)}] [expr {$yq + 0.145}]
-set q_m2 [list [expr {$xq - [T signal_pin_width]/2}] 0.50 [expr {$xq + [T signal_pin_width]/2}] 3.20]
+set q_m2 [list [expr {$xq - [T signal_pin_width]/2}] 0.50 [expr {$xq + [T signal_pin_width]/2}] 1.30]   ;# below DB's Metal2
 rect metal2 {*}$q_m2
 
 # ---- labels: internal nodes by their CDL names, then the ports in CDL order ----
@@ -413,7 +423,8 @@ lab CKD metal1 [cx ckd] 2.70
 lab VG  metal1 [cx vg2] 1.20
 lab P   metal1 [cx p1]  0.90
 lab N2  ndiff  [expr {([gx1 MNM2] + [gx0 MNM1]) / 2.0}] [expr {$yN0 + 0.30}]
-lab DB  metal2 [cx db]  2.60
+lab DB  metal1 [cx db]  2.70
+lab DI  metal1 [cx di]  2.70
 lab X   metal1 [cx x]   2.70
 lab XB  metal1 [cx xb]  2.70
 source [file join $root cells $cellname cell.tcl]

@@ -3,234 +3,263 @@ tech ihp-sg13g2
 magscale 1 2
 timestamp 0
 << checkpaint >>
-rect -2048 -1650 4640 2834
-rect -2000 -2044 4592 -1650
+rect -2048 -1650 4832 2834
+rect -2000 -2044 4784 -1650
 << nwell >>
-rect -48 350 2640 834
+rect -48 350 2832 834
 << nmos >>
-rect 117 96 143 276
-rect 219 96 245 276
-rect 321 96 347 276
-rect 423 96 449 276
-rect 525 96 551 276
-rect 627 96 653 276
-rect 729 96 755 276
-rect 831 96 857 276
-rect 933 96 959 276
-rect 1035 96 1061 276
-rect 1239 96 1265 276
-rect 1341 96 1367 276
-rect 1545 96 1571 244
-rect 1607 96 1633 244
-rect 1709 96 1735 244
-rect 1817 96 1843 156
-rect 1931 96 1957 156
-rect 2101 96 2127 244
-rect 2305 96 2331 156
-rect 2413 96 2439 244
+rect 105 96 131 276
+rect 207 96 233 276
+rect 309 96 335 276
+rect 411 96 437 276
+rect 513 96 539 276
+rect 615 96 641 276
+rect 717 96 743 276
+rect 819 96 845 276
+rect 921 96 947 276
+rect 1029 96 1055 176
+rect 1239 96 1265 216
+rect 1347 96 1373 216
+rect 1551 96 1577 244
+rect 1613 96 1639 244
+rect 1721 96 1747 276
+rect 1829 96 1855 156
+rect 1943 96 1969 156
+rect 2113 96 2139 276
+rect 2317 96 2343 244
+rect 2527 96 2553 140
+rect 2635 96 2661 156
 << pmos >>
-rect 1035 600 1061 660
-rect 1239 600 1265 660
-rect 1341 600 1367 660
-rect 1817 616 1843 660
-rect 1931 616 1957 660
-rect 2039 560 2065 660
-rect 2101 560 2127 660
-rect 2305 600 2331 660
-rect 2413 436 2439 660
+rect 1029 616 1055 660
+rect 1239 460 1265 660
+rect 1347 600 1373 660
+rect 1829 616 1855 660
+rect 1943 616 1969 660
+rect 2051 520 2077 660
+rect 2113 520 2139 660
+rect 2317 436 2343 660
+rect 2527 616 2553 660
+rect 2635 600 2661 660
 << ndiff >>
-rect 49 236 117 276
-rect 49 136 63 236
-rect 95 136 117 236
-rect 49 96 117 136
-rect 143 236 219 276
-rect 143 136 165 236
-rect 197 136 219 236
-rect 143 96 219 136
-rect 245 236 321 276
-rect 245 136 267 236
-rect 299 136 321 236
-rect 245 96 321 136
-rect 347 236 423 276
-rect 347 136 369 236
-rect 401 136 423 236
-rect 347 96 423 136
-rect 449 236 525 276
-rect 449 136 471 236
-rect 503 136 525 236
-rect 449 96 525 136
-rect 551 236 627 276
-rect 551 136 573 236
-rect 605 136 627 236
-rect 551 96 627 136
-rect 653 236 729 276
-rect 653 136 675 236
-rect 707 136 729 236
-rect 653 96 729 136
-rect 755 236 831 276
-rect 755 136 777 236
-rect 809 136 831 236
-rect 755 96 831 136
-rect 857 236 933 276
-rect 857 136 879 236
-rect 911 136 933 236
-rect 857 96 933 136
-rect 959 236 1035 276
-rect 959 136 981 236
-rect 1013 136 1035 236
-rect 959 96 1035 136
-rect 1061 236 1129 276
-rect 1061 136 1083 236
-rect 1115 136 1129 236
-rect 1061 96 1129 136
-rect 1171 236 1239 276
-rect 1171 136 1185 236
-rect 1217 136 1239 236
-rect 1171 96 1239 136
-rect 1265 236 1341 276
-rect 1265 136 1287 236
-rect 1319 136 1341 236
-rect 1265 96 1341 136
-rect 1367 236 1435 276
-rect 1367 136 1389 236
-rect 1421 136 1435 236
-rect 1367 96 1435 136
-rect 1477 220 1545 244
-rect 1477 120 1491 220
-rect 1523 120 1545 220
-rect 1477 96 1545 120
-rect 1571 96 1607 244
-rect 1633 220 1709 244
-rect 1633 120 1655 220
-rect 1687 120 1709 220
-rect 1633 96 1709 120
-rect 1735 220 1803 244
-rect 1735 120 1757 220
-rect 1789 156 1803 220
-rect 1971 220 2101 244
-rect 1971 156 1985 220
-rect 1789 120 1817 156
-rect 1735 96 1817 120
-rect 1843 142 1931 156
-rect 1843 110 1871 142
-rect 1903 110 1931 142
-rect 1843 96 1931 110
-rect 1957 120 1985 156
-rect 2017 120 2101 220
-rect 1957 96 2101 120
-rect 2127 220 2195 244
-rect 2127 120 2149 220
-rect 2181 120 2195 220
-rect 2345 220 2413 244
-rect 2345 156 2359 220
-rect 2127 96 2195 120
-rect 2237 142 2305 156
-rect 2237 110 2251 142
-rect 2283 110 2305 142
-rect 2237 96 2305 110
-rect 2331 120 2359 156
-rect 2391 120 2413 220
-rect 2331 96 2413 120
-rect 2439 220 2507 244
-rect 2439 120 2461 220
-rect 2493 120 2507 220
-rect 2439 96 2507 120
+rect 37 236 105 276
+rect 37 136 51 236
+rect 83 136 105 236
+rect 37 96 105 136
+rect 131 236 207 276
+rect 131 136 153 236
+rect 185 136 207 236
+rect 131 96 207 136
+rect 233 236 309 276
+rect 233 136 255 236
+rect 287 136 309 236
+rect 233 96 309 136
+rect 335 236 411 276
+rect 335 136 357 236
+rect 389 136 411 236
+rect 335 96 411 136
+rect 437 236 513 276
+rect 437 136 459 236
+rect 491 136 513 236
+rect 437 96 513 136
+rect 539 236 615 276
+rect 539 136 561 236
+rect 593 136 615 236
+rect 539 96 615 136
+rect 641 236 717 276
+rect 641 136 663 236
+rect 695 136 717 236
+rect 641 96 717 136
+rect 743 236 819 276
+rect 743 136 765 236
+rect 797 136 819 236
+rect 743 96 819 136
+rect 845 236 921 276
+rect 845 136 867 236
+rect 899 136 921 236
+rect 845 96 921 136
+rect 947 236 1015 276
+rect 947 136 969 236
+rect 1001 176 1015 236
+rect 1653 244 1721 276
+rect 1483 220 1551 244
+rect 1001 136 1029 176
+rect 947 96 1029 136
+rect 1055 152 1129 176
+rect 1055 120 1083 152
+rect 1115 120 1129 152
+rect 1055 96 1129 120
+rect 1171 172 1239 216
+rect 1171 140 1185 172
+rect 1217 140 1239 172
+rect 1171 96 1239 140
+rect 1265 172 1347 216
+rect 1265 140 1287 172
+rect 1319 140 1347 172
+rect 1265 96 1347 140
+rect 1373 172 1441 216
+rect 1373 140 1395 172
+rect 1427 140 1441 172
+rect 1373 96 1441 140
+rect 1483 120 1497 220
+rect 1529 120 1551 220
+rect 1483 96 1551 120
+rect 1577 96 1613 244
+rect 1639 236 1721 244
+rect 1639 136 1667 236
+rect 1699 136 1721 236
+rect 1639 96 1721 136
+rect 1747 236 1815 276
+rect 1747 136 1769 236
+rect 1801 156 1815 236
+rect 1983 236 2113 276
+rect 1983 156 1997 236
+rect 1801 136 1829 156
+rect 1747 96 1829 136
+rect 1855 142 1943 156
+rect 1855 110 1883 142
+rect 1915 110 1943 142
+rect 1855 96 1943 110
+rect 1969 136 1997 156
+rect 2029 136 2113 236
+rect 1969 96 2113 136
+rect 2139 236 2207 276
+rect 2139 136 2161 236
+rect 2193 136 2207 236
+rect 2139 96 2207 136
+rect 2249 220 2317 244
+rect 2249 120 2263 220
+rect 2295 120 2317 220
+rect 2249 96 2317 120
+rect 2343 220 2411 244
+rect 2343 120 2365 220
+rect 2397 120 2411 220
+rect 2343 96 2411 120
+rect 2453 142 2513 156
+rect 2453 110 2467 142
+rect 2499 140 2513 142
+rect 2567 142 2635 156
+rect 2567 140 2581 142
+rect 2499 110 2527 140
+rect 2453 96 2527 110
+rect 2553 110 2581 140
+rect 2613 110 2635 142
+rect 2553 96 2635 110
+rect 2661 142 2729 156
+rect 2661 110 2683 142
+rect 2715 110 2729 142
+rect 2661 96 2729 110
 << pdiff >>
-rect 2453 660 2566 684
-rect 967 646 1035 660
-rect 967 614 981 646
-rect 1013 614 1035 646
-rect 967 600 1035 614
-rect 1061 646 1129 660
-rect 1061 614 1083 646
+rect 2675 660 2758 684
+rect 955 646 1029 660
+rect 955 614 969 646
+rect 1001 616 1029 646
+rect 1055 646 1129 660
+rect 1055 616 1083 646
+rect 1001 614 1015 616
+rect 955 600 1015 614
+rect 1069 614 1083 616
 rect 1115 614 1129 646
-rect 1061 600 1129 614
-rect 1171 646 1239 660
-rect 1171 614 1185 646
-rect 1217 614 1239 646
-rect 1171 600 1239 614
-rect 1265 646 1341 660
-rect 1265 614 1287 646
-rect 1319 614 1341 646
-rect 1265 600 1341 614
-rect 1367 646 1435 660
-rect 1367 614 1389 646
-rect 1421 614 1435 646
-rect 1367 600 1435 614
-rect 1743 646 1817 660
-rect 1743 614 1757 646
-rect 1789 616 1817 646
-rect 1843 646 1931 660
-rect 1843 616 1871 646
-rect 1789 614 1803 616
-rect 1743 600 1803 614
-rect 1857 614 1871 616
-rect 1903 616 1931 646
-rect 1957 626 2039 660
-rect 1957 616 1985 626
-rect 1903 614 1917 616
-rect 1857 600 1917 614
-rect 1971 594 1985 616
-rect 2017 594 2039 626
-rect 1971 560 2039 594
-rect 2065 560 2101 660
-rect 2127 626 2195 660
-rect 2127 594 2149 626
-rect 2181 594 2195 626
-rect 2237 646 2305 660
-rect 2237 614 2251 646
-rect 2283 614 2305 646
-rect 2237 600 2305 614
-rect 2331 632 2413 660
-rect 2331 600 2359 632
-rect 2127 560 2195 594
-rect 2345 464 2359 600
-rect 2391 464 2413 632
-rect 2345 436 2413 464
-rect 2439 632 2566 660
-rect 2439 464 2461 632
-rect 2493 464 2566 632
-rect 2439 436 2566 464
-rect 2453 412 2566 436
+rect 1069 600 1129 614
+rect 1171 644 1239 660
+rect 1171 476 1185 644
+rect 1217 476 1239 644
+rect 1171 460 1239 476
+rect 1265 644 1347 660
+rect 1265 476 1287 644
+rect 1319 600 1347 644
+rect 1373 646 1441 660
+rect 1373 614 1395 646
+rect 1427 614 1441 646
+rect 1373 600 1441 614
+rect 1755 646 1829 660
+rect 1755 614 1769 646
+rect 1801 616 1829 646
+rect 1855 646 1943 660
+rect 1855 616 1883 646
+rect 1801 614 1815 616
+rect 1755 600 1815 614
+rect 1319 476 1333 600
+rect 1265 460 1333 476
+rect 1869 614 1883 616
+rect 1915 616 1943 646
+rect 1969 640 2051 660
+rect 1969 616 1997 640
+rect 1915 614 1929 616
+rect 1869 600 1929 614
+rect 1983 540 1997 616
+rect 2029 540 2051 640
+rect 1983 520 2051 540
+rect 2077 520 2113 660
+rect 2139 640 2207 660
+rect 2139 540 2161 640
+rect 2193 540 2207 640
+rect 2139 520 2207 540
+rect 2249 632 2317 660
+rect 2249 464 2263 632
+rect 2295 464 2317 632
+rect 2249 436 2317 464
+rect 2343 632 2411 660
+rect 2343 464 2365 632
+rect 2397 464 2411 632
+rect 2453 646 2527 660
+rect 2453 614 2467 646
+rect 2499 616 2527 646
+rect 2553 646 2635 660
+rect 2553 616 2581 646
+rect 2499 614 2513 616
+rect 2453 600 2513 614
+rect 2343 436 2411 464
+rect 2567 614 2581 616
+rect 2613 614 2635 646
+rect 2567 600 2635 614
+rect 2661 646 2758 660
+rect 2661 614 2683 646
+rect 2715 614 2758 646
+rect 2661 600 2758 614
+rect 2675 576 2758 600
 << ndiffc >>
-rect 63 136 95 236
-rect 165 136 197 236
-rect 267 136 299 236
-rect 369 136 401 236
-rect 471 136 503 236
-rect 573 136 605 236
-rect 675 136 707 236
-rect 777 136 809 236
-rect 879 136 911 236
-rect 981 136 1013 236
-rect 1083 136 1115 236
-rect 1185 136 1217 236
-rect 1287 136 1319 236
-rect 1389 136 1421 236
-rect 1491 120 1523 220
-rect 1655 120 1687 220
-rect 1757 120 1789 220
-rect 1871 110 1903 142
-rect 1985 120 2017 220
-rect 2149 120 2181 220
-rect 2251 110 2283 142
-rect 2359 120 2391 220
-rect 2461 120 2493 220
+rect 51 136 83 236
+rect 153 136 185 236
+rect 255 136 287 236
+rect 357 136 389 236
+rect 459 136 491 236
+rect 561 136 593 236
+rect 663 136 695 236
+rect 765 136 797 236
+rect 867 136 899 236
+rect 969 136 1001 236
+rect 1083 120 1115 152
+rect 1185 140 1217 172
+rect 1287 140 1319 172
+rect 1395 140 1427 172
+rect 1497 120 1529 220
+rect 1667 136 1699 236
+rect 1769 136 1801 236
+rect 1883 110 1915 142
+rect 1997 136 2029 236
+rect 2161 136 2193 236
+rect 2263 120 2295 220
+rect 2365 120 2397 220
+rect 2467 110 2499 142
+rect 2581 110 2613 142
+rect 2683 110 2715 142
 << pdiffc >>
-rect 981 614 1013 646
+rect 969 614 1001 646
 rect 1083 614 1115 646
-rect 1185 614 1217 646
-rect 1287 614 1319 646
-rect 1389 614 1421 646
-rect 1757 614 1789 646
-rect 1871 614 1903 646
-rect 1985 594 2017 626
-rect 2149 594 2181 626
-rect 2251 614 2283 646
-rect 2359 464 2391 632
-rect 2461 464 2493 632
+rect 1185 476 1217 644
+rect 1287 476 1319 644
+rect 1395 614 1427 646
+rect 1769 614 1801 646
+rect 1883 614 1915 646
+rect 1997 540 2029 640
+rect 2161 540 2193 640
+rect 2263 464 2295 632
+rect 2365 464 2397 632
+rect 2467 614 2499 646
+rect 2581 614 2613 646
+rect 2683 614 2715 646
 << psubdiff >>
-rect 0 16 2592 30
+rect 0 16 2784 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -258,10 +287,12 @@ rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
-rect 2560 -16 2592 16
-rect 0 -30 2592 -16
+rect 2560 -16 2624 16
+rect 2656 -16 2720 16
+rect 2752 -16 2784 16
+rect 0 -30 2784 -16
 << nsubdiff >>
-rect 0 772 2592 786
+rect 0 772 2784 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -289,8 +320,10 @@ rect 2176 740 2240 772
 rect 2272 740 2336 772
 rect 2368 740 2432 772
 rect 2464 740 2528 772
-rect 2560 740 2592 772
-rect 0 726 2592 740
+rect 2560 740 2624 772
+rect 2656 740 2720 772
+rect 2752 740 2784 772
+rect 0 726 2784 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -319,6 +352,8 @@ rect 2240 -16 2272 16
 rect 2336 -16 2368 16
 rect 2432 -16 2464 16
 rect 2528 -16 2560 16
+rect 2624 -16 2656 16
+rect 2720 -16 2752 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -347,128 +382,139 @@ rect 2240 740 2272 772
 rect 2336 740 2368 772
 rect 2432 740 2464 772
 rect 2528 740 2560 772
+rect 2624 740 2656 772
+rect 2720 740 2752 772
 << poly >>
-rect 1035 660 1061 696
+rect 1029 660 1055 696
 rect 1239 660 1265 696
-rect 1341 660 1367 696
-rect 1817 660 1843 696
-rect 1931 660 1957 696
-rect 2039 660 2065 696
-rect 2101 660 2127 696
-rect 2305 660 2331 696
-rect 2413 660 2439 696
-rect 1035 492 1061 600
-rect 995 478 1061 492
-rect 995 446 1009 478
-rect 1041 446 1061 478
-rect 995 432 1061 446
-rect 117 340 959 354
-rect 117 308 573 340
-rect 605 308 959 340
-rect 117 294 959 308
-rect 117 276 143 294
-rect 219 276 245 294
-rect 321 276 347 294
-rect 423 276 449 294
-rect 525 276 551 294
-rect 627 276 653 294
-rect 729 276 755 294
-rect 831 276 857 294
-rect 933 276 959 294
-rect 1035 276 1061 432
-rect 1239 354 1265 600
-rect 1341 354 1367 600
-rect 1607 478 1667 492
-rect 1607 446 1621 478
-rect 1653 446 1667 478
-rect 1607 432 1667 446
-rect 1511 416 1571 430
-rect 1511 384 1525 416
-rect 1557 384 1571 416
-rect 1511 370 1571 384
+rect 1347 660 1373 696
+rect 1829 660 1855 696
+rect 1943 660 1969 696
+rect 2051 660 2077 696
+rect 2113 660 2139 696
+rect 2317 660 2343 696
+rect 2527 660 2553 696
+rect 2635 660 2661 696
+rect 1029 492 1055 616
+rect 989 478 1055 492
+rect 989 446 1003 478
+rect 1035 446 1055 478
+rect 989 432 1055 446
+rect 105 340 947 354
+rect 105 308 561 340
+rect 593 308 947 340
+rect 105 294 947 308
+rect 105 276 131 294
+rect 207 276 233 294
+rect 309 276 335 294
+rect 411 276 437 294
+rect 513 276 539 294
+rect 615 276 641 294
+rect 717 276 743 294
+rect 819 276 845 294
+rect 921 276 947 294
+rect 1029 176 1055 432
+rect 1239 354 1265 460
+rect 1347 354 1373 600
+rect 1613 478 1673 492
+rect 1613 446 1627 478
+rect 1659 446 1673 478
+rect 1613 432 1673 446
+rect 1517 416 1577 430
+rect 1517 384 1531 416
+rect 1563 384 1577 416
+rect 1517 370 1577 384
 rect 1101 340 1265 354
 rect 1101 308 1115 340
 rect 1147 308 1265 340
 rect 1101 294 1265 308
-rect 1307 340 1367 354
-rect 1307 308 1321 340
-rect 1353 308 1367 340
-rect 1307 294 1367 308
-rect 1239 276 1265 294
-rect 1341 276 1367 294
-rect 1545 244 1571 370
-rect 1607 244 1633 432
-rect 1669 340 1735 354
-rect 1669 308 1683 340
-rect 1715 308 1735 340
-rect 1669 294 1735 308
-rect 1709 244 1735 294
-rect 1817 330 1843 616
-rect 1931 430 1957 616
-rect 1897 416 1957 430
-rect 2039 416 2065 560
-rect 1897 384 1911 416
-rect 1943 384 2065 416
-rect 2101 440 2127 560
-rect 2305 440 2331 600
-rect 2101 426 2161 440
-rect 2101 394 2115 426
-rect 2147 394 2161 426
-rect 1897 370 1957 384
-rect 1817 316 1877 330
-rect 1817 284 1831 316
-rect 1863 284 1877 316
-rect 1817 270 1877 284
-rect 1817 156 1843 270
-rect 1931 156 1957 370
-rect 2101 380 2161 394
-rect 2271 426 2331 440
-rect 2271 394 2285 426
-rect 2317 394 2331 426
-rect 2271 380 2331 394
-rect 2101 244 2127 380
-rect 2305 156 2331 380
-rect 2413 330 2439 436
-rect 2379 316 2439 330
-rect 2379 284 2393 316
-rect 2425 284 2439 316
-rect 2379 270 2439 284
-rect 2413 244 2439 270
-rect 117 60 143 96
-rect 219 60 245 96
-rect 321 60 347 96
-rect 423 60 449 96
-rect 525 60 551 96
-rect 627 60 653 96
-rect 729 60 755 96
-rect 831 60 857 96
-rect 933 60 959 96
-rect 1035 60 1061 96
+rect 1313 340 1373 354
+rect 1313 308 1327 340
+rect 1359 308 1373 340
+rect 1313 294 1373 308
+rect 1239 216 1265 294
+rect 1347 216 1373 294
+rect 1551 244 1577 370
+rect 1613 244 1639 432
+rect 1681 346 1747 360
+rect 1681 314 1695 346
+rect 1727 314 1747 346
+rect 1681 300 1747 314
+rect 1721 276 1747 300
+rect 1829 330 1855 616
+rect 1943 430 1969 616
+rect 1909 416 1969 430
+rect 2051 416 2077 520
+rect 1909 384 1923 416
+rect 1955 384 2077 416
+rect 2113 450 2139 520
+rect 2113 436 2173 450
+rect 2113 404 2127 436
+rect 2159 404 2173 436
+rect 2113 390 2173 404
+rect 1909 370 1969 384
+rect 1829 316 1889 330
+rect 1829 284 1843 316
+rect 1875 284 1889 316
+rect 1829 270 1889 284
+rect 1829 156 1855 270
+rect 1943 156 1969 370
+rect 2113 276 2139 390
+rect 2317 330 2343 436
+rect 2283 316 2343 330
+rect 2283 284 2297 316
+rect 2329 284 2343 316
+rect 2283 270 2343 284
+rect 2317 244 2343 270
+rect 2527 270 2553 616
+rect 2635 400 2661 600
+rect 2601 386 2661 400
+rect 2601 354 2615 386
+rect 2647 354 2661 386
+rect 2601 340 2661 354
+rect 2527 256 2593 270
+rect 2527 224 2547 256
+rect 2579 224 2593 256
+rect 2527 210 2593 224
+rect 2527 140 2553 210
+rect 2635 156 2661 340
+rect 105 60 131 96
+rect 207 60 233 96
+rect 309 60 335 96
+rect 411 60 437 96
+rect 513 60 539 96
+rect 615 60 641 96
+rect 717 60 743 96
+rect 819 60 845 96
+rect 921 60 947 96
+rect 1029 60 1055 96
 rect 1239 60 1265 96
-rect 1341 60 1367 96
-rect 1545 60 1571 96
-rect 1607 60 1633 96
-rect 1709 60 1735 96
-rect 1817 60 1843 96
-rect 1931 60 1957 96
-rect 2101 60 2127 96
-rect 2305 60 2331 96
-rect 2413 60 2439 96
+rect 1347 60 1373 96
+rect 1551 60 1577 96
+rect 1613 60 1639 96
+rect 1721 60 1747 96
+rect 1829 60 1855 96
+rect 1943 60 1969 96
+rect 2113 60 2139 96
+rect 2317 60 2343 96
+rect 2527 60 2553 96
+rect 2635 60 2661 96
 << polycont >>
-rect 1009 446 1041 478
-rect 573 308 605 340
-rect 1621 446 1653 478
-rect 1525 384 1557 416
+rect 1003 446 1035 478
+rect 561 308 593 340
+rect 1627 446 1659 478
+rect 1531 384 1563 416
 rect 1115 308 1147 340
-rect 1321 308 1353 340
-rect 1683 308 1715 340
-rect 1911 384 1943 416
-rect 2115 394 2147 426
-rect 1831 284 1863 316
-rect 2285 394 2317 426
-rect 2393 284 2425 316
+rect 1327 308 1359 340
+rect 1695 314 1727 346
+rect 1923 384 1955 416
+rect 2127 404 2159 436
+rect 1843 284 1875 316
+rect 2297 284 2329 316
+rect 2615 354 2647 386
+rect 2547 224 2579 256
 << metal1 >>
-rect 0 772 2592 800
+rect 0 772 2784 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -496,158 +542,172 @@ rect 2176 740 2240 772
 rect 2272 740 2336 772
 rect 2368 740 2432 772
 rect 2464 740 2528 772
-rect 2560 740 2592 772
-rect 0 712 2592 740
-rect 981 646 1013 712
-rect 981 604 1013 614
+rect 2560 740 2624 772
+rect 2656 740 2720 772
+rect 2752 740 2784 772
+rect 0 712 2784 740
+rect 969 646 1001 712
+rect 969 604 1001 614
 rect 1083 646 1115 656
-rect 1004 482 1046 505
-rect 1004 442 1005 482
-rect 1045 442 1046 482
-rect 1004 419 1046 442
+rect 998 482 1040 505
+rect 998 442 999 482
+rect 1039 442 1040 482
+rect 998 419 1040 442
 rect 1083 350 1115 614
-rect 1185 646 1217 656
+rect 1185 644 1217 654
 rect 1083 340 1147 350
-rect 563 308 573 340
-rect 605 308 615 340
+rect 551 308 561 340
+rect 593 308 603 340
 rect 1083 308 1115 340
-rect 63 236 95 246
-rect 165 236 197 246
-rect 63 44 95 136
-rect 160 146 165 183
-rect 267 236 299 246
-rect 197 146 202 183
-rect 160 106 161 146
-rect 201 106 202 146
-rect 160 97 202 106
-rect 369 236 401 246
-rect 267 44 299 136
-rect 364 146 369 183
-rect 471 236 503 246
-rect 401 146 406 183
-rect 364 106 365 146
-rect 405 106 406 146
-rect 364 97 406 106
-rect 573 236 605 308
+rect 51 236 83 246
+rect 153 236 185 246
+rect 51 44 83 136
+rect 148 146 153 183
+rect 255 236 287 246
+rect 185 146 190 183
+rect 148 106 149 146
+rect 189 106 190 146
+rect 148 97 190 106
+rect 357 236 389 246
+rect 255 44 287 136
+rect 352 146 357 183
+rect 459 236 491 246
+rect 389 146 394 183
+rect 352 106 353 146
+rect 393 106 394 146
+rect 352 97 394 106
+rect 561 236 593 308
 rect 1083 298 1147 308
-rect 1185 340 1217 614
-rect 1287 646 1319 712
-rect 1287 604 1319 614
-rect 1389 646 1421 656
-rect 1389 416 1421 614
-rect 1757 646 1789 656
-rect 1616 482 1658 505
-rect 1616 442 1617 482
-rect 1657 442 1658 482
-rect 1616 419 1658 442
-rect 1757 416 1789 614
-rect 1871 646 1903 712
-rect 1871 604 1903 614
-rect 1985 626 2017 636
-rect 1911 416 1943 426
-rect 1389 384 1525 416
-rect 1557 384 1567 416
-rect 1757 384 1911 416
-rect 1321 340 1353 350
-rect 1185 308 1321 340
-rect 471 44 503 136
-rect 568 146 573 183
-rect 675 236 707 246
-rect 605 146 610 183
-rect 568 106 569 146
-rect 609 106 610 146
-rect 568 97 610 106
-rect 777 236 809 246
-rect 675 44 707 136
-rect 772 146 777 183
-rect 879 236 911 246
-rect 809 146 814 183
-rect 772 106 773 146
-rect 813 106 814 146
-rect 772 97 814 106
-rect 981 236 1013 246
-rect 879 44 911 136
-rect 976 146 981 183
-rect 1083 236 1115 298
-rect 1013 146 1018 183
-rect 976 106 977 146
-rect 1017 106 1018 146
-rect 1083 126 1115 136
-rect 1185 236 1217 308
-rect 1321 298 1353 308
-rect 1287 236 1319 246
-rect 1185 126 1217 136
-rect 1282 146 1287 183
-rect 1389 236 1421 384
-rect 1678 344 1720 367
-rect 1678 304 1679 344
-rect 1719 304 1720 344
-rect 1678 281 1720 304
-rect 1319 146 1324 183
-rect 976 97 1018 106
+rect 1185 340 1217 476
+rect 1287 644 1319 712
+rect 1287 466 1319 476
+rect 1395 646 1427 656
+rect 1395 416 1427 614
+rect 1769 646 1801 656
+rect 1622 482 1664 505
+rect 1622 442 1623 482
+rect 1663 442 1664 482
+rect 1622 419 1664 442
+rect 1769 416 1801 614
+rect 1883 646 1915 712
+rect 1883 604 1915 614
+rect 1997 640 2029 650
+rect 1923 416 1955 426
+rect 1395 384 1531 416
+rect 1563 384 1573 416
+rect 1769 384 1923 416
+rect 1327 340 1359 350
+rect 1185 308 1327 340
+rect 459 44 491 136
+rect 556 146 561 183
+rect 663 236 695 246
+rect 593 146 598 183
+rect 556 106 557 146
+rect 597 106 598 146
+rect 556 97 598 106
+rect 765 236 797 246
+rect 663 44 695 136
+rect 760 146 765 183
+rect 867 236 899 246
+rect 797 146 802 183
+rect 760 106 761 146
+rect 801 106 802 146
+rect 760 97 802 106
+rect 969 236 1001 246
+rect 867 44 899 136
+rect 964 146 969 183
+rect 1001 146 1006 183
+rect 964 106 965 146
+rect 1005 106 1006 146
+rect 1083 152 1115 298
+rect 1185 172 1217 308
+rect 1327 298 1359 308
+rect 1185 130 1217 140
+rect 1282 172 1324 183
+rect 1282 146 1287 172
+rect 1319 146 1324 172
+rect 1083 110 1115 120
+rect 964 97 1006 106
 rect 1282 106 1283 146
 rect 1323 106 1324 146
-rect 1389 126 1421 136
-rect 1491 220 1523 230
+rect 1395 172 1427 384
+rect 1690 350 1732 373
+rect 1690 310 1691 350
+rect 1731 310 1732 350
+rect 1690 287 1732 310
+rect 1667 236 1699 246
+rect 1395 130 1427 140
+rect 1497 220 1529 230
 rect 1282 97 1324 106
-rect 1655 220 1687 230
-rect 1491 44 1523 120
-rect 1650 146 1655 183
-rect 1757 220 1789 384
-rect 1911 374 1943 384
-rect 1831 316 1863 326
-rect 1985 316 2017 594
-rect 2149 626 2181 712
-rect 2149 584 2181 594
-rect 2246 650 2288 668
-rect 2246 610 2247 650
-rect 2287 610 2288 650
-rect 2246 580 2288 610
-rect 2359 632 2391 712
-rect 2359 454 2391 464
-rect 2461 632 2493 642
-rect 2136 436 2178 439
-rect 2115 430 2178 436
-rect 2115 426 2137 430
-rect 2177 426 2178 430
-rect 2285 426 2317 436
-rect 2177 394 2285 426
-rect 2115 390 2137 394
-rect 2177 390 2178 394
-rect 2115 384 2178 390
-rect 2285 384 2317 394
-rect 2136 381 2178 384
-rect 2393 316 2425 326
-rect 1863 284 2393 316
-rect 1831 274 1863 284
-rect 1687 146 1692 183
-rect 1650 106 1651 146
-rect 1691 106 1692 146
-rect 1985 220 2017 284
-rect 2393 274 2425 284
-rect 1757 110 1789 120
-rect 1871 142 1903 152
-rect 2149 220 2181 230
-rect 1985 110 2017 120
-rect 2144 146 2149 183
-rect 2359 220 2391 230
-rect 2461 229 2493 464
-rect 2181 146 2186 183
-rect 1650 97 1692 106
-rect 1871 44 1903 110
-rect 2144 106 2145 146
-rect 2185 106 2186 146
-rect 2144 97 2186 106
-rect 2246 146 2288 183
-rect 2246 106 2247 146
-rect 2287 106 2288 146
-rect 2246 97 2288 106
-rect 2427 220 2493 229
-rect 2427 180 2428 220
-rect 2427 171 2461 180
-rect 2359 44 2391 120
-rect 2461 110 2493 120
-rect 0 16 2592 44
+rect 1497 44 1529 120
+rect 1662 146 1667 183
+rect 1769 236 1801 384
+rect 1923 374 1955 384
+rect 1843 316 1875 326
+rect 1997 316 2029 540
+rect 2161 640 2193 712
+rect 2161 530 2193 540
+rect 2263 632 2295 712
+rect 2467 646 2499 656
+rect 2122 440 2164 463
+rect 2263 454 2295 464
+rect 2365 632 2397 642
+rect 2122 400 2123 440
+rect 2163 400 2164 440
+rect 2122 377 2164 400
+rect 2297 316 2329 326
+rect 1875 284 2297 316
+rect 1843 274 1875 284
+rect 1699 146 1704 183
+rect 1662 106 1663 146
+rect 1703 106 1704 146
+rect 1997 236 2029 284
+rect 2297 274 2329 284
+rect 1769 126 1801 136
+rect 1883 142 1915 152
+rect 1662 97 1704 106
+rect 2161 236 2193 246
+rect 1997 126 2029 136
+rect 2156 146 2161 183
+rect 2263 220 2295 230
+rect 2365 229 2397 464
+rect 2467 386 2499 614
+rect 2581 646 2613 712
+rect 2581 604 2613 614
+rect 2683 646 2715 656
+rect 2683 519 2715 614
+rect 2678 510 2720 519
+rect 2678 470 2679 510
+rect 2719 470 2720 510
+rect 2678 461 2720 470
+rect 2615 386 2647 396
+rect 2462 354 2615 386
+rect 2462 350 2504 354
+rect 2462 310 2463 350
+rect 2503 310 2504 350
+rect 2615 344 2647 354
+rect 2462 301 2504 310
+rect 2193 146 2198 183
+rect 1883 44 1915 110
+rect 2156 106 2157 146
+rect 2197 106 2198 146
+rect 2156 97 2198 106
+rect 2331 220 2397 229
+rect 2331 180 2332 220
+rect 2331 171 2365 180
+rect 2263 44 2295 120
+rect 2365 110 2397 120
+rect 2467 142 2499 301
+rect 2542 260 2584 283
+rect 2542 220 2543 260
+rect 2583 220 2584 260
+rect 2542 197 2584 220
+rect 2467 100 2499 110
+rect 2581 142 2613 152
+rect 2581 44 2613 110
+rect 2683 142 2715 461
+rect 2683 100 2715 110
+rect 0 16 2784 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -675,128 +735,130 @@ rect 2176 -16 2240 16
 rect 2272 -16 2336 16
 rect 2368 -16 2432 16
 rect 2464 -16 2528 16
-rect 2560 -16 2592 16
-rect 0 -44 2592 -16
+rect 2560 -16 2624 16
+rect 2656 -16 2720 16
+rect 2752 -16 2784 16
+rect 0 -44 2784 -16
 << via1 >>
-rect 1005 478 1045 482
-rect 1005 446 1009 478
-rect 1009 446 1041 478
-rect 1041 446 1045 478
-rect 1005 442 1045 446
-rect 161 136 165 146
-rect 165 136 197 146
-rect 197 136 201 146
-rect 161 106 201 136
-rect 365 136 369 146
-rect 369 136 401 146
-rect 401 136 405 146
-rect 365 106 405 136
-rect 1617 478 1657 482
-rect 1617 446 1621 478
-rect 1621 446 1653 478
-rect 1653 446 1657 478
-rect 1617 442 1657 446
-rect 569 136 573 146
-rect 573 136 605 146
-rect 605 136 609 146
-rect 569 106 609 136
-rect 773 136 777 146
-rect 777 136 809 146
-rect 809 136 813 146
-rect 773 106 813 136
-rect 977 136 981 146
-rect 981 136 1013 146
-rect 1013 136 1017 146
-rect 977 106 1017 136
-rect 1679 340 1719 344
-rect 1679 308 1683 340
-rect 1683 308 1715 340
-rect 1715 308 1719 340
-rect 1679 304 1719 308
-rect 1283 136 1287 146
-rect 1287 136 1319 146
-rect 1319 136 1323 146
-rect 1283 106 1323 136
-rect 2247 646 2287 650
-rect 2247 614 2251 646
-rect 2251 614 2283 646
-rect 2283 614 2287 646
-rect 2247 610 2287 614
-rect 2137 426 2177 430
-rect 2137 394 2147 426
-rect 2147 394 2177 426
-rect 2137 390 2177 394
-rect 1651 120 1655 146
-rect 1655 120 1687 146
-rect 1687 120 1691 146
-rect 1651 106 1691 120
-rect 2145 120 2149 146
-rect 2149 120 2181 146
-rect 2181 120 2185 146
-rect 2145 106 2185 120
-rect 2247 142 2287 146
-rect 2247 110 2251 142
-rect 2251 110 2283 142
-rect 2283 110 2287 142
-rect 2247 106 2287 110
-rect 2428 180 2461 220
-rect 2461 180 2468 220
+rect 999 478 1039 482
+rect 999 446 1003 478
+rect 1003 446 1035 478
+rect 1035 446 1039 478
+rect 999 442 1039 446
+rect 149 136 153 146
+rect 153 136 185 146
+rect 185 136 189 146
+rect 149 106 189 136
+rect 353 136 357 146
+rect 357 136 389 146
+rect 389 136 393 146
+rect 353 106 393 136
+rect 1623 478 1663 482
+rect 1623 446 1627 478
+rect 1627 446 1659 478
+rect 1659 446 1663 478
+rect 1623 442 1663 446
+rect 557 136 561 146
+rect 561 136 593 146
+rect 593 136 597 146
+rect 557 106 597 136
+rect 761 136 765 146
+rect 765 136 797 146
+rect 797 136 801 146
+rect 761 106 801 136
+rect 965 136 969 146
+rect 969 136 1001 146
+rect 1001 136 1005 146
+rect 965 106 1005 136
+rect 1283 140 1287 146
+rect 1287 140 1319 146
+rect 1319 140 1323 146
+rect 1283 106 1323 140
+rect 1691 346 1731 350
+rect 1691 314 1695 346
+rect 1695 314 1727 346
+rect 1727 314 1731 346
+rect 1691 310 1731 314
+rect 2123 436 2163 440
+rect 2123 404 2127 436
+rect 2127 404 2159 436
+rect 2159 404 2163 436
+rect 2123 400 2163 404
+rect 1663 136 1667 146
+rect 1667 136 1699 146
+rect 1699 136 1703 146
+rect 1663 106 1703 136
+rect 2679 470 2719 510
+rect 2463 310 2503 350
+rect 2157 136 2161 146
+rect 2161 136 2193 146
+rect 2193 136 2197 146
+rect 2157 106 2197 136
+rect 2332 180 2365 220
+rect 2365 180 2372 220
+rect 2543 256 2583 260
+rect 2543 224 2547 256
+rect 2547 224 2579 256
+rect 2579 224 2583 256
+rect 2543 220 2583 224
 << metal2 >>
-rect 1005 482 1045 542
-rect 1005 390 1045 442
-rect 1617 482 1657 542
-rect 1617 390 1657 442
-rect 2044 430 2084 660
-rect 2247 650 2287 659
-rect 2044 390 2137 430
-rect 2177 390 2186 430
-rect 2247 344 2287 610
-rect 1670 304 1679 344
-rect 1719 304 2287 344
-rect 2247 146 2287 304
-rect 152 106 161 146
-rect 201 106 365 146
-rect 405 106 569 146
-rect 609 106 773 146
-rect 813 106 977 146
-rect 1017 106 1283 146
+rect 999 482 1039 542
+rect 999 390 1039 442
+rect 1623 482 1663 542
+rect 1623 390 1663 442
+rect 2679 510 2719 520
+rect 2679 440 2719 470
+rect 2114 400 2123 440
+rect 2163 400 2719 440
+rect 1682 310 1691 350
+rect 1731 310 2463 350
+rect 2503 310 2512 350
+rect 2332 220 2372 260
+rect 140 106 149 146
+rect 189 106 353 146
+rect 393 106 557 146
+rect 597 106 761 146
+rect 801 106 965 146
+rect 1005 106 1283 146
 rect 1323 106 1332 146
-rect 1642 106 1651 146
-rect 1691 106 2145 146
-rect 2185 106 2194 146
-rect 2247 97 2287 106
-rect 2428 220 2468 640
-rect 2428 100 2468 180
+rect 1654 106 1663 146
+rect 1703 106 2157 146
+rect 2197 106 2206 146
+rect 2332 100 2372 180
+rect 2524 220 2543 260
+rect 2583 220 2592 260
+rect 2524 100 2564 220
 << via2 >>
-rect 1005 442 1045 482
-rect 1617 442 1657 482
+rect 999 442 1039 482
+rect 1623 442 1663 482
 << metal3 >>
-rect 996 442 1005 482
-rect 1045 442 1617 482
-rect 1657 442 1666 482
+rect 990 442 999 482
+rect 1039 442 1623 482
+rect 1663 442 1672 482
 << labels >>
 rlabel metal1 1099 540 1099 540 0 C1
-rlabel metal1 1201 540 1201 540 0 C2
-rlabel metal1 1405 540 1405 540 0 CKD
-rlabel metal1 1303 240 1303 240 0 VG
-rlabel ndiffc 1671 180 1671 180 0 P
-rlabel ndiff 1589 156 1589 156 0 N2
-rlabel metal2 2267 520 2267 520 0 DB
-rlabel metal1 1773 540 1773 540 0 X
-rlabel metal1 2001 540 2001 540 0 XB
-rlabel metal3 996 442 1666 482 0 CLK
+rlabel pdiffc 1201 540 1201 540 0 C2
+rlabel metal1 1411 540 1411 540 0 CKD
+rlabel space 1303 240 1303 240 0 VG
+rlabel ndiffc 1683 180 1683 180 0 P
+rlabel ndiff 1595 156 1595 156 0 N2
+rlabel metal1 2483 540 2483 540 0 DB
+rlabel metal1 2699 540 2699 540 0 DI
+rlabel metal1 1785 540 1785 540 0 X
+rlabel metal1 2013 540 2013 540 0 XB
+rlabel metal3 990 442 1672 482 0 CLK
 port 1 nsew clock input
-rlabel metal2 2044 390 2084 660 0 D
+rlabel metal2 2524 100 2564 260 0 D
 port 2 nsew signal input
-rlabel metal2 2428 100 2468 640 0 Q
+rlabel metal2 2332 100 2372 260 0 Q
 port 3 nsew signal output
-rlabel metal1 0 712 2592 800 0 VDD
+rlabel metal1 0 712 2784 800 0 VDD
 port 4 nsew power bidirectional abutment
-rlabel metal1 0 -44 2592 44 0 VSS
+rlabel metal1 0 -44 2784 44 0 VSS
 port 5 nsew ground bidirectional abutment
-rlabel pdiff 2083 610 2083 610 0 NU
+rlabel pdiff 2095 610 2095 610 0 NU
 << properties >>
-string FIXED_BBOX 0 0 2592 756
+string FIXED_BBOX 0 0 2784 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

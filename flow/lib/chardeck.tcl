@@ -398,7 +398,7 @@ proc chardeck::delay_block {d1s d2s step vdd} {
 # right rail before the next edge. Brackets: setup [sl, sh], hold [hl, hh] (fail end, pass end);
 # the result is the pass end after nsteps halvings (conservative by at most one step).
 proc chardeck::cons_block {cis cl step vdd} {
-    variable recover
+    variable recover; variable high
     set t {}
     lappend t "* ===== setup / hold ====="
     lappend t "alter cl = $cl"
@@ -445,15 +445,15 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "  let hz = hh"
     lappend t "  let sz = sh"
     lappend t "  * test edges: CLK high long enough to cover the whole window, then low for the recovery time."
-    lappend t "  * init edges (they only set Q): a short pulse (0.6 ns above the ramp) closes their window"
-    lappend t "  * early and leaves the clock chain little to recover (1.5 ns low; the step-0 reference"
-    lappend t "  * CLK->Q equals the delay table's, recovered, value)"
+    lappend t "  * init edges (they only set Q): high as long as the delay runs' edges (the window closes and"
+    lappend t "  * the chain settles), then the same recovery time low as every measured edge: the hold time"
+    lappend t "  * at slow grows by about 30 ps when the test edge follows 1.5 ns instead of 2 ns of CLK low"
     lappend t "  * CLK: rising edges from e - cpr to e + cqr, falling from f - cpf to f + cqf; D edges within"
     lappend t "  * +- rd/2 of their 50 % times"
     lappend t "  [chardeck::max hc {hz + 0.2e-9} {cqr + cpf + 0.1e-9}]"
     lappend t "  let pc = hc + cqf + cpr + $recover"
-    lappend t "  let hi = cqr + cpf + 0.6e-9"
-    lappend t "  let pi = hi + cqf + cpr + 1.5e-9"
+    lappend t "  let hi = cqr + cpf + $high"
+    lappend t "  let pi = hi + cqf + cpr + $recover"
     lappend t "  let wz = hi + cqf + 0.1e-9"
     lappend t "  let e0 = 0.2e-9 + cpr"
     lappend t "  [chardeck::max e1 {e0 + pi} {e0 + wz + sh + rd/2}]"

@@ -152,3 +152,17 @@ proc sb::meas_delay {name from fdir to tdir vdd td} {
     set h [expr {0.5 * $vdd}]
     return ".meas tran $name trig v($from) val=$h $fdir=1 td=$td targ v($to) val=$h $tdir=1 td=$td"
 }
+
+# A register's pins by role from its cell.tcl: dict CLK <clocked_on> D <next_state> Q <the output
+# whose function is the ff state>; stops when the cell is no register (cell.tcl without an ff).
+proc sb::reg_pins {cellname} {
+    set cdef [wl::cell $cellname]
+    if {![dict exists $cdef ff]} { wl::die "$cellname is not a register (its cell.tcl has no ff)" }
+    set ff [dict get $cdef ff]
+    dict for {p d} [dict get $cdef pins] {
+        if {[dict exists $d function] && [dict get $d function] eq [dict get $ff state]} {
+            return [dict create CLK [dict get $ff clocked_on] D [dict get $ff next_state] Q $p]
+        }
+    }
+    wl::die "$cellname: no output pin with function [dict get $ff state]"
+}

@@ -14,11 +14,11 @@ module wl_etl2_1 (CLK, D, Q);
   buf (Q, IQ);
   specify
   // CLK->Q at CLK transition 0.0966 ns, Q load 0.0234 pF (typ Liberty)
-  (posedge CLK => (Q +: D)) = (0.2891, 0.3028);
+  (posedge CLK => (Q +: D)) = (0.2962, 0.2906);
   // setup/hold: worse of D rise/fall at transitions 0.0186 ns; a negative setup means D may
   // arrive after the edge (D is sampled in the window after it); $setuphold allows negative limits
-  $setuphold(posedge CLK, D, 0.0117, 0.3383, notifier);
-  $width(posedge CLK, 0.1864);
-  $width(negedge CLK, 0.3011);
+  $setuphold(posedge CLK, D, 0.1074, 0.2375, notifier);
+  $width(posedge CLK, 0.1987);
+  $width(negedge CLK, 0.3492);
   endspecify
 endmodule

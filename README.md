@@ -16,7 +16,16 @@ and energy by our own benches. Figures not yet met are listed in [OPEN-FIGURES.m
 
 | cell | what | status |
 |---|---|---|
-| wl_etl2_1 | low-swing static edge-triggered latch, type 2 (D, CLK -> Q) | spine: DRC, LVS, extraction, characterisation, sr8 block |
+| wl_etl2_1 | low-swing static edge-triggered latch, type 2 (D, CLK -> Q) | spine: DRC, LVS, extraction, characterisation at typ, slow and fast, register -> mux4 -> register hold margin, sr8 block |
+
+wl_etl2_1 is the survivor-memory register: its Q drives a 4:1 mux whose output is the next
+register's D, on one clock. Its hold time is the window from the rising CLK edge until the delayed
+clock CKD (three inverters on the footed virtual ground) turns the stack off, less the data's own
+delay through the cell's two data inverters. The first layout closed that window so late at slow
+(C2 took 0.7 ns to rise: MP2's gate only swings down to the virtual ground) that a register behind
+one `sg13g2_mux4_1` took the next cycle's data; the chain's second PMOS is now 1.0 um wide and D
+drives one small inverter, and `tests/t_43_repath.tcl` holds the path's margin at typ, slow and fast
+(figures in OPEN-FIGURES.md and the datasheet).
 
 ## On a fresh machine
 
@@ -24,7 +33,7 @@ Needs the machine image's tools (Magic 8.3, netgen, ngspice 45, KLayout with its
 `$PYTHON_EXE`, OpenROAD + ORFS in `$FLOW_HOME`, Yosys, Icarus) and the kit in `$PDK_ROOT`.
 Without the kit every command stops with a message that says `nokit`.
 
-Build the library (every cell's GDS, LEF, netlists, Liberty at typ and slow, Verilog, datasheets,
+Build the library (every cell's GDS, LEF, netlists, Liberty at typ, slow and fast, Verilog, datasheets,
 all under `build/`):
 
 <!-- build command -->
@@ -101,16 +110,74 @@ file).
 - `make promote`: copies the regenerated LEF, Liberty, Verilog and datasheets over `views/` (the
   committed views; the tests hold the committed copies to the regenerated ones).
 - `make compare`: the comparison with the kit register, `build/compare/compare.md` (two tables:
-  both cells by the recipe, both by the other kind) and `compare.json` (its figures, the bench,
-  each cell's netlist and md5); `make test` makes it before the tests read it.
+  both cells by the recipe, both by the other kind; each figure against its target, a factor on
+  the kit register's figure written in `spec/corners.tcl`, key `targets`) and `compare.json` (its
+  figures, the bench, each cell's netlist and md5); `make test` makes it before the tests read it.
+- `tclsh flow/repath.tcl --corner <c> --margin` (and `--kit` for sg13g2_dfrbpq_1): the register ->
+  sg13g2_mux4_1 -> register hold margin; `flow/repath_sta.tcl` times the same path in OpenSTA.
 - `make block`: the `sr8` block (8-stage shift register of wl_etl2_1) through Yosys and OpenROAD,
-  timing at typ and slow, DRC and LVS of the merged GDS, under `build/block/`.
+  timing at typ, slow and fast, hold cells per stage counted, DRC and LVS of the merged GDS, under `build/block/`.
 - `make test`: DRC of the cell and of abutment arrays with kit cells, LVS (netgen and the kit's
   KLayout deck), the extraction recipe (each capacitance once; klayout-pex per net), post-layout
   function, low swing, Liberty and LEF against the committed views,
-  an independent re-simulation bench, the sr8 block, the not-a-kit-cell XOR, the spec test, damaged
-  copies that each gate must catch, just-past-limit cases, `nokit`, and the comparison with
-  sg13g2_dfrbpq_1. It prints OPEN-FIGURES.md and the closing count.
+  an independent re-simulation bench, the register -> mux4 -> register hold test at typ, slow and
+  fast with OpenSTA checked against it, the sr8 block, the not-a-kit-cell XOR, the spec test,
+  damaged copies that each gate must catch, just-past-limit cases, `nokit`, the comparison with
+  sg13g2_dfrbpq_1 and the open-figures check against the spec's targets. It prints
+  OPEN-FIGURES.md and the closing count.
+
+## Using the Liberty in a flow
+
+Loading our Liberty (`build/lib/wordlatch_<corner>.lib` or the committed `views/lib/`) into a
+synthesis moves every plain flip-flop of the design onto wl_etl2_1, without a word in the log. The
+kit has no flip-flop without reset, so wl_etl2_1 (D, CLK -> Q) is the only cell Yosys's `dfflibmap`
+finds as a direct match for `$_DFF_P_`; it takes every plain rising-edge flop and also those with
+an enable or a synchronous reset (wl_etl2_1 with a mux or gate in front of D). Only flops with an
+asynchronous set or reset stay kit registers. Without our Liberty the same plain flops become
+`sg13g2_dfrbpq_1` with RESET_B tied high. Checked on a four-flop design (plain, enable, sync reset,
+async reset) through ORFS synthesis, which runs `dfflibmap` and `abc` on every Liberty of
+`LIB_FILES` (the kit's and ours): 3 wl_etl2_1 and 1 sg13g2_dfrbpq_1. ORFS's `1_2_yosys.log` names
+no cell and warns of nothing; only `reports/.../synth_stat.txt` lists the cells. Yosys run by hand
+(`read_liberty -lib` of both, `dfflibmap -liberty` of ours) shows the choice only as information,
+`cell wl_etl2_1 (noninv, pins=3, area=48.99) is a direct match for cell type $_DFF_P_`, and stops on
+the async-reset flop (`cannot be legalized`). To choose, in the block's `config.mk`:
+
+- keep the kit register: `export DONT_USE_CELLS += wl_etl2_1` (all four flops became
+  `sg13g2_dfrbpq_1`, RESET_B from a `sg13g2_tiehi`);
+- use ours: plain flops need nothing more. To be sure no kit register is left,
+  `export DONT_USE_CELLS += sg13g2_dfrbpq_1 sg13g2_dfrbpq_2 sg13g2_dfrbp_1` (the platform already
+  lists `sg13g2_dfrbp_2`; `dfflibmap` does not use the scan registers `sg13g2_sdf*`). Dropped one at
+  a time, `dfflibmap` takes the next of the three; with all three gone a flop with an async set or
+  reset stops synthesis with `cannot be legalized: dffs with async set or reset are not supported`,
+  so a design that synthesises has only our registers.
+
+Behind one `sg13g2_mux4_1` (the survivor memory's path) wl_etl2_1 needs no hold padding: the
+register -> mux4 -> register path keeps 130 / 140 / 140 ps of hold margin at typ / slow / fast
+(`tests/t_43_repath.tcl`). A shift register, where each Q drives the next D directly, does: in
+sr8 the flow puts 2 `sg13g2_dlygate4sd1_1` on each register-to-register stage and 3 on the first
+(from `din`), 17 in all (25 before issue 6's redesign); `make block` counts them per stage into
+`build/block/sr8/holdcells.json` (`flow/block_holdcells.tcl`; target: at most one per stage, an
+open figure).
+
+What a block needs for our cell (`block/sr8/config.mk`, reasons from its comments):
+
+| setting | why |
+|---|---|
+| `ADDITIONAL_LEFS`, `ADDITIONAL_GDS` | the cell's abstract for placement and routing, its layout for the GDS merge |
+| `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`, `ADDITIONAL_FAST_LIBS` | the Liberty of each corner; `ADDITIONAL_LIBS` alone is ignored on this platform |
+| `CORNERS = typ slow fast` | repair setup and hold at every characterised corner, not at typ alone: the latch's hold time and a buffer's delay do not scale alike from corner to corner |
+| `MAKE_TRACKS` | tracks on the cell template's pin grid (Metal2 signal pins at x = 0.24 + k 0.48, Metal3 clock pin at y = 0.21 + k 0.42 um) counted from the row origin; the platform's make_tracks.tcl swaps the Metal2/Metal3 pitches and counts from the die corner. `block/sr8/make_tracks.tcl` reads the template from `WL_TEMPLATE` and checks the grids back |
+| `PDN_TCL` | the platform's grid without its TopMetal straps (pitch 75.6 um, wider than this small core) |
+| `DONT_USE_CELLS += sg13g2_dlygate4sd3_1 sg13g2_dlygate4sd2_1` | hold padding from the finer delay cells: one `sg13g2_dlygate4sd3_1` (about 0.6 ns at slow) per stage is too little for the latch's hold and two break setup; the repair then stops short |
+| `HOLD_SLACK_MARGIN = 0.10` | the flow repairs hold against its own parasitic estimate while sign-off uses the kit's OpenRCX rules (more wire capacitance); a repair to zero slack left -0.015 ns at slow after extraction |
+
+`DIE_AREA`, `CORE_AREA`, `PLACE_PINS_ARGS`, `OR_SEED` and `NUM_CORES` belong to the small block,
+not to the cell. The config takes its own files (Verilog, SDC, make_tracks.tcl, pdn.tcl) from its
+folder and the checkout and views from `WL_ROOT` and `WL_BUILD`, which `flow/block.tcl` exports;
+it exports `WL_TEMPLATE` (`$WL_ROOT/spec/template.tcl`). So a copy of `block/sr8` runs from any
+folder: `tclsh flow/block.tcl -config <copy>/config.mk -run <folder> sr8` (`-target floorplan`
+stops after that ORFS stage). Run by a bare `make`, set `WL_ROOT` to the checkout; without it a
+copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch checkout`.
 
 ## The tests (`tests/t_*.tcl`, run four files at a time)
 
@@ -128,11 +195,14 @@ file).
 | t_20_func | ngspice on the parasitic netlist equals the Verilog model in Icarus for 64 seeded cycles, typ and slow | one expected sample flipped; 63 cycles |
 | t_21_swing | the low-swing node's swing stays under the datasheet bound, typ and slow | bound 10 mV under the measurement; the footer diode bridged (swing and function) |
 | t_30_char | Liberty has the spec's indices, units and worst-case capacitances; Verilog compiles | broken groups, an index 0.1 % off, a negative delay |
-| t_40_resim | a second bench (buffer-driven, its own measurements) agrees with every Liberty entry type | delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, min taken for max, CLK->Q 5.5 % off (4.5 % passes) |
-| t_41_compare | both cells of each table extracted by one recipe (header kind and recipe id); the bench reproduces the kit register's known C-only figures within 3 %; OPEN-FIGURES.md lists exactly the figures not yet beaten | a kit netlist of the other kind, of another recipe id, without a header; a missing row, a row for a beaten figure |
+| t_40_resim | a second bench (buffer-driven, its own measurements) agrees with every Liberty entry type at typ, slow and fast; setup/hold and min pulse width at the Q load the Liberty's header states, D energy in the states it states | delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, CLK capacitance min taken for max, D capacitance 6 % low (4 % passes), CLK->Q 5.5 % off (4.5 % passes) |
+| t_41_compare | both cells of each table extracted by one recipe (header kind and recipe id); the bench reproduces the kit register's known C-only figures within 3 %; the open-figures check on synthetic figures | a kit netlist of the other kind, of another recipe id, without a header; a missing row, a row for a met target; a figure 0.1 % past its target without a row (0.1 % inside with one); a hold margin 10 ps short of 100 ps without a row (100 ps with one); 2 hold cells per stage without a row (1 passes); a missing source |
 | t_42_energy_xcheck | the comparison's energy per cycle (idle, 50 %, 100 %; both cells, both kinds) within 1 % of a second bench where each cell is fed only from a pre-charged 100 nF capacitor (C/2 (V0^2 - V1^2)) | compare's own deck with the CLK driver on the cell's supply; one window 1.01 % off, above and below (0.99 % passes) |
-| t_50_block | sr8 routes; setup and hold met at typ and slow with the spec SDC, derates and OpenRCX rules; merged GDS has 0 DRC items and matches LVS | timing 5 ps past zero, a Metal1 sliver, two nets swapped, a port label removed |
+| t_43_repath | the register -> sg13g2_mux4_1 -> register path (flow/repath.tcl: extracted registers, kit mux4 netlist, Q loaded by four mux inputs, one clock through kit buffers, 32 seeded cycles) captures right at zero skew at typ, slow and fast; its hold margin (largest extra delay of the second clock, 10 ps steps) is reported; OpenSTA's hold slack on the same path from our Liberty and the kit's is at most the simulated margin + 20 ps (flow/repath_sta.tcl) | the skew one step past the margin (must fail; the margin itself passes); STA given a simulated margin 1 ps past the 20 ps tolerance (1 ps inside passes); our Liberty with the hold tables halved |
+| t_50_block | sr8 routes; setup and hold met at typ, slow and fast with the spec SDC, derates and OpenRCX rules; merged GDS has 0 DRC items and matches LVS | timing 5 ps past zero, a Metal1 sliver, two nets swapped, a port label removed |
 | t_51_spec | the SDC, derates, limits, corner-to-RC pairs and Liberty names in the flow equal the spec | each value kind changed once |
+| t_52_block_copy | `block/sr8` copied to a fresh folder outside the checkout runs ORFS synthesis and floorplan by `flow/block.tcl -config` (the copy's make_tracks.tcl sourced, both pin grids read back) | the copy run by make without `WL_ROOT`; its make_tracks.tcl without `WL_TEMPLATE` and with it naming a missing file |
+| t_90_openfig | OPEN-FIGURES.md lists exactly the figures whose written target (spec/corners.tcl: targets) is not met: the comparison with the kit register, the hold margins of t_43, the sr8 hold cells per stage of t_50 (runs after every other test) | (the cases are in t_41) |
 
 ## Where things are
 
