@@ -64,11 +64,13 @@ foreach cellname $cells {
     lappend t "[dict get $ff state] <= [dict get $ff next_state] on the rising edge of [dict get $ff clocked_on]; no reset, state unknown (X) at power-up."
     lappend t "A pulsed latch: D is sampled in a window that opens at the rising CLK edge and closes when the"
     lappend t "delayed clock ([dict get $c swing_node], low swing) falls, or when CLK falls if that comes first. The hold"
-    lappend t "time is therefore large and positive (the whole window) and the setup time may be negative. Keep D"
-    lappend t "stable for the hold time after each edge."
+    lappend t "time is therefore positive (the window, less any delay D sees inside the cell) and the setup time"
+    lappend t "may be small or negative. Keep D stable for the hold time after each edge."
     if {[dict exists $c hold_note]} { lappend t "" "What sets the hold time: [regsub -all {\s+} [dict get $c hold_note] { }]" "" }
-    lappend t "The figures below hold when CLK has been low for at least the low minimum pulse width before"
-    lappend t "each rising edge (the delayed clock must recover)." ""
+    set low [dict get $R [lindex $o(corners) 0] bench clk_low_before_edges_ns]
+    lappend t "Every figure below was measured on edges that follow $low ns or more of CLK low (a recovered clock"
+    lappend t "chain; at slow the hold time grows when the chain has had less). The low minimum pulse width is"
+    lappend t "the least low time for which CLK->Q stays within 1.1 x its recovered value." ""
     lappend t "## Pins" "" "| Pin | Direction | Use | Layer | Capacitance (typ) |" "|---|---|---|---|---|"
     set cap [dict get $R [lindex $o(corners) 0] capacitance]
     dict for {p a} [dict get $c pins] {

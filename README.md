@@ -47,9 +47,11 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
     make test
 
 `.ci/run` installs what is missing (klayout-pex into `build/venv-kpex`, about 30 s), checks the
-tools and runs that test command. On this 8-core machine `make lib` takes about 12 minutes (two
-characterisation sessions, one per corner, side by side), `make compare` about 2 (five benches side
-by side) and the tests about 7 more; the whole CI run took 21 minutes (1284 s) on a clean clone.
+tools and runs that test command. On this 8-core machine `make lib` takes about 13 minutes (three
+characterisation sessions, one per corner, side by side; on fewer cores than corners they queue),
+`make compare` about 2 (five benches side by side) and the tests about 13 more (the re-simulation
+at three corners and the register -> mux4 -> register margin searches are the longest); the whole
+CI run took 28 minutes (1668 s) on a clean clone.
 
 ## The extraction recipe: which netlist the figures come from
 
