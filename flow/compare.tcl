@@ -87,40 +87,22 @@ proc bench {d tag ckcap dcap pat {meas {}}} {
     return [sb::run [dict get $d dir] $tag $lines]
 }
 
-# Tune the two slew capacitors so the pin slews (mean of rise and fall) hit the target.
+# Tune the two slew capacitors so the pin slews (rising, or the mean of rise and fall) hit the target.
 proc calibrate {d tag} {
-    global A vdd
-    set target [expr {$A(slew) * 1e-9}]
-    set c(ck) 20e-15; set c(d) 20e-15
-    set hist(ck) {}; set hist(d) {}
-    for {set it 0} {$it < 5} {incr it} {
-        set m {}
-        foreach p {ck d} {
-            lappend m [sb::meas_slew ${p}r $p rise 1 $vdd 8n] [sb::meas_slew ${p}f $p fall 1 $vdd 8n]
-        }
-        set r [bench $d ${tag}_cal$it $c(ck) $c(d) {0 0 1 0 1 0} $m]
-        set done 1
-        foreach p {ck d} {
-            set s [expr {$A(slew_edge) eq "rise" ? [sb::get $r ${p}r] : ([sb::get $r ${p}r] + [sb::get $r ${p}f]) / 2}]
-            set slew($p) $s
-            lappend hist($p) $c($p) $s
-            if {abs($s / $target - 1) > 0.005} { set done 0 }
-            # secant on slew(C), first step proportional
-            if {[llength $hist($p)] >= 4} {
-                lassign [lrange $hist($p) end-3 end] c0 s0 c1 s1
-                set cn [expr {$c1 + ($target - $s1) * ($c1 - $c0) / ($s1 - $s0)}]
-            } else {
-                set cn [expr {$c($p) * $target / $s}]
-            }
-            set c($p) [expr {max(0.0, $cn)}]
-        }
-        if {$done} break
-        # keep the capacitors that produced the last measurement when done
-    }
-    if {!$done} { wl::die "$tag: slew calibration did not converge: ck $hist(ck) d $hist(d)" }
-    lassign [lrange $hist(ck) end-1 end] cck sck
-    lassign [lrange $hist(d) end-1 end] cd sd
+    global A
+    set r [sb::tune_caps {ck 20e-15 d 20e-15} [expr {$A(slew) * 1e-9}] 5 [list cal_run $d $tag] $tag]
+    lassign [dict get $r ck] cck sck
+    lassign [dict get $r d] cd sd
     return [list $cck $cd $sck $sd]
+}
+proc cal_run {d tag it caps} {
+    global A vdd
+    set m {}
+    foreach p {ck d} { lappend m [sb::meas_slew ${p}r $p rise 1 $vdd 8n] [sb::meas_slew ${p}f $p fall 1 $vdd 8n] }
+    set r [bench $d ${tag}_cal$it [dict get $caps ck] [dict get $caps d] {0 0 1 0 1 0} $m]
+    return [dict map {p c} $caps {
+        expr {$A(slew_edge) eq "rise" ? [sb::get $r ${p}r] : ([sb::get $r ${p}r] + [sb::get $r ${p}f]) / 2}
+    }]
 }
 
 proc measure {d tag} {

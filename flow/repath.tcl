@@ -131,32 +131,19 @@ proc deck {title cname s cck cd pat meas} {
 }
 
 # Tune the CLK and D capacitors (the same on both clock buffers) at typ, skew 0, a short pattern,
-# so the rising slews at ck1 and d1 hit --slew (secant, as compare.tcl). Returns {cck cd}.
+# so the rising slews at ck1 and d1 hit --slew (sb::tune_caps, as compare.tcl). Returns {cck cd}.
 proc calibrate {} {
-    global A cache rd
-    set target [expr {$A(slew) * 1e-9}]
-    set c(ck) 20e-15; set c(d) 20e-15
-    set hist(ck) {}; set hist(d) {}
-    set dir [wl::rundir_abs $rd cal]
+    global A
+    set r [sb::tune_caps {ck 20e-15 d 20e-15} [expr {$A(slew) * 1e-9}] 6 cal_run "repath calibration"]
+    return [list [lindex [dict get $r ck] 0] [lindex [dict get $r d] 0]]
+}
+proc cal_run {it caps} {
+    global cache rd
     set typvdd [dict get [wl::corner typ] vdd]
-    for {set it 0} {$it < 6} {incr it} {
-        set m [list [sb::meas_slew ck ck1 rise 1 $typvdd [edge 2]] [sb::meas_slew d d1 rise 1 $typvdd [expr {[edge 2] - 2.5e-9}]]]
-        set lines [deck "repath calibration" typ 0 $c(ck) $c(d) {0 1 0 1 0 1} $m]
-        set r [sb::run $dir cal$it $lines $cache]
-        set done 1
-        foreach p {ck d} {
-            set s [sb::get $r $p]
-            if {$s eq ""} { wl::die "calibration: no $p slew measured ([file join $dir cal$it.log])" }
-            lappend hist($p) $c($p) $s
-            if {abs($s / $target - 1) > 0.005} { set done 0 }
-            if {[llength $hist($p)] >= 4} {
-                lassign [lrange $hist($p) end-3 end] c0 s0 c1 s1
-                set c($p) [expr {max(0.0, $c1 + ($target - $s1) * ($c1 - $c0) / ($s1 - $s0))}]
-            } else { set c($p) [expr {$c($p) * $target / $s}] }
-        }
-        if {$done} { return [list [lindex $hist(ck) end-1] [lindex $hist(d) end-1]] }
-    }
-    wl::die "slew calibration did not converge: ck $hist(ck) d $hist(d)"
+    set m [list [sb::meas_slew ck ck1 rise 1 $typvdd [edge 2]] [sb::meas_slew d d1 rise 1 $typvdd [expr {[edge 2] - 2.5e-9}]]]
+    set lines [deck "repath calibration" typ 0 [dict get $caps ck] [dict get $caps d] {0 1 0 1 0 1} $m]
+    set r [sb::run [wl::rundir_abs $rd cal] cal$it $lines $cache]
+    return [dict create ck [sb::get $r ck] d [sb::get $r d]]
 }
 
 # --- one skew (steps of 10 ps): its deck, run and verdict; returns a dict ---

@@ -166,3 +166,32 @@ proc sb::reg_pins {cellname} {
     }
     wl::die "$cellname: no output pin with function [dict get $ff state]"
 }
+
+# Tune the capacitors on driven pins until every measured slew is within 0.5 % of target (s):
+# a secant on slew(C) per pin, the first step proportional, at most maxit runs. caps: dict pin ->
+# starting capacitor (F); measure: a command prefix called with the run number and the caps dict,
+# returning a dict pin -> measured slew. Returns dict pin -> {cap slew} of the last run (the caps
+# that produced it); dies with what when it does not converge.
+proc sb::tune_caps {caps target maxit measure what} {
+    set hist [dict map {p c} $caps {list}]
+    for {set it 0} {$it < $maxit} {incr it} {
+        set slews [{*}$measure $it $caps]
+        set done 1
+        dict for {p c} $caps {
+            set s [dict get $slews $p]
+            if {$s eq ""} { wl::die "$what: no $p slew measured (run $it)" }
+            dict lappend hist $p $c $s
+            if {abs($s / $target - 1) > 0.005} { set done 0 }
+            set h [dict get $hist $p]
+            if {[llength $h] >= 4} {
+                lassign [lrange $h end-3 end] c0 s0 c1 s1
+                set cn [expr {$c1 + ($target - $s1) * ($c1 - $c0) / ($s1 - $s0)}]
+            } else {
+                set cn [expr {$c * $target / $s}]
+            }
+            dict set caps $p [expr {max(0.0, $cn)}]
+        }
+        if {$done} { return [dict map {p h} $hist {lrange $h end-1 end}] }
+    }
+    wl::die "$what: slew calibration did not converge: $hist"
+}
