@@ -3,8 +3,9 @@
 # block's SDC (spec values and derates). A corner passes when setup and hold are met (WNS >= 0),
 # no max transition / capacitance / fanout limit is broken and every driver has parasitics.
 #   tclsh flow/block_sta.tcl ?options? design
-# Writes <run>/used.json (what each corner really read, from the OpenROAD log) for spec_check;
-# -plan writes <run>/plan.json (what each corner would read) and runs nothing.
+# Writes <run>/used.json (what each corner really read, from the OpenROAD log: each file's full
+# path and sha256) for spec_check; -plan writes <run>/plan.json (what each corner would read, the
+# same way) and runs nothing.
 source [file join [file dirname [info script]] lib wl.tcl]
 package require cmdline
 package require json::write
@@ -45,13 +46,21 @@ proc corner_files {c} {
     return [dict create liberty $libs rcx $rcx sdc [file normalize $opt(sdc)]]
 }
 
+# The record names every file a corner read (SDC, OpenRCX rules, each Liberty) by its full path,
+# links resolved, with the sha256 of its content; spec_check compares the contents, not the names.
+# A file that does not exist gets an empty sum (spec_check fails it).
+proc file_entry {f} {
+    set p [wl::realpath $f]
+    set sum [expr {[file isfile $p] ? [wl::sha256 $p] : ""}]
+    return [json::write object path [json::write string $p] sha256 [json::write string $sum]]
+}
 proc write_record {file design corners} {
     set cj {}
     dict for {c d} $corners {
         lappend cj $c [json::write object \
-            rcx [json::write string [dict get $d rcx]] \
-            sdc [json::write string [dict get $d sdc]] \
-            liberty [json::write array {*}[lmap l [dict get $d liberty] {json::write string $l}]]]
+            rcx [file_entry [dict get $d rcx]] \
+            sdc [file_entry [dict get $d sdc]] \
+            liberty [json::write array {*}[lmap l [dict get $d liberty] {file_entry $l}]]]
     }
     wl::writefile $file [json::write object design [json::write string $design] \
         corners [json::write object {*}$cj]]\n

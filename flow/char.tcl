@@ -171,6 +171,9 @@ foreach job $jobs {
     if {![llength [lsearch -all -index 0 $res done]]} {
         lappend errors "ngspice did not finish the deck (see [file join $dir char.log])"
     }
+    if {[llength [set ab [lsearch -all -inline -index 0 $res aborted]]]} {
+        lappend errors "[llength $ab] transient(s) aborted even at half the maximum step (see [file join $dir char.log])"
+    }
     set lib [dict get $spec liberty]
     set n1 [llength [dict get $lib delay_index_1]]; set n2 [llength [dict get $lib delay_index_2]]
     set nc [llength [dict get $lib constraint_index]]

@@ -1,5 +1,5 @@
 # export.tcl <cell>...: batch Magic on cells/<cell>/<cell>.mag writes build/cells/<cell>/
-#   <cell>.gds        stream, prBoundary from FIXED_BBOX
+#   <cell>.gds        stream, prBoundary from FIXED_BBOX; texts on the ports only (see below)
 #   <cell>.lef        abstract (lef write -nomaster -pinonly): CORE, site and symmetry from the
 #                     template, pin direction/use from cells/<cell>/cell.tcl, rails as abutment pins
 #   <cell>.lvs.spice  extracted netlist for LVS (ext2spice lvs: no parasitics)
@@ -39,16 +39,40 @@ set fh [open $out/$c.magic_drc.txt w]
 puts $fh "count [drc list count total]"
 foreach {why boxes} [drc listall why] { puts $fh "[llength $boxes] $why" }
 close $fh
-# stream: zero creation date (the modification date is fixed up by export.tcl)
-gds nodatestamp yes
-gds merge yes
-gds write $out/$c.gds
 lef write $out/$c.lef -nomaster -pinonly
-# LVS netlist (extraction defaults; ext2spice lvs drops the parasitics)
+# LVS netlist (extraction defaults; ext2spice lvs drops the parasitics); internal nets keep the
+# names of the .mag's labels (C1, CKD, ...), as in the parasitic netlists
 extract path $out
 extract all
 ext2spice lvs
 ext2spice -o $out/$c.lvs.spice
+# The stream carries text on the ports only, as the kit's cells do: Magic writes every label on a
+# metal as that metal's text, and a block that merges the GDS would see the internal names as
+# extra pins. Erase the labels that are no port from the cell in memory (the .mag keeps them),
+# last, so that nothing else is made from the stripped cell.
+set ports [lmap {pin dir use} {%PINS%} {set pin}]
+proc cell_labels {} {
+    select top cell
+    select clear
+    select area labels
+    set l [lindex [what -list] 1]
+    select clear
+    return $l
+}
+set all [cell_labels]
+foreach n [lsort -unique [lmap l $all {lindex $l 0}]] {
+    if {$n in $ports} continue
+    foreach _ [lsearch -all -index 0 $all $n] { findlabel $n; erase labels }
+}
+set left [lsort -unique [lmap l [cell_labels] {lindex $l 0}]]
+if {$left ne [lsort $ports]} {
+    puts "export: labels left $left, ports [lsort $ports]: no stream written"
+    quit -noprompt
+}
+# stream: zero creation date (the modification date is fixed up by export.tcl)
+gds nodatestamp yes
+gds merge yes
+gds write $out/$c.gds
 quit -noprompt
 }
 

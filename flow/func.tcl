@@ -6,6 +6,8 @@
 # otherwise (flow/lib/bench.tcl), so transparency after the capture window is caught as well.
 #   tclsh flow/func.tcl --cell C --corner typ|slow --netlist N [--cycles 64] [--seed 1]
 #         --run_dir D [--model V] [--expect-file F] [--step 10p] [--trail 1.5]
+# --model: the Verilog model file to compare with (tests give the committed views/verilog/wordlatch.v);
+# default build/verilog/wordlatch.v, or a behavioural stand-in from cell.tcl while that is not built.
 # --expect-file replaces the Verilog model's sequence by a file of "cycle value" lines (the format
 # of D/expect.txt that every run writes); tests use it to show one flipped sample is caught.
 package require cmdline
@@ -20,7 +22,7 @@ set opts {
     {cycles.arg  64   "clock cycles to simulate and compare"}
     {seed.arg    1    "seed of the D sequence"}
     {run_dir.arg ""   "run folder"}
-    {model.arg   ""   "Verilog model (default build/verilog/wordlatch.v)"}
+    {model.arg   ""   "Verilog model file (default build/verilog/wordlatch.v)"}
     {expect-file.arg "" "expected Q sequence instead of the Verilog model's"}
     {step.arg    10p  "ngspice maximum time step"}
     {trail.arg   1.5  "ns after each rising edge at which D takes the complement of the captured bit"}
@@ -29,6 +31,8 @@ if {[catch {array set a [cmdline::getoptions argv $opts "func.tcl options:"]} ms
 foreach k {cell netlist run_dir} { if {$a($k) eq ""} { wl::die "func.tcl: --$k is required" } }
 if {![string is integer -strict $a(cycles)] || $a(cycles) < 1} { wl::die "func.tcl: bad --cycles" }
 if {![file exists $a(netlist)]} { wl::die "func.tcl: no netlist $a(netlist)" }
+# a model named on the command line must exist: no silent stand-in for the file under test
+if {$a(model) ne "" && ![file exists $a(model)]} { wl::die "func.tcl: no Verilog model $a(model)" }
 if {![string is double -strict $a(trail)] || $a(trail) <= 0 || $a(trail) >= $bench::period - $bench::d_lead} {
     wl::die "func.tcl: bad --trail"
 }
@@ -120,7 +124,9 @@ if {$a(expect-file) ne ""} {
     set model $a(model)
     if {$model eq ""} { set model [file join $wl::build verilog wordlatch.v] }
     if {[file exists $model]} {
-        set ref "Verilog [file tail $model]"
+        # named by its path in the checkout (views/... or build/...), else by its file name
+        set m [file normalize $model]
+        set ref "Verilog [expr {[string first $wl::root/ $m] == 0 ? [string range $m [string length $wl::root/] end] : [file tail $m]}]"
     } else {
         set model [file join $dir fallback_model.v]
         fallback_model $a(cell) $cell $model

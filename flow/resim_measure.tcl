@@ -1,293 +1,190 @@
-# Measurements of flow/resim.tcl (sourced by it): the CLK->Q arc with energies and pin charges,
-# setup/hold by bisection, minimum pulse widths, leakage per state. Results in the dict M.
+# Measurements of flow/resim.tcl (sourced by it), at index points of every table: the CLK->Q
+# arc with CLK charges and cycle energies, D pin charges and energies, setup/hold and minimum
+# pulse widths (each a band test around the Liberty's entry), leakage per state. Results in M.
+# Stimulus times never come from the Liberty under test except the constraint and pulse-width
+# trials, which are placed at the entry +- its tolerance (flow/resim_checks.tcl) by design.
 
-# ---- points: where the Liberty is re-simulated ----
-set Q [lp::group $C pin Q]
-set arc ""
-foreach tg [lp::groups $Q timing] {
-    if {[lp::attr $tg related_pin] eq "CLK" && [lp::attr $tg timing_type] eq "rising_edge"} { set arc $tg }
+# ---- the Liberty groups of each bit ----
+proc pin_group {p} {
+    global C A
+    set g [lp::group $C pin $p]
+    if {$g eq ""} { wl::die "no pin $p in $A(lib)" }
+    return $g
 }
-if {$arc eq "" || [lp::group $arc cell_rise] eq ""} { wl::die "no CLK->Q rising_edge arc with cell_rise in $A(lib)" }
-set crt [lp::table $L [lp::group $arc cell_rise]]
-# a point inside the table: middle of the cell between the 2nd and 3rd index of each axis
-set s_arc [expr {([lindex [dict get $crt idx1] 1] + [lindex [dict get $crt idx1] 2]) / 2.0 * 1e-9}]
-set c_arc [expr {([lindex [dict get $crt idx2] 1] + [lindex [dict get $crt idx2] 2]) / 2.0 * 1e-12}]
-# Constraints and minimum pulse widths: ON an index point of their tables (--con_index, default
-# the first: 0.0186 ns), both axes, so the Liberty value is read there and not interpolated across
-# an interval. The constraint index is wide (0.0186, 0.51636, ...) and these tables are far from
-# linear over its first interval (min pulse width 0.18 -> 0.87 ns), and max_transition (0.5 ns)
-# keeps every STA lookup inside that interval: its first point is the one STA reads at the fast
-# slews of a block (sr8 hold), and fast edges depend least on the input waveform's shape.
-set D [lp::group $C pin D]
-set setup_tg ""
-foreach tg [lp::groups $D timing] { if {[lp::attr $tg timing_type] eq "setup_rising"} { set setup_tg $tg } }
-if {$setup_tg eq ""} { wl::die "no setup_rising arc on D in $A(lib)" }
-set sct [lp::table $L [lp::group $setup_tg rise_constraint]]
-set ci $A(con_index)
-if {![string is integer -strict $ci] || $ci < 0 || $ci >= min([llength [dict get $sct idx1]], [llength [dict get $sct idx2]])} {
-    wl::die "--con_index $ci: the setup table has [llength [dict get $sct idx1]] x [llength [dict get $sct idx2]] points"
-}
-set s_con [expr {[lindex [dict get $sct idx1] $ci] * 1e-9}]
-set s_con_d [expr {[lindex [dict get $sct idx2] $ci] * 1e-9}]
-foreach v [dict get $sct vars] {
-    if {$v eq "related_pin_transition"} continue
-    if {$v ne "constrained_pin_transition"} { wl::die "constraint template variable $v not known" }
-}
-# min pulse width: the same index point of the CLK pin's min_pulse_width table (related pin
-# transition); scalar min_pulse_width_high/low attributes: at the constraint CLK point
-set s_mpw $s_con
-foreach tg [lp::groups [lp::group $C pin CLK] timing] {
-    if {[lp::attr $tg timing_type] ne "min_pulse_width" || [lp::group $tg rise_constraint] eq ""} continue
-    set mt [lp::table $L [lp::group $tg rise_constraint]]
-    if {[llength [dict get $mt vars]] && [lindex [dict get $mt vars] 0] ne "related_pin_transition"} {
-        wl::die "min_pulse_width template variable [lindex [dict get $mt vars] 0] not known"
+proc timing_group {pin type} {
+    global ckpin
+    foreach tg [lp::groups [pin_group $pin] timing] {
+        if {[lp::attr $tg related_pin] eq $ckpin && [lp::attr $tg timing_type] eq $type} { return $tg }
     }
-    if {[llength [dict get $mt idx1]] > $ci} { set s_mpw [expr {[lindex [dict get $mt idx1] $ci] * 1e-9}] }
+    return ""
 }
-# the Q load of setup/hold and min pulse width: the one the Liberty's header states (their pass
-# criterion compares CLK->Q with its reference, so they depend on the load)
-if {![regexp {Setup/hold and min pulse width at a Q load of ([0-9.eE+-]+) pF} [wl::readfile $A(lib)] -> c_con]} {
-    wl::die "$A(lib) does not state the Q load of its setup/hold and min pulse width"
+proc table_of {tg name} {
+    global L
+    if {$tg eq "" || [lp::group $tg $name] eq ""} { return "" }
+    return [lp::table $L [lp::group $tg $name]]
 }
-set c_con [expr {$c_con * 1e-12}]
-# the CLK low time every measured edge follows, as the Liberty's header states ("N ns or more"):
-# setup and hold trials use exactly that (the worst case of the statement) after a CLK high long
-# enough for the window to close; at slow the hold time depends on it (the clock chain's virtual
-# ground is still settling)
-if {![regexp {Every measured edge follows ([0-9.]+) ns or more of CLK low} [wl::readfile $A(lib)] -> low_min]} {
-    wl::die "$A(lib) does not state the CLK low time before its measured edges"
+# the index points to re-simulate: the four corners and one interior point of a 2-D table (its
+# row and column differ, so a transposed table is seen), the two ends and one interior point of
+# a 1-D table
+proc points2 {n1 n2} {
+    set i [expr {max(1, ($n1 - 1) / 3)}]; set j [expr {$n2 - 1 - max(1, ($n2 - 1) / 3)}]
+    set e1 [expr {$n1 - 1}]; set e2 [expr {$n2 - 1}]
+    return [lsort -unique [list [list 0 0] [list 0 $e2] [list $e1 0] [list $e1 $e2] [list $i $j]]]
 }
-set low_min [expr {$low_min * 1e-9}]
-set M [dict create point [dict create clk_slew_target_ns [expr {$s_arc * 1e9}] load_pF [expr {$c_arc * 1e12}] constraint_load_pF [expr {$c_con * 1e12}] \
-    constraint_clk_slew_target_ns [expr {$s_con * 1e9}] constraint_d_slew_target_ns [expr {$s_con_d * 1e9}] \
-    mpw_clk_slew_target_ns [expr {$s_mpw * 1e9}]]]
-
-proc ev {k} { global period; expr {1e-9 + $k * $period} }   ;# rising CLK edge k at the buffer input
-set hp [expr {$period / 2}]
-
-# ---- 1. CLK->Q arc, transitions, pin charges, energies ----
-lassign [calibrate ck rise $s_arc] ck_arc ck_arc_s
-set dcap_arc [drv 10e-15]
-set ckev [clock_events [lmap k {0 1 2 3 4 5 6 7 8 9 10 11} {ev $k}] $hp]
-set t_dp [expr {[ev 8] + $hp + 0.5e-9}]   ;# a D pulse in a CLK-low phase (no capture): rise, fall 0.9 ns later
-set t_qt [expr {[ev 9] + $hp + 0.5e-9}]   ;# the same place one cycle later, nothing switching: quiet window
-# the D pin's charge depends on the stored state (about 4.0 fF with Q=0, 4.9 fF with Q=1 at typ):
-# D rises in the low phase of cycle 10, edge 11 stores Q=1, and a D pulse (fall, rise 0.9 ns
-# later) at the same place of cycle 11
-set t_dp1 [expr {[ev 11] + $hp + 0.5e-9}]
-set dev [list [expr {[ev 3] + $hp}] 1 [expr {[ev 6] + $hp}] 0 $t_dp 1 [expr {$t_dp + 0.9e-9}] 0 \
-    [expr {[ev 10] + $hp + 0.5e-9}] 1 $t_dp1 0 [expr {$t_dp1 + 0.9e-9}] 1]
-set m {}
-lappend m [delay_meas cell_rise ck rise q rise [expr {[ev 4] - 0.1e-9}]]
-lappend m [delay_meas cell_fall ck rise q fall [expr {[ev 7] - 0.1e-9}]]
-lappend m [slew_meas rise_transition q rise [expr {[ev 4] - 0.1e-9}]] [slew_meas fall_transition q fall [expr {[ev 7] - 0.1e-9}]]
-lappend m [slew_meas ck_slew_r4 ck rise [expr {[ev 4] - 0.1e-9}]] [slew_meas ck_slew_r7 ck rise [expr {[ev 7] - 0.1e-9}]]
-lappend m [slew_meas ck_slew_f2 ck fall [expr {[ev 2] + 2.3e-9}]]
-lappend m [slew_meas d_slew_r d rise [expr {$t_dp - 0.1e-9}]] [slew_meas d_slew_f d fall [expr {$t_dp + 0.8e-9}]]
-# CLK pin charge per edge and state (window: edge -0.2 ns .. +1.5 ns)
-foreach {n k off} [list ckq_rise_idle0 2 0 ckq_rise_idle1 5 0 ckq_rise_capr 4 0 ckq_rise_capf 7 0 \
-                   ckq_fall_idle0 2 $hp ckq_fall_idle1 5 $hp ckq_fall_aftr 4 $hp ckq_fall_aftf 7 $hp] {
-    set t0 [expr {[ev $k] + $off - 0.2e-9}]
-    lappend m ".meas tran $n integ i(Vcks) from=$t0 to=[expr {$t0 + 1.7e-9}]"
-}
-lappend m ".meas tran dq_rise integ i(Vds) from=[expr {$t_dp - 0.05e-9}] to=[expr {$t_dp + 0.85e-9}]"
-lappend m ".meas tran dq_fall integ i(Vds) from=[expr {$t_dp + 0.85e-9}] to=[expr {$t_dp + 1.75e-9}]"
-lappend m ".meas tran dq1_fall integ i(Vds) from=[expr {$t_dp1 - 0.05e-9}] to=[expr {$t_dp1 + 0.85e-9}]"
-lappend m ".meas tran dq1_rise integ i(Vds) from=[expr {$t_dp1 + 0.85e-9}] to=[expr {$t_dp1 + 1.75e-9}]"
-lappend m ".meas tran q_dp1 find v(q) at=$t_dp1"
-# supply charge of the cell: cycles (cycle k from 0.5 ns before the falling CLK edge of cycle
-# k-1, where D changes, for one period) and D events
-foreach {n k0 nc} {e_idle0 2 2 e_idle1 5 2 e_qr 4 1 e_qf 7 1} {
-    set t0 [expr {[ev $k0] - $hp - 0.5e-9}]
-    lappend m ".meas tran $n integ i(Vdut) from=$t0 to=[expr {$t0 + $nc * $period}]"
-}
-lappend m ".meas tran e_drise integ i(Vdut) from=[expr {$t_dp - 0.05e-9}] to=[expr {$t_dp + 0.85e-9}]"
-lappend m ".meas tran e_dfall integ i(Vdut) from=[expr {$t_dp + 0.85e-9}] to=[expr {$t_dp + 1.75e-9}]"
-lappend m ".meas tran e_d1fall integ i(Vdut) from=[expr {$t_dp1 - 0.05e-9}] to=[expr {$t_dp1 + 0.85e-9}]"
-lappend m ".meas tran e_d1rise integ i(Vdut) from=[expr {$t_dp1 + 0.85e-9}] to=[expr {$t_dp1 + 1.75e-9}]"
-lappend m ".meas tran e_quiet_r integ i(Vdut) from=[expr {$t_qt - 0.05e-9}] to=[expr {$t_qt + 0.85e-9}]"
-lappend m ".meas tran e_quiet_f integ i(Vdut) from=[expr {$t_qt + 0.85e-9}] to=[expr {$t_qt + 1.75e-9}]"
-set r [experiment arc $ck_arc $ckev $dcap_arc 0 $dev $c_arc [expr {$t_dp1 + 1.9e-9}] [expr {$A(step) * 1e-12}] $m]
-if {[sb::get $r q_dp1] eq "" || [sb::get $r q_dp1] < 0.9 * $vdd} { wl::die "arc run: Q=1 not stored before the second D pulse" }
-foreach k {cell_rise cell_fall rise_transition fall_transition ck_slew_r4 ck_slew_r7} {
-    if {[sb::get $r $k] eq ""} { wl::die "arc run: $k not measured (the cell did not switch?)" }
-}
-set arcm [dict create]
-foreach k {cell_rise cell_fall} { dict set arcm ${k}_ns [expr {[sb::get $r $k] * 1e9}] }
-# transitions in Liberty terms: measured threshold time divided by the library's slew derate
-foreach k {rise_transition fall_transition} { dict set arcm ${k}_ns [expr {[sb::get $r $k] / $derate * 1e9}] }
-dict set arcm clk_slew_rise_ns [expr {([sb::get $r ck_slew_r4] + [sb::get $r ck_slew_r7]) / 2 / $derate * 1e9}]
-dict set arcm clk_slew_fall_ns [expr {[sb::get $r ck_slew_f2] / $derate * 1e9}]
-dict set arcm d_slew_rise_ns [expr {[sb::get $r d_slew_r] / $derate * 1e9}]
-dict set arcm d_slew_fall_ns [expr {[sb::get $r d_slew_f] / $derate * 1e9}]
-dict set arcm load_pF [expr {$c_arc * 1e12}]
-foreach n {ckq_rise_idle0 ckq_rise_idle1 ckq_rise_capr ckq_rise_capf ckq_fall_idle0 ckq_fall_idle1 ckq_fall_aftr ckq_fall_aftf dq_rise dq_fall dq1_rise dq1_fall} {
-    # charge into the pin / VDD, pF; a falling edge draws charge out of the pin
-    dict set arcm ${n}_pF [expr {abs([sb::get $r $n]) / $vdd * 1e12}]
-}
-# energies from the cell's own supply (pJ); the supply delivers -i(Vdut)
-# the same windows one cycle later, nothing switching but the tail of the CLK fall: subtracted
-foreach x {r f} { set quiet($x) [expr {-[sb::get $r e_quiet_$x] * $vdd}] }
-dict set arcm quiet_power_W [expr {$quiet(f) / 0.9e-9}]
-foreach {n nc} {e_idle0 2 e_idle1 2 e_qr 1 e_qf 1} { dict set arcm ${n}_pJ [expr {-[sb::get $r $n] * $vdd / $nc * 1e12}] }
-# D energies: e_drise / e_dfall with Q = 0 stored, e_d1fall / e_d1rise with Q = 1 stored
-foreach n {e_drise e_dfall e_d1fall e_d1rise} x {r f r f} { dict set arcm ${n}_pJ [expr {(-[sb::get $r $n] * $vdd - $quiet($x)) * 1e12}] }
-dict set M arc $arcm
-
-# ---- 1b. the CLK->Q ordering at a second load: where the Liberty's cell_rise and cell_fall differ
-# most (loads midway between neighbouring indices from the 2nd on, the transition of point 1).
-# A cell whose rise and fall delays cross over the loads has them nearly equal somewhere; a swap
-# of the two tables is seen where they differ.
-set cft [lp::table $L [lp::group $arc cell_fall]]
-set i2 [dict get $crt idx2]
-set best -1
-for {set j 1} {$j < [llength $i2] - 1} {incr j} {
-    set at2 [dict create input_net_transition [expr {$s_arc * 1e9}] total_output_net_capacitance \
-        [expr {([lindex $i2 $j] + [lindex $i2 [expr {$j + 1}]]) / 2.0}]]
-    set rr [lp::interp $crt $at2]; set ff [lp::interp $cft $at2]
-    set d [expr {abs($rr - $ff) / min($rr, $ff)}]
-    if {$d > $best} { set best $d; set c_arc2 [expr {[dict get $at2 total_output_net_capacitance] * 1e-12}] }
-}
-set m {}
-lappend m [delay_meas cell_rise ck rise q rise [expr {[ev 4] - 0.1e-9}]]
-lappend m [delay_meas cell_fall ck rise q fall [expr {[ev 7] - 0.1e-9}]]
-lappend m [slew_meas ck_slew_r4 ck rise [expr {[ev 4] - 0.1e-9}]] [slew_meas ck_slew_r7 ck rise [expr {[ev 7] - 0.1e-9}]]
-set r [experiment arc2 $ck_arc $ckev $dcap_arc 0 $dev $c_arc2 [expr {[ev 8]}] [expr {$A(step) * 1e-12}] $m]
-foreach k {cell_rise cell_fall ck_slew_r4 ck_slew_r7} {
-    if {[sb::get $r $k] eq ""} { wl::die "arc2 run: $k not measured (the cell did not switch?)" }
-}
-dict set M arc2 [dict create cell_rise_ns [expr {[sb::get $r cell_rise] * 1e9}] cell_fall_ns [expr {[sb::get $r cell_fall] * 1e9}] \
-    clk_slew_rise_ns [expr {([sb::get $r ck_slew_r4] + [sb::get $r ck_slew_r7]) / 2 / $derate * 1e9}] load_pF [expr {$c_arc2 * 1e12}]]
-puts "measured arc: [dict map {k v} $arcm {format %.5g $v}]"
-
-# ---- 2. setup and hold by bisection (count-limited) ----
-lassign [calibrate ck rise $s_con] ck_con ck_con_s
-lassign [calibrate d rise $s_con_d] d_con_r d_con_rs
-lassign [calibrate d fall $s_con_d] d_con_f d_con_fs
-set cstep [expr {$A(cstep) * 1e-12}]
-# One trial: capture at edge 1 (edge 0 sets the old state). kind setup|hold, dir rise|fall (of D).
-# x: setup: D changes x before edge 1 (input times); hold: D changes x after edge 1.
-proc ctrial {kind dir x tag} {
-    global ck_con d_con_r d_con_f c_con cstep vdd th_in hp low_min
-    set e0 [ev 0]; set e1 [ev 1]
-    set dcap [expr {$dir eq "rise" ? $d_con_r : $d_con_f}]
-    set new [expr {$dir eq "rise" ? 1 : 0}]   ;# D's level after its transition
-    set old [expr {1 - $new}]
-    if {$kind eq "setup"} {
-        # old state captured at edge 0, D moves to the new value x before edge 1; Q must follow
-        set init $old; set dev [list [expr {$e1 - $x}] $new]; set qdir [expr {$new ? "rise" : "fall"}]
-    } else {
-        # D = new value before edge 0 (old Q = new), opposite value captured at edge 1, D moves back x after
-        set init $new; set dev [list [expr {$e0 + $hp}] $old [expr {$e1 + $x}] $new]; set qdir [expr {$new ? "fall" : "rise"}]
+proc points1 {n} { return [lsort -integer -unique [list 0 [expr {max(1, ($n - 1) / 3)}] [expr {$n - 1}]]] }
+# the index of every bit's table of one kind must be the same (one stimulus serves all bits)
+proc common_index {tabs what} {
+    set t0 [lindex $tabs 0]
+    foreach t $tabs {
+        if {$t eq ""} { wl::die "no $what table" }
+        foreach k {idx1 idx2} { if {[dict get $t $k] ne [dict get $t0 $k]} { wl::die "$what tables of the bits differ in $k" } }
     }
-    set tstop [expr {$e1 + $hp + 0.4e-9}]
-    set m [list [delay_meas tcq ck rise q $qdir [expr {$e1 - 0.1e-9}]]]
-    set h [expr {$th_in * $vdd}]
-    lappend m ".meas tran tck when v(ck)=$h rise=1 td=[expr {$e1 - 0.1e-9}]"
-    set dd [expr {$new ? "rise" : "fall"}]
-    set td [expr {$kind eq "setup" ? $e1 - $x - 0.1e-9 : $e1 + $x - 0.1e-9}]
-    lappend m ".meas tran tdp when v(d)=$h $dd=1 td=$td"
-    lappend m ".meas tran qend find v(q) at=[expr {$tstop - 0.05e-9}]"
-    set tq [expr {$e1 + 0.6 * $hp}]
-    lappend m ".meas tran qmax max v(q) from=$tq to=$tstop" ".meas tran qmin min v(q) from=$tq to=$tstop"
-    # a second crossing of the output threshold after the edge: Q went back (glitch)
-    lappend m ".meas tran qback when v(q)=[expr {0.5 * $vdd}] cross=2 td=[expr {$e1 - 0.1e-9}]"
-    set ckev [list $e0 1 [expr {$e1 - $low_min}] 0 $e1 1 [expr {$e1 + $hp}] 0]
-    set r [experiment $tag $ck_con $ckev $dcap $init $dev $c_con $tstop $cstep $m]
-    return [list $qdir $r]
+    return [list [dict get $t0 idx1] [dict get $t0 idx2]]
 }
-# pass: Q reaches the captured value with CLK->Q within 10 % of its reference (data long
-# before / after the edge), does not cross half VDD again, and from 0.6 half-periods after the
-# edge to the end stays within 10 % of VDD of the captured value
-proc cpass {qdir r ref} {
-    global vdd
-    set t [sb::get $r tcq]; set qe [sb::get $r qend]
-    if {$t eq "" || $qe eq ""} { return 0 }
-    if {$t > 1.1 * $ref || [sb::get $r qback] ne ""} { return 0 }
-    if {$qdir eq "rise"} { return [expr {$qe > 0.9 * $vdd && [sb::get $r qmin] > 0.9 * $vdd}] }
-    return [expr {$qe < 0.1 * $vdd && [sb::get $r qmax] < 0.1 * $vdd}]
-}
-proc constraint {kind dir} {
-    global hp
-    set tag ${kind}_$dir
-    # reference: data far from the edge (half a period less 0.5 ns)
-    set far [expr {$hp - 0.5e-9}]
-    lassign [ctrial $kind $dir $far ${tag}_ref] qdir rref
-    set ref [sb::get $rref tcq]
-    if {$ref eq "" || ![cpass $qdir $rref $ref]} { wl::die "$tag: reference trial does not capture" }
-    set hi $far; set lo [expr {-$far}]
-    lassign [ctrial $kind $dir $lo ${tag}_lo] qdir rlo
-    if {[cpass $qdir $rlo $ref]} { wl::die "$tag: data [expr {$far * 1e9}] ns on the wrong side of the edge still passes" }
-    set best $rref
-    for {set i 0} {$i < 12} {incr i} {
-        set mid [expr {($hi + $lo) / 2}]
-        lassign [ctrial $kind $dir $mid ${tag}_$i] qdir r
-        if {[cpass $qdir $r $ref]} { set hi $mid; set best $r } else { set lo $mid }
-    }
-    # the constraint in pin terms: D crossing vs CLK crossing at the pins, on the passing bound
-    set t_ck [sb::get $best tck]; set t_d [sb::get $best tdp]
-    set v [expr {$kind eq "setup" ? $t_ck - $t_d : $t_d - $t_ck}]
-    return [dict create value_ns [expr {$v * 1e9}] ref_clkq_ns [expr {$ref * 1e9}] resolution_ps [expr {($hi - $lo) * 1e12}]]
-}
-set con [dict create clk_slew_ns [expr {$ck_con_s / $derate * 1e9}] d_slew_rise_ns [expr {$d_con_rs / $derate * 1e9}] \
-    d_slew_fall_ns [expr {$d_con_fs / $derate * 1e9}]]
-foreach kind {setup hold} { foreach dir {rise fall} { dict set con ${kind}_$dir [constraint $kind $dir] } }
-dict set M constraint $con
-puts "measured constraints: $con"
+set arcs [lmap b $bits {timing_group [lindex $b 1] rising_edge}]
+foreach a $arcs b $bits { if {$a eq ""} { wl::die "no $ckpin -> [lindex $b 1] rising_edge arc in $A(lib)" } }
+lassign [common_index [lmap a $arcs {table_of $a cell_rise}] "CLK->Q cell_rise"] di1 di2
+set hp0 [expr {$corner eq "typ" ? 2.5e-9 : 4e-9}]   ;# the shortest half period of every bench
+set M [dict create]
 
-# ---- 3. minimum pulse widths of CLK (capture still within 10 % of the reference CLK->Q) ----
-# CLK driven at the table point (rising edge tuned; the falling edge as that drive gives it)
-lassign [calibrate ck rise $s_mpw] ck_mpw ck_mpw_s ck_mpw_sf
-proc ptrial {kind w tag} {
-    global ck_mpw dcap_arc c_con cstep vdd th_in hp
-    set e0 [ev 0]; set e1 [ev 1]
-    if {$kind eq "high"} {
-        # edge 0 captures 0; D rises in the low phase; edge 1 is a high pulse of width w
-        set ckev [list $e0 1 [expr {$e0 + $hp}] 0 $e1 1 [expr {$e1 + $w}] 0]
-        set dev [list [expr {$e0 + $hp}] 1]; set tc $e1
-    } else {
-        # edge 0 captures 0; D rises in the high phase; CLK low for w, then the capturing edge
-        set f [expr {$e0 + $hp}]
-        set ckev [list $e0 1 $f 0 [expr {$f + $w}] 1 [expr {$f + $w + $hp}] 0]
-        set dev [list [expr {$e0 + 0.6 * $hp}] 1]; set tc [expr {$f + $w}]
+# ---- 1. CLK->Q arc at (CLK transition index i, load index j): delays, transitions, CLK pin
+# charge per edge, supply energy per cycle. Edges r0..r4 (rising, 50 % pin times): r0 stores 0,
+# r1 idle (D = Q = 0), r2 captures 1 (D rose in the low phase before), r3 idle (D = Q = 1),
+# r4 captures 0. CLK high `hi` (window closed, Q settled), low `lo` (at least the CLK-low time
+# the Liberty states between the edges' 2 % points). Cycle k's energy window runs from where
+# the CLK fall of cycle k-1 starts to where the fall of cycle k starts (one fall, one rise, the
+# D change and the high phase). D is driven by the fixed drive and changes 1 ns after the CLK
+# fall has settled.
+# 50 ps before the pin edge at t (50 % time) leaves 2 % of the swing: the start of its measures
+proc td {t ck dir} { expr {$t - [dict get $ck before_$dir] - 0.05e-9} }
+proc arc_point {i j} {
+    global di1 di2 hp0 low_min nb ckpin vdd
+    set sc [expr {[lindex $di1 $i] * 1e-9}]; set cl [expr {[lindex $di2 $j] * 1e-12}]
+    set ck [calibrate ck rise $sc]
+    set dd [fixed_drive]
+    set hi [expr {max($hp0, [dict get $ck after_rise] + 1.8e-9 + 1.5e4 * $cl)}]
+    set lo [expr {max($hp0, [dict get $ck after_fall] + $low_min + [dict get $ck before_rise])}]
+    set P [expr {$hi + $lo}]
+    set t0 [expr {[dict get $ck d50_rise] + [dict get $ck before_rise] + 0.3e-9}]
+    set ev {}
+    for {set k 0} {$k <= 4} {incr k} {
+        set re($k) [expr {$t0 + $k * $P}]; set f($k) [expr {$re($k) + $hi}]
+        set w($k) [expr {$f($k) - [dict get $ck before_fall] - 0.05e-9}]   ;# where fall k starts
+        lappend ev $re($k) 1 $f($k) 0
     }
-    set tstop [expr {$tc + $hp + 0.5e-9}]
-    set h [expr {$th_in * $vdd}]
-    set m [list [delay_meas tcq ck rise q rise [expr {$tc - 0.1e-9}]]]
-    if {$kind eq "high"} {
-        lappend m ".meas tran tw trig v(ck) val=$h rise=1 td=[expr {$tc - 0.1e-9}] targ v(ck) val=$h fall=1 td=[expr {$tc - 0.1e-9}]"
-    } else {
-        lappend m ".meas tran tw trig v(ck) val=$h fall=1 td=[expr {$e0 + $hp - 0.1e-9}] targ v(ck) val=$h rise=1 td=[expr {$e0 + $hp - 0.1e-9}]"
+    set tdr [expr {$f(1) + [dict get $ck after_fall] + 1.0e-9}]
+    set tdf [expr {$f(3) + [dict get $ck after_fall] + 1.0e-9}]
+    set dstart(1) [expr {$tdr - [dict get $dd before_rise] - 0.05e-9}]; set dstart(3) [expr {$tdf - [dict get $dd before_fall] - 0.05e-9}]
+    set tstop [expr {$f(4) + [dict get $ck after_fall] + 1.2e-9}]
+    set drives [dict create ck [list $ck 0 $ev]]
+    for {set b 0} {$b < $nb} {incr b} { dict set drives d$b [list $dd 0 [list $tdr 1 $tdf 0]] }
+    set m {}
+    for {set b 0} {$b < $nb} {incr b} {
+        lappend m [delay_meas cell_rise$b ck rise q$b rise [td $re(2) $ck rise]] [delay_meas cell_fall$b ck rise q$b fall [td $re(4) $ck rise]]
+        lappend m [slew_meas rise_transition$b q$b rise [td $re(2) $ck rise]] [slew_meas fall_transition$b q$b fall [td $re(4) $ck rise]]
     }
-    lappend m ".meas tran qend find v(q) at=[expr {$tstop - 0.05e-9}]"
-    return [experiment $tag $ck_mpw $ckev $dcap_arc 0 $dev $c_con $tstop $cstep $m]
-}
-proc ppass {r ref} {
-    global vdd
-    set t [sb::get $r tcq]; set qe [sb::get $r qend]
-    expr {$t ne "" && $qe ne "" && [sb::get $r tw] ne "" && $t <= 1.1 * $ref && $qe > 0.9 * $vdd}
-}
-proc pulse {kind} {
-    global hp
-    set rref [ptrial $kind $hp mpw_${kind}_ref]
-    set ref [sb::get $rref tcq]
-    if {$ref eq ""} { wl::die "min pulse $kind: reference trial does not capture" }
-    set hi $hp; set lo 0.0; set best $rref
-    for {set i 0} {$i < 12} {incr i} {
-        set mid [expr {($hi + $lo) / 2}]
-        set r [ptrial $kind $mid mpw_${kind}_$i]
-        if {[ppass $r $ref]} { set hi $mid; set best $r } else { set lo $mid }
+    lappend m [slew_meas ck_slew_r2 ck rise [td $re(2) $ck rise]] [slew_meas ck_slew_r4 ck rise [td $re(4) $ck rise]] \
+        [slew_meas ck_slew_f1 ck fall [td $f(1) $ck fall]] [slew_meas ck_slew_f3 ck fall [td $f(3) $ck fall]] \
+        [slew_meas d_slew_r d0 rise [expr {$tdr - 0.3e-9}]] [slew_meas d_slew_f d0 fall [expr {$tdf - 0.3e-9}]]
+    # CLK pin charge per edge: from 50 ps before the edge starts until the next edge starts or
+    # 1.2 ns after it has settled
+    foreach {n k} {idle0 1 capr 2 idle1 3 capf 4} {
+        set a [td $re($k) $ck rise]
+        lappend m ".meas tran ckq_rise_$n integ i(Vcks) from=$a to=[expr {min($w($k), $re($k) + [dict get $ck after_rise] + 1.2e-9)}]"
     }
-    return [dict create value_ns [expr {[sb::get $best tw] * 1e9}] ref_clkq_ns [expr {$ref * 1e9}] resolution_ps [expr {($hi - $lo) * 1e12}]]
+    foreach {n k} {idle0 1 aftr 2 idle1 3 aftf 4} {
+        # (ending before a D change: D couples into the stack transistor CLK drives)
+        set to [expr {$k < 4 ? min([td $re([expr {$k + 1}]) $ck rise], $f($k) + [dict get $ck after_fall] + 1.2e-9) : $tstop}]
+        if {[info exists dstart($k)]} { set to [expr {min($to, $dstart($k))}] }
+        lappend m ".meas tran ckq_fall_$n integ i(Vcks) from=$w($k) to=$to"
+    }
+    foreach {n k} {e_idle0 1 e_qr 2 e_idle1 3 e_qf 4} {
+        lappend m ".meas tran $n integ i(Vdut) from=$w([expr {$k - 1}]) to=$w($k)"
+    }
+    lappend m ".meas tran q_r3 find v(q0) at=$re(3)"
+    set r [experiment arc_${i}_$j $drives $cl $tstop [stepfor [expr {min([qedge $cl], 2 * $sc)}]] $m]
+    if {[sb::get $r q_r3] eq "" || [sb::get $r q_r3] < 0.9 * $vdd} { wl::die "arc run ($i, $j): Q=1 not stored by the capturing edge" }
+    set out [dict create i $i j $j load_pF [expr {$cl * 1e12}] period_ns [expr {$P * 1e9}]]
+    foreach x {ck_slew_r2 ck_slew_r4 ck_slew_f1 ck_slew_f3 d_slew_r d_slew_f} {
+        if {[sb::get $r $x] eq ""} { wl::die "arc run ($i, $j): $x not measured" }
+    }
+    dict set out clk_slew_rise_ns [libslew [expr {([sb::get $r ck_slew_r2] + [sb::get $r ck_slew_r4]) / 2}]]
+    dict set out clk_slew_fall_ns [libslew [expr {([sb::get $r ck_slew_f1] + [sb::get $r ck_slew_f3]) / 2}]]
+    dict set out d_slew_rise_ns [libslew [sb::get $r d_slew_r]]
+    dict set out d_slew_fall_ns [libslew [sb::get $r d_slew_f]]
+    for {set b 0} {$b < $nb} {incr b} {
+        foreach x {cell_rise cell_fall rise_transition fall_transition} {
+            set v [sb::get $r $x$b]
+            if {$v eq ""} { wl::die "arc run ($i, $j): $x of bit $b not measured (the cell did not switch?)" }
+            dict set out bit$b ${x}_ns [expr {[string match cell_* $x] ? $v * 1e9 : [libslew $v]}]
+        }
+    }
+    foreach n {rise_idle0 rise_capr rise_idle1 rise_capf fall_idle0 fall_aftr fall_idle1 fall_aftf} {
+        dict set out ckq_${n}_pF [expr {abs([sb::get $r ckq_$n]) / $vdd * 1e12}]
+    }
+    foreach n {e_idle0 e_qr e_idle1 e_qf} { dict set out ${n}_pJ [expr {-[sb::get $r $n] * $vdd * 1e12}] }
+    return $out
 }
-dict set M min_pulse_width [dict create high [pulse high] low [pulse low] \
-    clk_slew_rise_ns [expr {$ck_mpw_s / $derate * 1e9}] clk_slew_fall_ns [expr {$ck_mpw_sf / $derate * 1e9}]]
-puts "measured min pulse widths: [dict get $M min_pulse_width]"
+set arcpts {}
+foreach p [points2 [llength $di1] [llength $di2]] { lappend arcpts [arc_point {*}$p] }
+dict set M arc $arcpts
+puts "measured CLK->Q at [llength $arcpts] points"
 
-# ---- 4. leakage: steady state per (CLK, D, stored Q) ----
+# ---- 2. D pin charge and energy at D transition index k (the D pin power table's index) ----
+# CLK (fixed drive) stores 0; with CLK low a D pulse (rise, fall: Q = 0 stored); D rises, a CLK
+# pulse stores 1; a D pulse (fall, rise: Q = 1), each pulse 3 ns after the CLK fall. Each D edge
+# has a window of its own; two quiet windows of the same length follow (nothing switching) and
+# are subtracted.
+set dpw [lmap b $bits {table_of [lp::group [pin_group [lindex $b 0]] internal_power] rise_power}]
+set dpidx [expr {[lindex $dpw 0] eq "" ? $di1 : [lindex [common_index $dpw "D rise_power"] 0]}]
+proc d_point {k} {
+    global dpidx nb vdd
+    set sd [expr {[lindex $dpidx $k] * 1e-9}]
+    set dd [calibrate d rise $sd]
+    set ck [fixed_drive]
+    set wd [expr {max([dict get $dd before_rise] + [dict get $dd after_rise], [dict get $dd before_fall] + [dict get $dd after_fall]) + 0.6e-9}]
+    set hi [expr {[dict get $ck after_rise] + 1.8e-9}]
+    # D pulses start only once the clock chain has settled after the CLK fall (its virtual ground
+    # takes over 1 ns at slow): that energy is the clock's, not D's
+    set settle 3e-9
+    set r0 [expr {max([dict get $ck d50_rise], [dict get $dd d50_rise]) + [dict get $ck before_rise] + 0.3e-9}]
+    set f0 [expr {$r0 + $hi}]
+    set t1 [expr {$f0 + [dict get $ck after_fall] + $settle + [dict get $dd before_rise]}]
+    set t2 [expr {$t1 + $wd}]; set t3 [expr {$t2 + $wd}]
+    set r1 [expr {$t3 + $wd + [dict get $ck before_rise]}]
+    set f1 [expr {$r1 + $hi}]
+    set t4 [expr {$f1 + [dict get $ck after_fall] + $settle + [dict get $dd before_fall]}]
+    set t5 [expr {$t4 + $wd}]; set t6 [expr {$t5 + $wd}]; set t7 [expr {$t6 + $wd}]
+    set drives [dict create ck [list $ck 0 [list $r0 1 $f0 0 $r1 1 $f1 0]]]
+    for {set b 0} {$b < $nb} {incr b} { dict set drives d$b [list $dd 0 [list $t1 1 $t2 0 $t3 1 $t4 0 $t5 1]] }
+    set m {}
+    foreach {n t dir} [list drise $t1 rise dfall $t2 fall d1fall $t4 fall d1rise $t5 rise quiet_r $t6 rise quiet_f $t7 fall] {
+        set a [expr {$t - [dict get $dd before_$dir] - 0.05e-9}]
+        for {set b 0} {$b < $nb} {incr b} { lappend m ".meas tran q_${n}_$b integ i(Vd${b}s) from=$a to=[expr {$a + $wd}]" }
+        lappend m ".meas tran e_$n integ i(Vdut) from=$a to=[expr {$a + $wd}]"
+    }
+    lappend m [slew_meas d_slew_r d0 rise [expr {$t1 - [dict get $dd before_rise] - 0.1e-9}]] \
+        [slew_meas d_slew_f d0 fall [expr {$t4 - [dict get $dd before_fall] - 0.1e-9}]] ".meas tran q_t4 find v(q0) at=[expr {$t4 - [dict get $dd before_fall] - 0.1e-9}]"
+    set r [experiment d_$k $drives 10e-15 [expr {$t7 + $wd}] [stepfor [expr {2 * $sd}]] $m]
+    if {[sb::get $r q_t4] eq "" || [sb::get $r q_t4] < 0.9 * $vdd} { wl::die "D run $k: Q=1 not stored before the second D pulse" }
+    set out [dict create k $k d_slew_rise_ns [libslew [sb::get $r d_slew_r]] d_slew_fall_ns [libslew [sb::get $r d_slew_f]]]
+    foreach x {r f} { set quiet($x) [expr {-[sb::get $r e_quiet_$x] * $vdd}] }
+    foreach n {drise dfall d1fall d1rise} x {r f f r} {
+        # energy of all bits' D edges together (J -> pJ) less the quiet window's
+        dict set out e_${n}_pJ [expr {(-[sb::get $r e_$n] * $vdd - $quiet($x)) * 1e12}]
+        for {set b 0} {$b < $nb} {incr b} { dict set out bit$b dq_${n}_pF [expr {abs([sb::get $r q_${n}_$b]) / $vdd * 1e12}] }
+    }
+    return $out
+}
+dict set M d [lmap k [points1 [llength $dpidx]] {d_point $k}]
+puts "measured D charge and energy at [llength [dict get $M d]] points"
+
+source [file join [file dirname [info script]] resim_trials.tcl]
+
+# ---- 5. leakage: steady state per (CLK, D, stored Q), every bit alike ----
 # The state is written by the bench itself (one capture, then CLK and D set and held), and the
 # supply current averaged over the last microsecond of 20 us: the clock chain's virtual ground
-# settles within about 1 us, so this is the DC leakage without naming internal nodes.
+# settles within a few us (10 us left states up to 12 % off at typ), so this is the DC leakage without naming internal nodes.
 set leak {}
 foreach ckv {0 1} {
     foreach dv {0 1} {
@@ -295,10 +192,15 @@ foreach ckv {0 1} {
             set tag leak_c${ckv}d${dv}q$qv
             set ckl [list 1e-9 1 3.5e-9 0]
             if {$ckv} { lappend ckl 6e-9 1 }
-            set m [list ".meas tran ileak avg i(Vdut) from=19e-6 to=20e-6" ".meas tran vq find v(q) at=20e-6"]
-            set r [experiment $tag [drv 10e-15] $ckl [drv 10e-15] $qv [list 12e-9 $dv] $c_arc 20e-6 10e-9 $m]
-            set vq [sb::get $r vq]
-            if {$vq eq "" || abs($vq - $qv * $vdd) > 0.1 * $vdd} { wl::die "$tag: the cell does not hold Q=$qv (v(q)=$vq)" }
+            set drives [dict create ck [list [fixed_drive] 0 $ckl]]
+            for {set b 0} {$b < $nb} {incr b} { dict set drives d$b [list [fixed_drive] $qv [list 12e-9 $dv]] }
+            set m [list ".meas tran ileak avg i(Vdut) from=19e-6 to=20e-6"]
+            for {set b 0} {$b < $nb} {incr b} { lappend m ".meas tran vq$b find v(q$b) at=20e-6" }
+            set r [experiment $tag $drives 10e-15 20e-6 10e-9 $m]
+            for {set b 0} {$b < $nb} {incr b} {
+                set vq [sb::get $r vq$b]
+                if {$vq eq "" || abs($vq - $qv * $vdd) > 0.1 * $vdd} { wl::die "$tag: bit $b does not hold Q=$qv (v(q$b)=$vq)" }
+            }
             dict set leak "CLK $ckv D $dv Q $qv" [expr {-[sb::get $r ileak] * $vdd}]
         }
     }

@@ -5,8 +5,9 @@
 #   limits   set_max_transition, set_max_capacitance, set_max_fanout;
 #   liberty  the ORFS config's ADDITIONAL_<CORNER>_LIBS name the spec's Liberty of that corner,
 #            CORNERS lists the characterised corners, SDC_FILE is this SDC;
-#   rcx      the timing script's record (block_sta.tcl: plan.json or used.json) pairs every
-#            characterised corner with the spec's OpenRCX rules, our Liberty and the kit's.
+#   files    the timing script's record (block_sta.tcl: plan.json or used.json), by content: each
+#            file's sha256 is the one the record states; every characterised corner read this SDC,
+#            the kit's OpenRCX rules the spec names for it, our Liberty and the kit's of it.
 # The SDC is read by Tcl itself (a safe interpreter whose SDC commands only record their
 # arguments); an SDC command this checker does not know is a failure, not a skip.
 #   tclsh flow/spec_check.tcl ?-sdc F? ?-config F? ?-record F? ?-spec F? design
@@ -216,32 +217,71 @@ set sdcf [expr {[dict exists $cfg SDC_FILE] ? [file tail [dict get $cfg SDC_FILE
 if {$sdcf ne [file tail $opt(sdc)]} { lappend libp "SDC_FILE $sdcf is not [file tail $opt(sdc)]" }
 report config_liberty $libp "CORNERS {$corners}; [join [lmap c $chars {format %s:%s $c [dict get $spec corners $c lib]}] {, }]"
 
-# ---------------------------------------------------------------- corner <-> RC rules and Liberty
-set rcp {}
-if {[catch {json::json2dict [wl::readfile $opt(record)]} rec]} {
-    report corner_rcx [list "[file tail $opt(record)] is not JSON: $rec"] ""
+# ---------------------------------------------------------------- the files the timing read
+# By content, not by name. The record (block_sta.tcl) gives each file a corner read as its full
+# path and sha256. record_sums: each sum is the sum of the file it names (the record is checked,
+# not trusted). The contents (sums of the named files) must then equal those of the files the spec
+# means: timing_sdc the SDC checked above; corner_rcx the kit's OpenRCX rules the spec names for
+# the corner; corner_liberty our Liberty of the corner (build/lib) and the kit's, nothing else.
+if {[catch {json::json2dict [wl::readfile $opt(record)]} rec]
+    || [catch {dict exists $rec corners} has] || !$has} {
+    report record_sums [list "[file tail $opt(record)] is not a timing record: $rec"] ""
     exit 1
 }
+set kit [wl::kit]
+proc short {sum} { expr {$sum eq "" ? "none" : "[string range $sum 0 11].."} }
+proc sum_of {f} { expr {[file isfile $f] ? [wl::sha256 $f] : ""} }
+# one record entry: {path sum-of-the-file-named}; problems go to record_sums
+set sump {}
+proc entry {c what e} {
+    global sump
+    if {[catch {dict get $e path} p] || [catch {dict get $e sha256} s]} {
+        lappend sump "$c $what: {$e} is not a path with its sha256"
+        return [list $e ""]
+    }
+    set got [sum_of $p]
+    if {$got eq ""} {
+        lappend sump "$c $what: $p does not exist"
+    } elseif {$got ne $s} {
+        lappend sump "$c $what: the record's sha256 [short $s] is not that of $p ([short $got])"
+    }
+    return [list $p $got]
+}
+set sdcsum [sum_of $opt(sdc)]
+set tsdc {}; set trcx {}; set tlib {}
 set rcorners [dict get $rec corners]
 if {[lsort [dict keys $rcorners]] ne [lsort $chars]} {
-    lappend rcp "record has corners {[dict keys $rcorners]}, spec characterises {$chars}"
+    lappend trcx "record has corners {[dict keys $rcorners]}, spec characterises {$chars}"
 }
 dict for {c d} $rcorners {
-    if {![dict exists $spec corners $c]} { lappend rcp "corner $c is not in the spec"; continue }
+    foreach k {sdc rcx liberty} {
+        if {![dict exists $d $k]} { lappend sump "$c: no $k in the record"; dict set d $k {} }
+    }
+    lassign [entry $c SDC [dict get $d sdc]] p got
+    if {$got ne $sdcsum} {
+        lappend tsdc "$c read SDC $p ([short $got]), not the content of $opt(sdc) ([short $sdcsum])"
+    }
+    lassign [entry $c rules [dict get $d rcx]] p got
+    set libs [lmap e [dict get $d liberty] {entry $c Liberty $e}]
+    if {![dict exists $spec corners $c]} { lappend trcx "corner $c is not in the spec"; continue }
     set sc [dict get $spec corners $c]
-    if {[file tail [dict get $d rcx]] ne [dict get $sc rcx]} {
-        lappend rcp "$c uses [file tail [dict get $d rcx]], spec [dict get $sc rcx]"
+    set want [file join $kit libs.tech librelane openrcx [dict get $sc rcx]]
+    if {$got ne [sum_of $want]} {
+        lappend trcx "$c read rules $p ([short $got]), not the content of the spec's $want ([short [sum_of $want]])"
     }
-    if {[file tail [dict get $d sdc]] ne [file tail $opt(sdc)]} {
-        lappend rcp "$c reads SDC [dict get $d sdc], not [file tail $opt(sdc)]"
+    set wants [list [file join $wl::build lib [dict get $sc lib].lib] \
+                    [file join $kit libs.ref sg13g2_stdcell lib [dict get $sc kitlib].lib]]
+    set wsums [lmap w $wants {sum_of $w}]
+    foreach w $wants ws $wsums {
+        if {$ws eq ""} { lappend tlib "$c: the spec's Liberty $w does not exist"; continue }
+        if {$ws ni [lmap l $libs {lindex $l 1}]} { lappend tlib "$c read no Liberty with the content of $w" }
     }
-    set libs [lmap f [dict get $d liberty] {file tail $f}]
-    foreach want [list [dict get $sc lib].lib [dict get $sc kitlib].lib] {
-        if {$want ni $libs} { lappend rcp "$c reads {$libs}, not $want" }
-    }
-    foreach g $libs {
-        if {$g ni [list [dict get $sc lib].lib [dict get $sc kitlib].lib]} { lappend rcp "$c also reads $g" }
+    foreach l $libs {
+        if {[lindex $l 1] ni $wsums} { lappend tlib "$c also read [lindex $l 0] ([short [lindex $l 1]])" }
     }
 }
-report corner_rcx $rcp [join [lmap c $chars {format %s:%s $c [dict get $spec corners $c rcx]}] {, }]
+report record_sums $sump "every file the record names has the sha256 it states"
+report timing_sdc $tsdc "every corner read the content of [file tail $opt(sdc)]"
+report corner_rcx $trcx "by content: [join [lmap c $chars {format %s:%s $c [dict get $spec corners $c rcx]}] {, }]"
+report corner_liberty $tlib "by content: [join [lmap c $chars {format %s:%s+%s $c [dict get $spec corners $c lib] [dict get $spec corners $c kitlib]}] {, }]"
 exit [expr {$allok ? 0 : 1}]

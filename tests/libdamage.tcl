@@ -88,3 +88,32 @@ proc ld::pin_attr {text cell pin attr value} {
     }
     error "no attribute $attr on pin $pin"
 }
+# each entry of a table through cmd (called with row index, column index and value; returns the
+# new value): rows are the quoted strings of values ( ... )
+proc ld::entries {text cell pin ttype table cmd} {
+    lassign [ld::values $text [ld::table $text $cell $pin $ttype $table]] a b
+    set inner [string range $text $a $b]
+    set rows [regexp -all -inline -indices {"[^"]*"} $inner]
+    set i [llength $rows]
+    foreach r [lreverse $rows] {
+        incr i -1
+        lassign $r ra rb
+        set row [string range $inner $ra $rb]
+        set spans [regexp -all -inline -indices {[-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?} $row]
+        set j [llength $spans]
+        foreach sp [lreverse $spans] {
+            incr j -1
+            lassign $sp x y
+            set row [string replace $row $x $y [format %.6g [{*}$cmd $i $j [string range $row $x $y]]]]
+        }
+        set inner [string replace $inner $ra $rb $row]
+    }
+    return [string replace $text $a $b $inner]
+}
+# set a library- or cell-level simple attribute (first match of `name : value ;` inside cell)
+proc ld::cell_attr {text cell attr value} {
+    lassign [ld::one $text [list 0 [string length $text]] "cell\\s*\\(\\s*\"?$cell\"?\\s*\\)\\s*\\x7b"] o e
+    if {![regexp -start $o -indices "\\m$attr\\s*:\\s*(\[^;\]+?)\\s*;" $text m v] || [lindex $m 1] > $e} { error "no $attr in cell $cell" }
+    lassign $v a b
+    return [string replace $text $a $b $value]
+}

@@ -26,20 +26,7 @@ proc bridge_footer {cell netlist out} {
             dict set hits [dict get $d line] "Rbridge_$name [dict get $d d] [dict get $d s] 1m"
         }
     }
-    # rewrite logical lines (continuations joined), replacing the footer devices
-    set txt {}; set cur ""
-    foreach l [split [wl::readfile $netlist] \n] {
-        if {[regexp {^\s*\+(.*)$} $l -> cont]} { append cur " $cont"; continue }
-        lappend txt $cur; set cur $l
-    }
-    lappend txt $cur
-    set n 0; set res {}
-    foreach l [lrange $txt 1 end] {
-        if {[dict exists $hits $l]} { set l [dict get $hits $l]; incr n }
-        lappend res $l
-    }
-    wl::writefile $out [join $res \n]\n
-    return $n
+    return [bench::rewrite_lines $netlist $hits $out]
 }
 
 foreach c [wl::cells] {

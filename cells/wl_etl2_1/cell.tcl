@@ -20,6 +20,7 @@ set cell [dict create \
   } \
   swing_node CKD \
   footer {MNF1 MNF2 MNF3 MNF4 MNF5 MNF6 MNF7 MNF8 MNF9} \
+  keeper {MPX MPXB} \
   swing_bound {typ 1.00 slow 0.88 fast 1.12} \
   hold_note {the window from the rising CLK edge until the delayed clock CKD, three inverters on the
     footed virtual ground VG, has fallen far enough to turn the lower stack transistor MNM2 off,
@@ -32,6 +33,9 @@ set cell [dict create \
 ]
 # swing_node: the delayed inverted clock, low level held about a threshold above VSS by the footer.
 # footer: the diode-connected NMOS fingers whose bridging (drain-source short) the swing test must catch.
+# keeper: the storage pair's PMOS, which the stack (MND/MNDB over MNM1, MNM2) overpowers to write;
+#         the function test widens them in a copy of the parasitic netlist until the cell no longer
+#         captures (tests/t_20_func.tcl).
 # swing_bound: volts per corner, the most CKD may swing at 250 MHz (flow/swing.tcl): VDD - 0.20 V,
 #              i.e. the footer keeps the low level at least 0.20 V above VSS (a bridged footer swings
 #              the full VDD and fails by 0.2 V). Measured on the 29-site layout (nine footer

@@ -200,3 +200,21 @@ proc bench::simulate {dir lines step tstop} {
     if {$rc != 0 && ![dict size $out]} { wl::die "ngspice failed (exit $rc), see $log" }
     return $out
 }
+
+# Copy of a netlist with some logical lines (continuations joined, as bench::read_netlist keeps them
+# in `line`) replaced: hits is a dict old-line -> new text. Returns how many lines were replaced.
+proc bench::rewrite_lines {netlist hits out} {
+    set txt {}; set cur ""
+    foreach l [split [wl::readfile $netlist] \n] {
+        if {[regexp {^\s*\+(.*)$} $l -> cont]} { append cur " $cont"; continue }
+        lappend txt $cur; set cur $l
+    }
+    if {$cur ne ""} { lappend txt $cur }
+    set n 0; set res {}
+    foreach l [lrange $txt 1 end] {
+        if {[dict exists $hits $l]} { set l [dict get $hits $l]; incr n }
+        lappend res $l
+    }
+    wl::writefile $out [join $res \n]\n
+    return $n
+}

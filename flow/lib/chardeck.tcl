@@ -82,6 +82,25 @@ proc chardeck::tmax {step} {
     return [format %.4g [expr {0.93 * $v}]]
 }
 
+# control code: one transient to tstop; when ngspice aborts it ("Timestep too small" at a PWL
+# breakpoint: seen at typ in a setup/hold run whose D and CLK edges nearly met) the run is
+# repeated with the maximum step 0.7 x and then 0.5 x, so an aborted run never counts as a failing
+# trial (its measures would all be missing; a hold of 0.246 ns instead of 0.120 at typ); still
+# aborted, the corner fails (RES aborted). ind: the indentation of the surrounding code.
+proc chardeck::tran {step ind} {
+    set tm [chardeck::tmax $step]
+    set l [list "${ind}tran $step \$&tstop 0 $tm"]
+    foreach k {0.7 0.5} {
+        lappend l "${ind}let tlast = time\[length(time) - 1\]" "${ind}if tlast < tstop - 1e-12" \
+            "${ind} echo RETRY tran at \$&tlast of \$&tstop, max step x $k" "${ind} destroy all" \
+            "${ind} tran $step \$&tstop 0 [format %.4g [expr {$k * $tm}]]" "${ind}end"
+    }
+    # still short: char.tcl fails the corner on this line
+    lappend l "${ind}let tlast = time\[length(time) - 1\]" "${ind}if tlast < tstop - 1e-12" \
+        "${ind} echo RES aborted 0 0 at \$&tlast of \$&tstop" "${ind}end"
+    return [join $l \n]
+}
+
 # control code: set `out` to max(a, b) (expressions in control-language vectors)
 proc chardeck::max {out a b} {
     return "let $out = (($a)+($b)+abs(($a)-($b)))/2"
@@ -336,7 +355,7 @@ proc chardeck::delay_block {d1s d2s step vdd} {
     lappend t "  if jj < 0.5"
     lappend t "   let tstop = e4_c + 10e-12"
     lappend t "  end"
-    lappend t "  tran $step \$&tstop 0 [chardeck::tmax $step]"
+    lappend t [chardeck::tran $step "  "]
     foreach v {cr cf rt ft qr qf qn1 qn0 qf0 qf1 qdr0 qdr1 qdf0 qdf1 qdr qdf ckr1 ckr0 ckf0 ckf1 ckc1 ckc0 dr df q1 q0} {
         lappend t "  let $v = -1"
     }
@@ -403,7 +422,11 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "* ===== setup / hold ====="
     lappend t "alter cl = $cl"
     set edges {}
-    foreach k {0 1 2 3 4 5 6 7} { lappend edges e$k [expr {$k % 2 ? "hc" : "hi"}] }
+    # each edge stays high until exactly `recover` of flat low is left before the next one (hg<k>,
+    # set once the edges are placed): an edge pushed later by its D transition (wide constraint
+    # brackets at large D transitions) must not get a longer, more recovered low phase than the
+    # Liberty states (at typ, CLK 0.52 ns and D 1.26 ns, 10 ns of low gave a hold 30 ps shorter)
+    foreach k {0 1 2 3 4 5 6 7} { lappend edges e$k hg$k }
     lassign [chardeck::clk_points $edges] ckcode rises falls
     # every CLK edge driver-shaped (npts points); 3-point edges for the D transitions that only
     # initialise (far from any test edge). (3-point CLK falls and initialising CLK edges gave the
@@ -444,6 +467,11 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "  end"
     lappend t "  let hz = hh"
     lappend t "  let sz = sh"
+    # the setup reference (step 0) with D 2 ns or more before the edge, not at the bracket's top:
+    # CLK->Q is not monotonic in the setup time (at slow, CLK and D 18.6 ps: 355 ps with D 0.2 ns
+    # before, 401 ps at 0.5 ns, 407 ps from 2 ns on), so a reference at 0.5 ns made the 1.1 x
+    # criterion 1.4 % stricter and the setup 10 % longer than with data far from the edge
+    lappend t "  [chardeck::max sref sh 2e-9]"
     lappend t "  * test edges: CLK high long enough to cover the whole window, then low for the recovery time."
     lappend t "  * init edges (they only set Q): high as long as the delay runs' edges (the window closes and"
     lappend t "  * the chain settles), then the same recovery time low as every measured edge: the hold time"
@@ -456,9 +484,9 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "  let pi = hi + cqf + cpr + $recover"
     lappend t "  let wz = hi + cqf + 0.1e-9"
     lappend t "  let e0 = 0.2e-9 + cpr"
-    lappend t "  [chardeck::max e1 {e0 + pi} {e0 + wz + sh + rd/2}]"
+    lappend t "  [chardeck::max e1 {e0 + pi} {e0 + wz + sref + rd/2}]"
     lappend t "  [chardeck::max e2 {e1 + pc} {e1 - sl + rd + sz}]"
-    lappend t "  [chardeck::max e3 {e2 + pi} {e2 + wz + sh + rd/2}]"
+    lappend t "  [chardeck::max e3 {e2 + pi} {e2 + wz + sref + rd/2}]"
     lappend t "  [chardeck::max x {-sl + rd} {hz + rd/2}]"
     lappend t "  let fr1 = e3 + x"
     lappend t "  [chardeck::max e4 {e3 + pc} {fr1 + rd/2 + sz}]"
@@ -474,6 +502,8 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "  [chardeck::max y {hh + rd/2} {hz}]"
     lappend t "  let tstop = e7 + y + 0.5e-9"
     lappend t "  let e8 = tstop + cpr"
+    foreach k {0 1 2 3 4 5 6} { lappend t "  let hg$k = e[expr {$k + 1}] - e$k - cqf - cpr - $recover" }
+    lappend t "  let hg7 = hc"
     lappend t $ckcode $ctrial
     lappend t "  * Q check times: just before the next CLK ramp"
     foreach k {1 3 5 7} { lappend t "  let qc$k = e[expr {$k + 1}] - cpr - 5e-12" }
@@ -488,7 +518,8 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "  let kk = 0"
     lappend t "  while kk < nsteps + 0.5"
     lappend t "   if kk < 0.5"
-    foreach v {sr sf hr hf} { lappend t "    let ${v}x = ${v}hi" }
+    foreach v {sr sf} { lappend t "    let ${v}x = sref" }
+    foreach v {hr hf} { lappend t "    let ${v}x = ${v}hi" }
     lappend t "   else"
     foreach v {sr sf hr hf} { lappend t "    let ${v}x = (${v}lo + ${v}hi)/2" }
     lappend t "   end"
@@ -497,7 +528,7 @@ proc chardeck::cons_block {cis cl step vdd} {
     lappend t "   let thr = e5 + hrx"
     lappend t "   let thf = e7 + hfx"
     lappend t $dcode $dtrial
-    lappend t "   tran $step \$&tstop 0 [chardeck::tmax $step]"
+    lappend t [chardeck::tran $step "   "]
     # test name, edge, Q direction, expected final level, check time
     foreach {v e dir lvl qc} {sr e1 rise vdd qc1 sf e3 fall zero qc3 hr e5 fall zero qc5 hf e7 rise vdd qc7} {
         lappend t "   let ${v}t = -1"
@@ -623,7 +654,7 @@ proc chardeck::mpw_block {cis cl step dslew vdd} {
     lappend t "  let wf2 = e2 + h2 - rc/2"
     lappend t "  let qc3 = tstop - 5e-12"
     lappend t $ckcode $ctrial $dcode $dtrial
-    lappend t "  tran $step \$&tstop 0 [chardeck::tmax $step]"
+    lappend t [chardeck::tran $step "  "]
     lappend t "  * the pulse widths at 50 % as the pin sees them (-1: the pulse did not cross 50 %)"
     lappend t "  let whm = -1"
     lappend t "  let wlm = -1"
@@ -637,7 +668,12 @@ proc chardeck::mpw_block {cis cl step dslew vdd} {
         lappend t "  meas tran ${v}t2 when v(q)=\$&half cross=2 from=\$&${e}_a to=\$&$qc"
         lappend t "  let ${v}q = -1"
         lappend t "  meas tran ${v}q find v(q) at=\$&$qc"
-        lappend t "  let ${v}d = ${v}t - $e"
+        # CLK->Q from the rising edge's 50 % crossing as the pin saw it: the edges of a narrow pulse
+        # superpose and move that crossing off its nominal time (after a narrow low pulse the rise
+        # crosses 50 % early, which hid a 20 % push-out at fast)
+        lappend t "  let ${v}ck = 1"
+        lappend t "  meas tran ${v}ck when v(ck)=\$&half rise=1 from=\$&${e}_a to=\$&$qc"
+        lappend t "  let ${v}d = ${v}t - ${v}ck"
         lappend t "  let ${v}ok = 0"
         lappend t "  if ${v}t > 0"
         lappend t "   if ${v}t2 < 0"
@@ -713,7 +749,7 @@ proc chardeck::dcap_block {d1s cl step vdd} {
     lappend t " let a5r = p5f + cqf + 0.3e-9" " let p5r = a5r + cpr"
     lappend t " let tstop = p5r + cqr + 0.3e-9"
     lappend t $ctrial $dtrial
-    lappend t " tran $step \$&tstop 0 [chardeck::tmax $step]"
+    lappend t [chardeck::tran $step " "]
     foreach v {dh0r dh0f dl0r dl0f dh1f dh1r dl1f dl1r qa qb} { lappend t " let $v = -1" }
     foreach {v from to} {dh0r a1r a1f dh0f a1f g0a dl0r a2r a2f dl0f a2f a3r dh1f a4f a4r dh1r a4r g1a dl1f a5f a5r dl1r a5r tstop} {
         lappend t " meas tran $v integ i(vd) from=\$&$from to=\$&$to"

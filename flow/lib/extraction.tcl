@@ -13,7 +13,7 @@ proc wl::extraction {} { return [dict get [wl::spec] extraction] }
 proc wl::recipe_id {} {
     variable root
     set blob [wl::readfile [file join $root flow magic extract.tcl]]
-    foreach p {extract_lines extract_tech extract_finish rc_with_caps piece sort_rc} {
+    foreach p {extract_lines extract_tech extract_finish res_nodes canon_pieces rc_with_caps piece sort_rc} {
         append blob [info args wl::$p] [info body wl::$p]
     }
     append blob [wl::extraction]
@@ -72,11 +72,16 @@ proc wl::extract_tech {} {
 #       moved to substrate, so every coupling capacitance is counted twice; for an unlabelled net
 #       extresist kills the node, its coupling capacitors and substrate capacitance go, and only
 #       the coupling moved to substrate is left.
+#   Both: pieces renamed by wl::canon_pieces, cards sorted by wl::sort_rc, so that the netlist does
+#   not depend on where and how Magic ran.
 proc wl::extract_finish {cell dir} {
     set e [wl::extraction]
     set c [split [wl::readfile [file join $dir $cell.c.spice]] \n]
-    set rc [wl::rc_with_caps [split [wl::readfile [file join $dir $cell.rc.spice]] \n] $c \
-                [file join $dir $cell.res.ext]]
+    set rnodes [wl::res_nodes [file join $dir $cell.res.ext]]
+    lassign [wl::canon_pieces [split [wl::readfile [file join $dir $cell.rc.spice]] \n] $rnodes] rcl map
+    set share {}
+    dict for {n v} $rnodes { dict set share [expr {[dict exists $map $n] ? [dict get $map $n] : $n}] [lindex $v 0] }
+    set rc [wl::rc_with_caps $rcl $c $share]
     set out {}
     foreach {view kind} [list pex [dict get $e recipe] alt [dict get $e other]] {
         set lines [wl::sort_rc [expr {$kind eq "c" ? $c : $rc}]]
@@ -87,20 +92,102 @@ proc wl::extract_finish {cell dir} {
     return $out
 }
 
-# The rc netlist's lines without its C cards, with the c netlist's C cards mapped onto its nodes.
-proc wl::rc_with_caps {rc c resext} {
-    # the nodes of the rc netlist, and Magic's capacitance share of each piece
+# The pieces of split nets in <cell>.res.ext: dict node -> {cap x y} (Magic's capacitance share of
+# the piece and its position); empty when there is no .res.ext.
+proc wl::res_nodes {resext} {
+    set out {}
+    if {[file exists $resext]} {
+        foreach l [split [wl::readfile $resext] \n] {
+            if {[regexp {^rnode\s+"([^"]+)"\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)} $l -> n cap x y]} {
+                dict set out $n [list $cap $x $y]
+            }
+        }
+    }
+    return $out
+}
+
+# Magic numbers the pieces of a split net (NET.t0 ... device terminals, NET.n0 ... inner nodes) in
+# an order that follows its own memory layout, so one .mag extracted from folders whose paths differ
+# in length, or under another environment, gives the same network under other piece numbers (and
+# with resistor terminals swapped). Rename every piece from what the network says about it: its
+# .res.ext position and share, the device terminals on it (device by its line, terminal by its
+# place), then, round by round, its resistors and its neighbours' names so far (colour refinement),
+# until the classes stop splitting; the pieces of each net are numbered in the order of their final
+# class. Returns {lines map}: the lines renamed, and dict old piece -> new piece.
+proc wl::canon_pieces {lines rnodes} {
+    set piece {^(.+)\.([tn])\d+$}
+    set adj {}; set att {}; set k 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        switch -regexp -- [lindex $w 0] {
+            {^[Xx]} {
+                set ns [lrange [lmap t [lrange $w 1 end] {expr {[string match *=* $t] ? [continue] : $t}}] 0 end-1]
+                set i 0
+                foreach n $ns { dict lappend att $n $k:[incr i] }
+                incr k
+            }
+            {^[RrCc]} {
+                lassign [lrange $w 1 3] a b v
+                set e [string toupper [string index [lindex $w 0] 0]]$v
+                dict lappend adj $a [list $b $e]
+                dict lappend adj $b [list $a $e]
+            }
+        }
+    }
+    # initial colour: net, kind, position, share, device terminals; nodes that are no pieces are
+    # their own colour (a name)
+    set col {}
+    foreach n [lsort -unique [concat [dict keys $adj] [dict keys $att]]] {
+        if {![regexp $piece $n -> base kind]} continue
+        set r [expr {[dict exists $rnodes $n] ? [dict get $rnodes $n] : {}}]
+        set a [expr {[dict exists $att $n] ? [lsort [dict get $att $n]] : {}}]
+        dict set col $n [list $base $kind $r $a]
+    }
+    set ncls 0
+    while {1} {
+        set sig {}
+        dict for {n c} $col {
+            set nb [lmap p [expr {[dict exists $adj $n] ? [dict get $adj $n] : {}}] {
+                lassign $p m e
+                list [expr {[dict exists $col $m] ? [dict get $col $m] : $m}] $e
+            }]
+            dict set sig $n [list $c [lsort $nb]]
+        }
+        # the new colour: the rank of the signature (short names, same order as the signatures)
+        set u [lsort -unique [dict values $sig]]
+        set rank {}; set i 0
+        foreach s $u { dict set rank $s [incr i] }
+        dict for {n s} $sig { dict set col $n [list [lindex [dict get $col $n] 0] [dict get $rank $s]] }
+        if {[llength $u] <= $ncls} break
+        set ncls [llength $u]
+    }
+    # number the pieces of each net and kind in class order
+    set map {}; set group {}
+    dict for {n c} $col {
+        regexp $piece $n -> base kind
+        dict lappend group $base.$kind [list [lindex $c 1] $n]
+    }
+    dict for {g members} $group {
+        set i 0
+        foreach m [lsort -integer -index 0 $members] { dict set map [lindex $m 1] $g$i; incr i }
+    }
+    set out [lmap l $lines {
+        if {![regexp {^[XxRrCc]} $l]} { set l } else {
+            join [lmap t [regexp -all -inline {\S+} $l] {expr {[dict exists $map $t] ? [dict get $map $t] : $t}}] " "
+        }
+    }]
+    return [list $out $map]
+}
+
+# The rc netlist's lines without its C cards, with the c netlist's C cards mapped onto its nodes
+# (share: Magic's capacitance share of each piece, wl::res_nodes).
+proc wl::rc_with_caps {rc c share} {
+    # the nodes of the rc netlist
     set nodes {}
     foreach l $rc {
         # every node an X, R or C card or the .subckt line names (a net may have capacitors only)
         if {[regexp -nocase {^([XRC]|\.subckt)} $l]} {
             foreach n [lrange $l 1 end] { if {![string match *=* $n]} { dict set nodes $n 1 } }
-        }
-    }
-    set share {}
-    if {[file exists $resext]} {
-        foreach l [split [wl::readfile $resext] \n] {
-            if {[regexp {^rnode\s+"([^"]+)"\s+\S+\s+(\S+)} $l -> n cap]} { dict set share $n $cap }
         }
     }
     set map {}
@@ -142,15 +229,16 @@ proc wl::netlist_extraction {f} {
     return {}
 }
 
-# ext2spice lists coupling capacitors in hash order: sort them (and the resistors) by their
-# terminals and renumber, so the parasitic netlist is the same on every run.
+# ext2spice lists coupling capacitors in hash order and writes a resistor's terminals either way
+# round: put each card's terminals in order, sort the cards by them and renumber, so the parasitic
+# netlist is the same on every run.
 proc wl::sort_rc {lines} {
     foreach kind {C R} {
         set idx [lsearch -all -regexp $lines "^${kind}\\d+ "]
         if {![llength $idx]} continue
         set body [lmap i $idx {
             lassign [lindex $lines $i] name a b v
-            if {$kind eq "C" && [string compare $a $b] > 0} { lassign [list $b $a] a b }
+            if {[string compare $a $b] > 0} { lassign [list $b $a] a b }
             list $a $b $v
         }]
         set k 0

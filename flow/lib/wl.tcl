@@ -5,25 +5,76 @@ package require Tcl 8.6
 namespace eval wl {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable build [expr {[info exists ::env(WL_BUILD)] ? $::env(WL_BUILD) : [file join $root build]}]
-    # The kit release this library is built and characterised on.
+    # The kit folder in PDK_ROOT; the release itself is recognised by content (spec/kit.tcl, wl::kit).
     variable kit_name ihp-sg13g2
 }
 
-# nokit: stop with a clear message when PDK_ROOT does not hold the kit we know.
+# nokit: stop with a clear message when PDK_ROOT does not hold the kit we know. The kit is
+# recognised by content (spec/kit.tcl): its version record's release heading and the sha256 of
+# each file listed there, so a stub with the right file names, a kit with one byte changed or
+# another kit are all `nokit`. Checked once per process (many scripts call it many times).
 proc wl::kit {} {
     variable kit_name
+    variable kit_ok
+    variable root
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         wl::die "nokit: PDK_ROOT is not set; point it at the folder holding $kit_name"
     }
     set k [file join $::env(PDK_ROOT) $kit_name]
-    foreach f {libs.tech/magic/ihp-sg13g2.magicrc libs.tech/ngspice/.spiceinit
-               libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py
-               libs.tech/netgen/ihp-sg13g2_setup.tcl libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds} {
-        if {![file exists [file join $k $f]]} {
-            wl::die "nokit: $k is not an installed $kit_name kit (missing $f)"
+    if {[info exists kit_ok] && $kit_ok eq $k} { return $k }
+    if {![file isdirectory $::env(PDK_ROOT)]} {
+        wl::die "nokit: PDK_ROOT=$::env(PDK_ROOT) is not a folder; point it at the folder holding $kit_name"
+    }
+    if {![file isdirectory $k]} {
+        set there [lsort [glob -nocomplain -tails -directory $::env(PDK_ROOT) *]]
+        wl::die "nokit: PDK_ROOT=$::env(PDK_ROOT) holds no $kit_name (it holds {$there})"
+    }
+    source [file join $root spec kit.tcl]
+    set problems {}
+    lassign [dict get $kit version_record] vf vline
+    set head ""
+    if {[file isfile [file join $k $vf]]} {
+        set head [lsearch -inline -regexp [split [wl::readfile [file join $k $vf]] \n] {^## }]
+    }
+    if {$head ne $vline} { lappend problems "$vf release heading {$head}, not {$vline}" }
+    # one sha256sum for every file present
+    set present [lmap f [dict keys [dict get $kit sha256]] {expr {[file isfile [file join $k $f]] ? $f : [continue]}}]
+    set got [dict create]
+    if {[llength $present] && [catch {exec sha256sum {*}[lmap f $present {wl::realpath [file join $k $f]}]} out]} {
+        lappend problems "kit files unreadable ($out)"
+    } elseif {[llength $present]} {
+        foreach f $present line [split $out \n] { dict set got $f [lindex $line 0] }
+    }
+    dict for {f sum} [dict get $kit sha256] {
+        if {$f ni $present} { lappend problems "missing $f"; continue }
+        if {![dict exists $got $f]} continue
+        set got1 [dict get $got $f]
+        if {$got1 ne $sum} {
+            lappend problems "$f differs (sha256 [string range $got1 0 11].., spec [string range $sum 0 11]..)"
         }
     }
+    if {[llength $problems]} {
+        set more [expr {[llength $problems] > 4 ? "; and [expr {[llength $problems] - 4}] more" : ""}]
+        wl::die "nokit: $k is not the $kit_name [dict get $kit release] kit of spec/kit.tcl:\
+            [join [lrange $problems 0 3] {; }]$more"
+    }
+    set kit_ok $k
     return $k
+}
+
+# A file's full path with every symbolic link resolved (the file itself when it does not exist).
+proc wl::realpath {f} {
+    set f [file normalize $f]
+    for {set n 0} {$n < 40 && ![catch {file type $f} t] && $t eq "link"} {incr n} {
+        set f [file normalize [file join [file dirname $f] [file readlink $f]]]
+    }
+    return $f
+}
+
+# sha256 (hex) of a file's content, by coreutils sha256sum (tcllib's sha256 runs in pure Tcl
+# here, about 0.3 MB/s; sha256sum hashes the kit's files in a few ms, so nothing is cached).
+proc wl::sha256 {f} {
+    return [lindex [exec sha256sum [wl::realpath $f]] 0]
 }
 
 proc wl::die {msg} {

@@ -17,8 +17,8 @@ module wl_etl2_1 (CLK, D, Q);
   (posedge CLK => (Q +: D)) = (0.2962, 0.2906);
   // setup/hold: worse of D rise/fall at transitions 0.0186 ns; a negative setup means D may
   // arrive after the edge (D is sampled in the window after it); $setuphold allows negative limits
-  $setuphold(posedge CLK, D, 0.1074, 0.2375, notifier);
-  $width(posedge CLK, 0.1987);
+  $setuphold(posedge CLK, D, 0.1055, 0.2459, notifier);
+  $width(posedge CLK, 0.1989);
   $width(negedge CLK, 0.3492);
   endspecify
 endmodule

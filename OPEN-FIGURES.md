@@ -1,9 +1,12 @@
 # Open figures
 
-Each row is a written target not met yet (spec/corners.tcl: `targets`), with today's value. CI
-prints this file; `tests/t_90_openfig.tcl` (flow/openfig_check.tcl, after every other test) fails
-when a figure that misses its target has no row here, or when a row stands for a target already
-met. No release is tagged while a row remains.
+Two lists: the figures (each row a written target not met yet, spec/corners.tcl: `targets`, with
+today's value) and, under "Not built yet", every row of the client's brief (spec/brief.md, a copy of
+../shared/BRIEF.md) that this run does not prove. CI prints this file; `tests/t_90_openfig.tcl`
+(after every other test) fails when a figure that misses its target has no row here, or when a row
+stands for a target already met (flow/openfig_check.tcl), and when a brief ID is neither proved by
+the checks spec/proofs.tcl maps it to (all of which ran and passed in this run) nor open here, or is
+both (flow/brief_check.tcl). No release is tagged while a row remains.
 
 Sources: the comparison of wl_etl2_1 with sg13g2_dfrbpq_1 (flow/compare.tcl: the same bench on
 both, typ 1.2 V 25 C, 11.13 fF load, 250 MHz, buffer-driven CLK and D at 97 ps, both cells
@@ -18,3 +21,46 @@ target at most one). Targets on the comparison are factors on the kit register's
 | compare.energy_act50_fJ | <= 0.75 x 42.92 = 32.19 fJ | 32.68 fJ (0.76 x) | the two data inverters (D -> DB -> DI, issue 6: a light D pin and part of the hold margin) add about 2 fJ per cycle at 50 % activity. Plan: the same as above (a lighter clock and stack); smaller DI inverter. |
 | compare.area_um2 | <= 0.85 x 48.99 = 41.64 um2 (22 sites) | 52.62 um2 (29 sites, 1.07 x) | the nine-finger footer (8.1 um of NMOS, about ten sites) sets VG low enough for the chain to close the window in time; seven fingers lose about 70 ps of hold margin at slow. The data inverters cost two sites, a break one. Plan: one footer shared by the two latches of a D element (wl_etl2x2, wl_de2), where it costs half per bit. |
 | block.sr8_hold_cells_per_stage | <= 1 per stage | 3 in the first stage (from the din port), 2 in each of the other seven; 17 in all (25, 4 / 3 per stage, before issue 6) | sr8 is a shift register: each Q drives the next D directly, with no mux between, so the data arrives one CLK->Q after the edge (about 250 ps at typ) while the Liberty's hold for a falling D is 294 ps at the bench's slews (a late falling D stops the write of a 1 before Q has risen, which the 1.1 x CLK->Q criterion counts), and the flow adds the 50 ps hold uncertainty and its 100 ps HOLD_SLACK_MARGIN. Behind one mux4 (the survivor memory's path) the same register needs none (t_43: 130 / 140 / 140 ps of margin). Plan: a longer data delay inside the cell (two more inverters: about 60 ps at typ, at the cost of setup, area and D energy), measured against this row and the comparison. |
+
+## Not built yet
+
+Each row is an ID of the client's brief (spec/brief.md) that no CI check proves yet; the IDs that
+are proved, and by which checks, are in spec/proofs.tcl.
+
+| ID | target | today | why / plan |
+|---|---|---|---|
+| C-pgen_ls | wl_pgen_ls with every cell deliverable of the brief | not started | |
+| C-dcvspg_2 | wl_dcvspg_2 with every cell deliverable of the brief | not started | |
+| C-mux4x2 | wl_mux4x2 with every cell deliverable of the brief | not started | |
+| C-de2 | wl_de2 with every cell deliverable of the brief | not started | |
+| C-inv_1 | wl_inv_1 with every cell deliverable of the brief | not started | |
+| C-inv_2 | wl_inv_2 with every cell deliverable of the brief | not started | |
+| C-clkbuf_4 | wl_clkbuf_4 with every cell deliverable of the brief | not started | |
+| C-tiehi | wl_tiehi with every cell deliverable of the brief | not started | |
+| C-tielo | wl_tielo with every cell deliverable of the brief | not started | |
+| C-tap | wl_tap with every cell deliverable of the brief | not started | |
+| C-fill_1 | wl_fill_1 with every cell deliverable of the brief | not started | |
+| C-fill_2 | wl_fill_2 with every cell deliverable of the brief | not started | |
+| C-fill_4 | wl_fill_4 with every cell deliverable of the brief | not started | |
+| C-tgff_1 | wl_tgff_1 with every cell deliverable of the brief | not started | |
+| C-mxff_1 | wl_mxff_1 with every cell deliverable of the brief | not started | |
+| C-etl1_1 | wl_etl1_1 with every cell deliverable of the brief | not started | |
+| C-dcvspg_4 | wl_dcvspg_4 with every cell deliverable of the brief | not started | |
+| C-dcvspg_8 | wl_dcvspg_8 with every cell deliverable of the brief | not started | |
+| C-etl2x2 | wl_etl2x2 with every cell deliverable of the brief | not started | |
+| B-re16 | 16-state radix-4 register exchange of wl_de2 beside sg13g2_mux4_1 and sg13g2_dfrbpq_1 rows; merged GDS kit DRC and LVS clean | not started (the only routed block is sr8, a shift register of wl_etl2_1) | needs wl_de2 |
+| B-model | Tcl reference model of the block; the leading constant stages it may drop | not started | |
+| B-icarus | the block decodes the model's sequences in Icarus | not started | needs B-re16, B-model |
+| B-ngspice | the block decodes the model's sequences in ngspice, extracted | not started | needs B-re16, B-model |
+| P-energy | every register: energy idle / 50 % / 100 %, CLK pin capacitance, CLK->Q, power-delay product, extracted, against wl_tgff_1, wl_mxff_1 and sg13g2_dfrbpq_1 | wl_etl2_1 against sg13g2_dfrbpq_1 only (flow/compare.tcl: energy at the three activities, CLK and D charge, CLK->Q, area; no power-delay product); wl_tgff_1, wl_mxff_1 and the other registers not started | |
+| P-swing | the swing of every low-swing node measured, below VDD as its datasheet states | wl_etl2_1's CKD at typ, slow and fast under cell.tcl's bound, which the datasheet prints (t_21_swing); the other low-swing cells not started | |
+| P-sharing | CLK->Q and hold time for 1, 2, 4 and 8 latches on one pulse generator | not started | needs the DCVSPG cells |
+| P-fast | every cell characterised at fast | 1 of the 20 cells (wl_etl2_1; t_15, t_40 at fast); 19 not started | closes with the last cell |
+| F-s0s1 | S0 and S1 swapped on wl_mux4x2, caught by LVS and simulation | not started | needs wl_mux4x2 |
+| F-pulsecut | the pulse node cut between generator and latch 2 of wl_dcvspg_2, caught by LVS | not started | needs wl_dcvspg_2 |
+| CI-order | central cells and the routed block first, sequential cells with their Liberty arcs, more cells only after these pass | not built: `make test` builds every cell and runs the test files in name order, half the cores' worth at once, t_9* last; nothing waits on a stage passing | |
+| CI-60 | the whole CI ends within 60 minutes | 1668 s (28 min) on a clean clone (README) | no test can prove it: .ci/run prints `CI time: N s` after the tests have ended, and the runner sees neither the build before it nor the time after it. Plan: .ci/run fails past 3600 s, or hands its start time to a last t_9* test |
+| N-scan | scan and enable variant of wl_dcvspg_4 | not started | next release |
+| N-condcap | conditional-capture pulse generator | not started | next release |
+| N-mc | Monte Carlo of pulse width against hold time | not started | next release |
+| N-1v0 | characterisation at 1.0 V | not started | next release |

@@ -103,6 +103,55 @@ A second extractor, klayout-pex (2.5D, installed into a venv by `flow/kpex_insta
 recipe net by net (`flow/xext.tcl`; tolerance 15 % or 0.05 fF, the larger, and its reasons in that
 file).
 
+## The independent re-simulation: every table, not one point
+
+`flow/resim.tcl` (its bench in `flow/resim_bench.tcl`, measurements in `resim_measure.tcl` and
+`resim_trials.tcl`, checks in `resim_checks.tcl` and `resim_power.tcl`) re-simulates every
+register of the library (every bit of a multi-bit one, all bits in the same transients) against
+its Liberty, apart from the characteriser: its own decks, schedules, pass criteria and search.
+Each table is re-simulated ON index points (never interpolated across the wide constraint
+intervals): the four corners of its index range and one interior point whose row and column
+differ (a transposed table is seen); a 1-D table at its two ends and one interior point.
+
+| Liberty entries | points | how | tolerance |
+|---|---|---|---|
+| CLK->Q cell_rise, cell_fall, rise/fall_transition; Q internal power; CLK capacitance | (0,0) (0,6) (6,0) (6,6) (2,4) of CLK transition x load | one run per point: five edges (store 0, idle, capture 1, idle, capture 0), delays, transitions, CLK charge per edge, supply energy per cycle | 5 % or 2 ps; internal power 10 % or 2 fJ per cycle (CLK, Q and D power summed as STA does); capacitance the worst case within 5 % |
+| D internal power and capacitance | D transition index 0, 2, 6 | one run per point: D pulses with CLK low, Q = 0 and Q = 1 stored | 20 % or 1 fJ; 5 % |
+| setup and hold, rise and fall | (0,0) (0,3) (3,0) (3,3) (1,2) of CLK x D transition | band test: with v the entry and tol = max(10 %, 10 ps), a trial at v + tol must pass and one at v - tol must fail (pass: CLK->Q at most 1.1 x its reference, Q settled, no glitch back), on the offsets the pins really saw; one more trial halves the band for the rise/fall order check | 10 % or 10 ps |
+| min pulse width high and low | CLK transition index 0, 1, 3 | the same band test; every pulse must capture a 1 and, later, a 0 | 10 % or 10 ps |
+| leakage per state and cell_leakage_power | the eight (CLK, D, Q) states | 20 us runs, the last microsecond averaged | 10 % or 1 pW; the cell value between the states' mean and max |
+
+The stimulus is the edge shape the Liberty's header states (a kit buffer into 60 fF, normalised,
+scaled to each index), simulated and sampled by the bench itself, from stiff sources; every run
+measures the transitions it got and the Liberty is read there. The shape matters at the large
+indices: at typ, CLK 0.52 ns and D 1.26 ns, the same 20-80 % transitions from kit buffers loaded
+for them (`--drive buffer`) put the falling-D hold more than 10 % above the entry and ideal ramps
+(`--drive ramp`) more than 10 % below it. Setup and hold trials follow exactly the CLK-low time
+the header states ("2 ns or more": the worst case) between the edges' 2 % points, with the
+previous D edge settled 2.5 ns before the clock edge; the constraint Q load is the header's.
+
+What it found in the characteriser (fixed in `flow/lib/chardeck.tcl`, re-characterised), three
+errors the one-point re-simulation could not see:
+- a setup/hold test edge pushed later by a wide constraint bracket got a longer, more recovered
+  CLK-low phase than the 2 ns the Liberty states: at typ, CLK 0.52 ns and D 1.26 ns, the
+  falling-D hold came out 0.193 ns where 2 ns of low needs 0.234 ns (optimistic by 18 %); every
+  edge now stays high until exactly 2 ns of low are left;
+- the minimum pulse width measured CLK->Q from the nominal edge time, which the superposed edges
+  of a narrow low pulse move: at fast, CLK 0.52 ns, an entry of 0.24 ns where a pulse of 0.45 ns
+  still pushed CLK->Q out by 14 % (now 0.48 ns; at the largest transition 0.30 -> 2.71 ns at typ);
+- the setup reference CLK->Q was taken with D at the top of the bisection bracket (0.5 ns before
+  the edge at the first point), but CLK->Q is not monotonic in the setup time (at slow, 355 ps with
+  D 0.2 ns before the edge, 401 ps at 0.5 ns, 407 ps from 2 ns on): the falling-D setup at slow was
+  10.5 % longer than with data far from the edge (pessimistic); the reference now has D 2 ns or
+  more before the edge.
+
+Cost: one ngspice session per run, one thread each. wl_etl2_1 takes 143 runs at typ, 135 at slow
+and 144 at fast (2 for the edge shape, 5 CLK->Q points, 3 D points, about 90 setup/hold trials, about
+35 pulse-width trials, 8 leakage states); at typ, alone on this machine, 245 s (240 s user + 5 s
+system CPU, about 4 CPU-minutes of the 6 allowed per register and corner). `tests/t_40_resim.tcl`
+runs the three corners side by side; its damaged copies reuse the typ runs (a cache of identical
+decks) and pay only for the trials whose times they move.
+
 ## What each produces
 
 - `make lib`: `build/cells/<cell>/` GDS, LEF, LVS netlist, recipe netlist (`.pex.spice`, R+C) and
@@ -121,8 +170,9 @@ file).
   timing at typ, slow and fast, hold cells per stage counted, DRC and LVS of the merged GDS, under `build/block/`.
 - `make test`: DRC of the cell and of abutment arrays with kit cells, LVS (netgen and the kit's
   KLayout deck), the extraction recipe (each capacitance once; klayout-pex per net), post-layout
-  function, low swing, Liberty and LEF against the committed views,
-  an independent re-simulation bench, the register -> mux4 -> register hold test at typ, slow and
+  function (on the committed Verilog model), low swing, Liberty, LEF, Verilog and datasheets against
+  the committed views, an independent re-simulation of every Liberty table, reproducible views from
+  a second folder, port-only GDS texts, the kit recognised by content, the register -> mux4 -> register hold test at typ, slow and
   fast with OpenSTA checked against it, the sr8 block, the not-a-kit-cell XOR, the spec test,
   damaged copies that each gate must catch, just-past-limit cases, `nokit`, the comparison with
   sg13g2_dfrbpq_1 and the open-figures check against the spec's targets. It prints
@@ -185,26 +235,30 @@ copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch che
 
 | file | gate | damaged copies and just-past cases that must fail |
 |---|---|---|
-| t_01_nokit | build and tests stop with `nokit` on a missing or unknown kit | PDK_ROOT empty, a fake kit, unset |
+| t_01_nokit | build and tests stop with `nokit` unless PDK_ROOT holds the kit of spec/kit.tcl, recognised by content (CHANGELOG release heading, sha256 of 21 files) | PDK_ROOT empty, a kit folder holding nothing, unset; a stub of the 21 files, empty; one byte changed in the Magic tech file and in the stdcell GDS; a PDK_ROOT holding the kit only as `nokit` (the kit linked from another folder passes) |
 | t_10_drc_cell | run_drc.py (no density, extra rules on) reports 0 items on the cell | a Metal1 gap 0.01 um under M1.b (exactly one item); `--max` one below the count |
-| t_11_lvs_cell | netgen and the kit's KLayout deck both match the hand-written CDL | only contact of a node removed, D and CLK labels swapped, CKD cut, one W off by 0.01 um |
+| t_11_lvs_cell | netgen and the kit's KLayout deck both match the hand-written CDL; the LVS gate is a match only when both do | only contact of a node removed, D and CLK labels swapped, CKD cut, one W off by 0.01 um; MNO W +1.5 % and -1.5 % fail netgen (+0.5 % passes: the kit's 1 %, relative to the mean of both values); MNO W +-5 nm passes netgen but fails the KLayout deck, so the gate fails; MNO L +5 nm fails both |
 | t_12_abut | 0 items on arrays built outside Magic: the cell tiled, rows mirrored, kit cells on both sides and across both rails | a kit tie contact 0.01 um inside Cnt.b; our cell moved 0.01 um |
 | t_13_notkit | XOR of Activ, GatPoly, Metal1 against every kit cell in 8 orientations finds no equal or near-equal cell | kit cells renamed and turned; a one-shape 5 nm look-alike |
 | t_14_lef | committed LEF equals the regenerated one; pins inside their shapes and on the template tracks | a pin moved 0.5 um and 0.01 um off its shape; a number changed; SIZE off the site grid |
 | t_15_libcheck | each committed Liberty figure within 1 % or 0.5 ps of the regenerated one; OpenSTA reads it cleanly | CLK->Q halved, hold halved, figures 1.1 % high and low (0.9 % passes), an arc removed |
 | t_16_xext | each signal net's total capacitance within 15 % or 0.05 fF (the larger) of klayout-pex's, nets paired by connectivity, on every cell and sg13g2_dfrbpq_1 | one net 5 % of its limit past the tolerance above and below, on the relative limit and on the floor (5 % inside passes); a device terminal moved to a new net (unpaired) |
 | t_17_extract | the recipe counts each capacitance once: on a two-piece wire of known capacitance, and net by net (R+C = C only) on every cell and the kit register | Magic's own R+C netlist (the coupling counted twice) on the wire, every cell and the kit register; two nets moved 0.15 % up or down (0.09 % passes) |
-| t_20_func | ngspice on the parasitic netlist equals the Verilog model in Icarus for 64 seeded cycles, typ and slow | one expected sample flipped; 63 cycles |
+| t_18_gds_labels | every exported GDS carries texts on its ports only, each on the kit LVS deck's text pair of the pin's metal (8/25, 10/25, 30/25; the kit's own cells checked to follow it); internal names stay in the .mag and netlists (the swing node in the LVS and parasitic netlists) | an internal name added as a Metal1 text; a port text moved to x/0, to 63/0, to another metal's pair; a port text dropped (a second VSS text on its pair passes) |
+| t_19_repro | a copy of the sources under another path exports the first cell: GDS, LEF, LVS, parasitic and C-only netlists byte-identical to build/; liberty.tcl there on build's characterisation results gives byte-identical Liberty at typ, slow, fast; no view holds either checkout's path; the datasheet's netlist md5 equals the rebuilt netlist's | one byte of the netlist changed (caught at that byte); the checkout path in a LEF comment |
+| t_20_func | ngspice on the parasitic netlist equals the committed Verilog model (views/verilog/wordlatch.v) in Icarus for 64 seeded cycles, typ and slow | the committed model on negedge; the storage pair's keeper (cell.tcl `keeper`) 3x wider in a netlist copy (2x passes); one expected sample flipped; 63 cycles |
 | t_21_swing | the low-swing node's swing stays under the datasheet bound, typ and slow | bound 10 mV under the measurement; the footer diode bridged (swing and function) |
 | t_30_char | Liberty has the spec's indices, units and worst-case capacitances; Verilog compiles | broken groups, an index 0.1 % off, a negative delay |
-| t_40_resim | a second bench (buffer-driven, its own measurements) agrees with every Liberty entry type at typ, slow and fast; setup/hold and min pulse width at the Q load the Liberty's header states, D energy in the states it states | delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, CLK capacitance min taken for max, D capacitance 6 % low (4 % passes), CLK->Q 5.5 % off (4.5 % passes) |
+| t_31_views | committed Verilog equals the regenerated one byte for byte; every committed datasheet figure within 1 % or 0.5 ps (ps/ns figures) of the regenerated one, its other text and its picture equal (flow/viewcheck.tcl) | a figure 1.1 % high and low (0.9 % passes), in ps and in fF; a 27 ps figure and a 0.0186 ns figure 0.6 ps off (0.4 ps passes); a changed word, the netlist md5, a row removed, the datasheet missing; one picture byte; the Verilog on negedge, a specify figure 0.1 ps off |
+| t_40_resim | flow/resim.tcl (its own bench, the edge shape the Liberty states) agrees with every Liberty table of every register at typ, slow and fast, at the four corners of each index range and one interior point: delays and transitions within 5 % or 2 ps, setup, hold and min pulse width within 10 % or 10 ps (band tests on the offsets the pins saw), internal power, pin capacitances (worst case) and leakage per state | whole tables: delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, min pulse width halved, Q power x2, CLK capacitance and cell leakage min taken for max, D capacitance 6 % low (4 % passes); parts of tables: every hold entry halved but the first, CLK->Q at the two heaviest loads x0.6, the heaviest column at 1.055 / 0.945 x the measurement (1.045 / 0.955 pass); a setup, a hold and a min pulse width entry at a point that is not the first, its band edge 1.5 ps past the measured bracket on each side (1.5 ps inside passes) |
 | t_41_compare | both cells of each table extracted by one recipe (header kind and recipe id); the bench reproduces the kit register's known C-only figures within 3 %; the open-figures check on synthetic figures | a kit netlist of the other kind, of another recipe id, without a header; a missing row, a row for a met target; a figure 0.1 % past its target without a row (0.1 % inside with one); a hold margin 10 ps short of 100 ps without a row (100 ps with one); 2 hold cells per stage without a row (1 passes); a missing source |
 | t_42_energy_xcheck | the comparison's energy per cycle (idle, 50 %, 100 %; both cells, both kinds) within 1 % of a second bench where each cell is fed only from a pre-charged 100 nF capacitor (C/2 (V0^2 - V1^2)) | compare's own deck with the CLK driver on the cell's supply; one window 1.01 % off, above and below (0.99 % passes) |
 | t_43_repath | the register -> sg13g2_mux4_1 -> register path (flow/repath.tcl: extracted registers, kit mux4 netlist, Q loaded by four mux inputs, one clock through kit buffers, 32 seeded cycles) captures right at zero skew at typ, slow and fast; its hold margin (largest extra delay of the second clock, 10 ps steps) is reported; OpenSTA's hold slack on the same path from our Liberty and the kit's is at most the simulated margin + 20 ps (flow/repath_sta.tcl) | the skew one step past the margin (must fail; the margin itself passes); STA given a simulated margin 1 ps past the 20 ps tolerance (1 ps inside passes); our Liberty with the hold tables halved |
+| t_44_brief | flow/brief_check.tcl on synthetic inputs: the copy equal to ../shared/BRIEF.md, every ID proved (spec/proofs.tcl, this run's results) or open, never both | copy one character off; ID neither; open row outside its section; mapped check failed, not run, name only a prefix, in another file, file ended badly; no results; open row for a proved ID; ID twice; IDs not in the brief |
 | t_50_block | sr8 routes; setup and hold met at typ, slow and fast with the spec SDC, derates and OpenRCX rules; merged GDS has 0 DRC items and matches LVS | timing 5 ps past zero, a Metal1 sliver, two nets swapped, a port label removed |
-| t_51_spec | the SDC, derates, limits, corner-to-RC pairs and Liberty names in the flow equal the spec | each value kind changed once |
+| t_51_spec | the SDC, derates, limits and Liberty names in the flow equal the spec; the timing record's files (SDC, each corner's OpenRCX rules, Liberty) are the spec's by sha256 of their content | each value kind changed once; SDC, rules and Liberty copies in another folder with one number changed (unchanged copies pass); a record whose sum is not its file's, without a sum, naming no file |
 | t_52_block_copy | `block/sr8` copied to a fresh folder outside the checkout runs ORFS synthesis and floorplan by `flow/block.tcl -config` (the copy's make_tracks.tcl sourced, both pin grids read back) | the copy run by make without `WL_ROOT`; its make_tracks.tcl without `WL_TEMPLATE` and with it naming a missing file |
-| t_90_openfig | OPEN-FIGURES.md lists exactly the figures whose written target (spec/corners.tcl: targets) is not met: the comparison with the kit register, the hold margins of t_43, the sr8 hold cells per stage of t_50 (runs after every other test) | (the cases are in t_41) |
+| t_90_openfig | OPEN-FIGURES.md lists exactly the figures whose written target (spec/corners.tcl: targets) is not met: the comparison with the kit register, the hold margins of t_43, the sr8 hold cells per stage of t_50; every brief ID (spec/brief.md, a copy of ../shared/BRIEF.md) is proved by the checks spec/proofs.tcl maps it to, passed in this run (build/tests/results.json), or open under "Not built yet" (runs after every other test) | (the cases are in t_41 and t_44) |
 
 ## Where things are
 
@@ -212,11 +266,15 @@ copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch che
 |---|---|
 | `spec/template.tcl` | the written cell template (height, site, rails, wells, ties, pin tracks) |
 | `spec/corners.tcl` | corners, block SDC, derates, limits, Liberty indices |
+| `spec/kit.tcl` | the kit this library is built on, by content: its release heading and the sha256 of the files the flow reads (`nokit` otherwise) |
+| `spec/brief.md`, `spec/proofs.tcl` | the client's brief (a copy of ../shared/BRIEF.md, made by `cp`) and which CI checks prove each of its IDs |
 | `cells/<cell>/` | source `.mag`, hand-written `.cdl`, `cell.tcl` (pins, function, arcs) |
 | `flow/` | one Tcl script per flow stage or check (KLayout Python where KLayout needs it) |
 | `flow/lib/wl.tcl` | shared helpers: paths, the kit check, spec access, tool runs, parallel jobs |
 | `flow/magic/extract.tcl`, `flow/lib/extraction.tcl` | the extraction recipe (Magic side, finishing) |
+| `flow/resim*.tcl` | the independent re-simulation of every Liberty table (bench, measurements, band trials, checks) |
+| `flow/lib/chardeck.tcl`, `flow/char.tcl` | the characteriser's ngspice deck and its runner |
 | `block/sr8/` | the block's Verilog, ORFS config and SDC |
 | `views/` | committed LEF, Liberty, Verilog, datasheets |
 | `tests/` | `t_*.tcl` test files, `cases/` inputs we write, `fixtures/` inputs from elsewhere |
-| `OPEN-FIGURES.md` | each target not met yet, with today's value |
+| `OPEN-FIGURES.md` | each target not met yet, with today's value, and every brief ID not built yet |

@@ -46,16 +46,16 @@ pulse width at CLK and D transitions 0.0186 ns (20-80 %); pin capacitance at 0.0
 |---|---|---|---|
 | CLK->Q rise / fall (ps) | 296 / 291 | 456 / 448 | 216 / 206 |
 | Q transition rise / fall (ps) | 130 / 87 | 204 / 141 | 87 / 59 |
-| Setup, D rise / fall (ps) | 107 / 55 | 182 / 102 | 68 / 27 |
-| Hold, D rise / fall (ps) | 120 / 238 | 238 / 473 | 70 / 120 |
+| Setup, D rise / fall (ps) | 105 / 53 | 174 / 94 | 66 / 25 |
+| Hold, D rise / fall (ps) | 120 / 246 | 238 / 473 | 70 / 120 |
 | Min. pulse width CLK high / low (ps) | 199 / 349 | 325 / 644 | 141 / 175 |
 | CLK capacitance, Q=0: rise / fall (fF) | 3.47 / 3.45 | 3.31 / 3.31 | 3.65 / 3.64 |
 | CLK capacitance, Q=1: rise / fall (fF) | 3.47 / 3.47 | 3.31 / 3.30 | 3.65 / 3.64 |
 | CLK capacitance, capturing edge Q rises / falls (fF) | 3.73 / 3.78 | 3.56 / 3.61 | 3.94 / 3.98 |
 | D capacitance, CLK low, Q=0: rise / fall (fF) | 1.50 / 1.50 | 1.45 / 1.45 | 1.55 / 1.55 |
-| D capacitance, CLK low, Q=1: rise / fall (fF) | 1.49 / 1.50 | 1.46 / 1.45 | 1.55 / 1.55 |
+| D capacitance, CLK low, Q=1: rise / fall (fF) | 1.50 / 1.50 | 1.46 / 1.45 | 1.55 / 1.55 |
 | D capacitance, CLK high, Q=0: rise / fall (fF) | 1.50 / 1.50 | 1.45 / 1.44 | 1.55 / 1.55 |
-| D capacitance, CLK high, Q=1: rise / fall (fF) | 1.50 / 1.50 | 1.46 / 1.46 | 1.55 / 1.55 |
+| D capacitance, CLK high, Q=1: rise / fall (fF) | 1.49 / 1.50 | 1.46 / 1.46 | 1.55 / 1.55 |
 | Energy per cycle, idle (fJ) | 13.14 | 10.37 | 16.62 |
 | Energy per cycle, Q toggling every cycle (fJ) | 61.20 | 48.99 | 76.81 |
 | Leakage, mean of 8 states / worst (pW) | 276 / 325 | 1262 / 1469 | 539 / 740 |
@@ -73,7 +73,7 @@ pulse width at CLK and D transitions 0.0186 ns (20-80 %); pin capacitance at 0.0
 - Pin capacitance: charge drawn from the pin's source over the edge / VDD. CLK: rising edges that keep Q (Q = 0, 1) and that capture (Q rises, falls), falling edges (Q = 0, 1); the Liberty gives the worst case of each direction. D: edges with CLK low and with CLK high after the window closed, stored Q = 0 and 1; the Liberty gives the worst case of each direction.
 - Leakage: the Liberty's
   cell_leakage_power is the mean of the 8 (CLK, D, Q) states, each also given with its `when`.
-- Netlist: wl_etl2_1.pex.spice (md5 ec73455606f6a57909fb663e7cbed549), extraction rc recipe 97f1ac722cf8:
+- Netlist: wl_etl2_1.pex.spice (md5 9ecaf041a06feecdb246504846481c8e), extraction rc recipe 8aeeb905e65a:
   the recipe of every figure (spec/corners.tcl, flow/magic/extract.tcl): Magic's extresist
   resistance networks with the capacitance of the capacitance-only extraction, each once, on
   the kit's Magic technology with its sidewall coupling coefficients halved (README).
