@@ -59,7 +59,7 @@ are proved, and by which checks, are in spec/proofs.tcl.
 | F-s0s1 | S0 and S1 swapped on wl_mux4x2, caught by LVS and simulation | not started | needs wl_mux4x2 |
 | F-pulsecut | the pulse node cut between generator and latch 2 of wl_dcvspg_2, caught by LVS | not started | needs wl_dcvspg_2 |
 | CI-order | central cells and the routed block first, sequential cells with their Liberty arcs, more cells only after these pass | not built: `make test` builds every cell and runs the test files in name order, half the cores' worth at once, t_9* last; nothing waits on a stage passing | |
-| CI-60 | the whole CI ends within 60 minutes | 1668 s (28 min) on a clean clone (README) | no test can prove it: .ci/run prints `CI time: N s` after the tests have ended, and the runner sees neither the build before it nor the time after it. Plan: .ci/run fails past 3600 s, or hands its start time to a last t_9* test |
+| CI-60 | the whole CI ends within 60 minutes | 1573 s (26 min) on a clean clone, 8 cores (README) | no test can prove it: .ci/run prints `CI time: N s` after the tests have ended, and the runner sees neither the build before it nor the time after it. Plan: .ci/run fails past 3600 s, or hands its start time to a last t_9* test |
 | N-scan | scan and enable variant of wl_dcvspg_4 | not started | next release |
 | N-condcap | conditional-capture pulse generator | not started | next release |
 | N-mc | Monte Carlo of pulse width against hold time | not started | next release |

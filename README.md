@@ -31,7 +31,9 @@ drives one small inverter, and `tests/t_43_repath.tcl` holds the path's margin a
 
 Needs the machine image's tools (Magic 8.3, netgen, ngspice 45, KLayout with its Python module in
 `$PYTHON_EXE`, OpenROAD + ORFS in `$FLOW_HOME`, Yosys, Icarus) and the kit in `$PDK_ROOT`.
-Without the kit every command stops with a message that says `nokit`.
+Without the kit every command stops with a message that says `nokit`; so does any other kit or
+release, or a stub with the right file names: the kit is recognised by content (`spec/kit.tcl`:
+its CHANGELOG release heading and the sha256 of the 21 files the flow reads).
 
 Build the library (every cell's GDS, LEF, netlists, Liberty at typ, slow and fast, Verilog, datasheets,
 all under `build/`):
@@ -47,11 +49,12 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
     make test
 
 `.ci/run` installs what is missing (klayout-pex into `build/venv-kpex`, about 30 s), checks the
-tools and runs that test command. On this 8-core machine `make lib` takes about 13 minutes (three
-characterisation sessions, one per corner, side by side; on fewer cores than corners they queue),
-`make compare` about 2 (five benches side by side) and the tests about 13 more (the re-simulation
-at three corners and the register -> mux4 -> register margin searches are the longest); the whole
-CI run took 28 minutes (1668 s) on a clean clone.
+tools and runs that test command. On this 8-core machine `make lib` takes about 14 minutes (three
+characterisation sessions, one per corner, side by side, about 15 minutes of ngspice each; on
+fewer cores than corners they queue), `make compare` about 2 (five benches side by side) and the
+tests about 11 more (the re-simulation of every Liberty table at three corners, about 4 CPU-minutes
+each, and the register -> mux4 -> register margin searches are the longest); the whole CI run took
+26 minutes (1573 s) on a clean clone.
 
 ## The extraction recipe: which netlist the figures come from
 
