@@ -2,13 +2,11 @@
 # the characteriser flow/char.tcl: its own bench, stimulus and measurements), across each table:
 # every table is re-simulated at the four corner points of its index range and one interior
 # point (2-D), or its two ends and one interior point (1-D), ON index points.
-# Stimulus (--drive shape, the gate): the edge shape the Liberty's header states (a kit buffer
-# into a capacitor, normalised), simulated and sampled by this bench itself and scaled to each
-# index point, from stiff sources (flow/resim_bench.tcl). The Liberty's entries hold for that
-# shape: the same 20-80 % transition from a buffer loaded for it (--drive buffer, a diagnostic:
-# kit buffers with tuned capacitors) moves a hold time at the large indices by more than 10 %,
-# and ideal ramps (--drive ramp) by more than 10 % the other way. Every experiment measures the
-# transitions it really got and the Liberty is read there.
+# Stimulus: the edge shape the Liberty's header states (a kit buffer into a capacitor,
+# normalised), simulated and sampled by this bench itself and scaled to each index point, from
+# stiff sources (flow/resim_bench.tcl). The Liberty's entries hold for that shape: the same
+# 20-80 % transition from a kit buffer loaded for it moved a hold time at the large indices by
+# more than 10 %, and ideal ramps by more than 10 % the other way (README).
 # Multi-bit registers: every bit's D is driven and every Q loaded in the same transients; each
 # bit is checked against its own tables (constraint trials carry each bit's own offset).
 #   tclsh flow/resim.tcl --cell C --corner typ --lib L --netlist N --run_dir D [--cache C]
@@ -29,7 +27,6 @@ set opts {
     {run_dir.arg "" "run folder"}
     {cache.arg "" "folder of cached ngspice logs (identical decks are not re-run)"}
     {measured.arg "" "write the measurements as JSON here (default run_dir/measured.json)"}
-    {drive.arg shape "shape (the gate: the edge shape the Liberty states), buffer (diagnostic: kit buffers loaded for each transition) or ramp (diagnostic: ideal linear ramps)"}
 }
 set usage "tclsh flow/resim.tcl --cell C --corner typ --lib L --netlist N --run_dir D"
 if {[catch {array set A [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }

@@ -60,12 +60,12 @@ proc td {t ck dir} { expr {$t - [dict get $ck before_$dir] - 0.05e-9} }
 proc arc_point {i j} {
     global di1 di2 hp0 low_min nb ckpin vdd
     set sc [expr {[lindex $di1 $i] * 1e-9}]; set cl [expr {[lindex $di2 $j] * 1e-12}]
-    set ck [calibrate ck rise $sc]
+    set ck [drive $sc]
     set dd [fixed_drive]
     set hi [expr {max($hp0, [dict get $ck after_rise] + 1.8e-9 + 1.5e4 * $cl)}]
     set lo [expr {max($hp0, [dict get $ck after_fall] + $low_min + [dict get $ck before_rise])}]
     set P [expr {$hi + $lo}]
-    set t0 [expr {[dict get $ck d50_rise] + [dict get $ck before_rise] + 0.3e-9}]
+    set t0 [expr {[dict get $ck before_rise] + 0.3e-9}]
     set ev {}
     for {set k 0} {$k <= 4} {incr k} {
         set re($k) [expr {$t0 + $k * $P}]; set f($k) [expr {$re($k) + $hi}]
@@ -140,14 +140,14 @@ set dpidx [expr {[lindex $dpw 0] eq "" ? $di1 : [lindex [common_index $dpw "D ri
 proc d_point {k} {
     global dpidx nb vdd
     set sd [expr {[lindex $dpidx $k] * 1e-9}]
-    set dd [calibrate d rise $sd]
+    set dd [drive $sd]
     set ck [fixed_drive]
     set wd [expr {max([dict get $dd before_rise] + [dict get $dd after_rise], [dict get $dd before_fall] + [dict get $dd after_fall]) + 0.6e-9}]
     set hi [expr {[dict get $ck after_rise] + 1.8e-9}]
     # D pulses start only once the clock chain has settled after the CLK fall (its virtual ground
     # takes over 1 ns at slow): that energy is the clock's, not D's
     set settle 3e-9
-    set r0 [expr {max([dict get $ck d50_rise], [dict get $dd d50_rise]) + [dict get $ck before_rise] + 0.3e-9}]
+    set r0 [expr {[dict get $ck before_rise] + 0.3e-9}]
     set f0 [expr {$r0 + $hi}]
     set t1 [expr {$f0 + [dict get $ck after_fall] + $settle + [dict get $dd before_rise]}]
     set t2 [expr {$t1 + $wd}]; set t3 [expr {$t2 + $wd}]

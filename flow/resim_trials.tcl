@@ -129,13 +129,12 @@ lassign [common_index [concat {*}[lmap kind {setup hold} {
 # D change at t_old
 proc cschedule {ck dd} {
     global low_min
-    set r0 [expr {max([dict get $ck d50_rise], [dict get $dd d50_rise], [dict get $dd d50_fall]) + [dict get $ck before_rise] + 0.3e-9}]
+    set r0 [expr {[dict get $ck before_rise] + 0.3e-9}]
     set told [expr {$r0 + [dict get $ck after_rise] + 1.5e-9 + max([dict get $dd before_rise], [dict get $dd before_fall])}]
     set dafter [expr {max([dict get $dd after_rise], [dict get $dd after_fall])}]
     # the earliest hold offset tried: D's 50 % crossing this long before the edge (clamped there)
     set xlow [expr {-(max([dict get $dd before_rise], [dict get $dd before_fall]) + 0.5e-9)}]
-    set d50 [expr {max([dict get $dd d50_rise], [dict get $dd d50_fall])}]
-    set r1 [expr {max($told + $dafter + 0.2e-9 + $d50 - $xlow, $told + $dafter + 2.5e-9 + [dict get $ck before_rise], \
+    set r1 [expr {max($told + $dafter + 0.2e-9 - $xlow, $told + $dafter + 2.5e-9 + [dict get $ck before_rise], \
         $r0 + [dict get $ck after_rise] + 1.8e-9 + [dict get $ck before_fall] + [dict get $ck after_fall] + $low_min + [dict get $ck before_rise])}]
     set f0 [expr {$r1 - [dict get $ck before_rise] - $low_min - [dict get $ck after_fall]}]
     return [dict create r0 $r0 f0 $f0 r1 $r1 told $told xfar [expr {$r1 - $told}] dafter $dafter xlow $xlow]
@@ -188,10 +187,10 @@ set conpts {}
 foreach p [points2 [llength $ci1] [llength $ci2]] {
     lassign $p i j
     set sc [expr {[lindex $ci1 $i] * 1e-9}]; set sd [expr {[lindex $ci2 $j] * 1e-9}]
-    set ck [calibrate ck rise $sc]
+    set ck [drive $sc]
     set pt [dict create i $i j $j]
     foreach dir {rise fall} {
-        set dd [calibrate d $dir $sd]
+        set dd [drive $sd]
         set sch [cschedule $ck $dd]
         foreach kind {setup hold} {
             set tag ${kind}_${dir}_${i}_$j
@@ -227,7 +226,7 @@ proc ptrial {kind ck ref tag ws} {
     set dd [fixed_drive]
     set ar [dict get $ck after_rise]; set af [dict get $ck after_fall]
     set br [dict get $ck before_rise]; set bf [dict get $ck before_fall]
-    set r0 [expr {max([dict get $ck d50_rise], [dict get $dd d50_rise]) + $br + 0.3e-9}]
+    set r0 [expr {$br + 0.3e-9}]
     set hi [expr {$ar + 1.8e-9}]
     if {$kind eq "high"} {
         set f0 [expr {$r0 + $hi}]
@@ -267,11 +266,6 @@ proc ptrial {kind ck ref tag ws} {
             [delay_meas tcqb$b ck rise q$b fall [expr {$rb - $br - 0.05e-9}]] ".meas tran qend$b find v(q$b) at=[expr {$tstop - 0.05e-9}]"
     }
     set step [expr {min(20e-12, max(10e-12, min([dict get $ck slew_rise], [dict get $ck slew_fall], [qedge $c_con]) / 4))}]
-    # (buffer drives) a pulse narrower than the buffer input's own ramps is no pulse at the pin:
-    # it fails
-    if {[dict get $ck kind] ne "shape" && $w <= [dict get $ck d50_[expr {$kind eq "high" ? "fall" : "rise"}]] - [dict get $ck d50_[expr {$kind eq "high" ? "rise" : "fall"}]] + 60e-12} {
-        return [list {} [list {}] [list 0]]
-    }
     set r [experiment $tag $drives $c_con $tstop $step $m]
     set ok 1
     for {set b 0} {$b < $nb} {incr b} {
@@ -294,7 +288,7 @@ if {$mpwg ne ""} {
             wl::die "min_pulse_width template variable [lindex [dict get $t vars] 0] not known"
         }
         foreach k [points1 [llength [dict get $t idx1]]] {
-            set ck [calibrate ck $dir [expr {[lindex [dict get $t idx1] $k] * 1e-9}]]
+            set ck [drive [expr {[lindex [dict get $t idx1] $k] * 1e-9}]]
             set wref [expr {$kind eq "high" ? [dict get $ck after_rise] + 1.8e-9 : $low_min + [dict get $ck after_fall] + [dict get $ck before_rise]}]
             set tag mpw_${kind}_$k
             lassign [ptrial $kind $ck "" ${tag}_ref [list $wref]] r - ok

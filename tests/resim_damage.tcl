@@ -128,9 +128,10 @@ band_cases hold_rise hold_rising_rise_constraint $DP hold_rising rise_constraint
 set mp [mpoint low 1]
 band_cases mpw_low min_pulse_width_low $CK min_pulse_width fall_constraint [list 0 [dict get $mp k]] $mp
 
+run_batch
 foreach c $cases {
     lassign $c kind case expect
-    lassign [job::result $cell/dmg_$case] code out
+    lassign [result $cell.dmg_$case] code out
     if {$kind eq "damage"} {
         set hit [regexp -line "^FAIL resim_$expect" $out]
         t::check resim_damage_$case [expr {$code == 1 && $hit}] "exit $code (1 expected), FAIL resim_$expect [expr {$hit ? "seen" : "missing"}]; [t::last $out]"

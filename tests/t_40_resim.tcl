@@ -12,10 +12,10 @@
 #  - the band of a constraint and a pulse width at a point that is not the first, just past on
 #    each side: the entry set so that the band's edge lies 1.5 ps beyond the measured bracket
 #    (fails) or 1.5 ps inside it (passes).
-# Time: one resim process per register and corner at once (at most nproc / 2 processes: the
-# runner runs other test files beside this one); the damaged copies start when typ is done and
-# reuse its ngspice results (cache: identical decks are not re-run), so they cost only the
-# trials whose times they move.
+# Time: the real runs of every register and corner side by side (at most nproc / 2 processes: the
+# runner runs other test files beside this one), then the damaged copies, which reuse the typ
+# ngspice results (cache: identical decks are not re-run) and pay only for the trials whose times
+# they move.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join [file dirname [info script]] libdamage.tcl]
 package require json
@@ -24,48 +24,26 @@ set flow [file join $wl::root flow]
 set regs [lmap c [wl::cells] {expr {[dict exists [wl::cell $c] ff] ? $c : [continue]}}]
 if {![llength $regs]} { t::check resim_registers 0 "no register in cells/"; exit 0 }
 
-namespace eval job { variable queue {}; variable running 0; variable max [expr {max(1, [exec nproc] / 2)}]; variable tick 0 }
-proc job::pump {} {
-    variable queue; variable running; variable max
-    while {$running < $max && [llength $queue]} {
-        set queue [lassign $queue j]
-        lassign $j name cmd
-        set ch [open "|[list {*}$cmd] 2>@1" r]
-        fconfigure $ch -blocking 0
-        set ::jobout($name) ""
-        fileevent $ch readable [list job::collect $name $ch]
-        incr running
-    }
-}
-proc job::collect {name ch} {
-    variable running; variable tick
-    append ::jobout($name) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set code 0
-    if {[catch {close $ch} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
-    }
-    regsub {\n?child process exited abnormally$} $::jobout($name) {} out
-    set ::jobres($name) [list $code $out]
-    incr running -1
-    incr tick
-    job::pump
-}
-proc job::result {name} {
-    while {![info exists ::jobres($name)]} { vwait job::tick }
-    return $::jobres($name)
-}
+# resim runs in batches through wl::parallel (at most nproc / 2 at once: the runner runs other test
+# files beside this one); results by key: {exit-code output}
+set batch {}
 proc resim {cell lib corner case} {
-    global flow
+    global flow batch
     set d [t::casedir resim $cell $case]
     file delete [file join $d measured.json]
-    lappend job::queue [list $cell/$case [list [info nameofexecutable] $flow/resim.tcl --cell $cell --corner $corner --lib $lib \
+    lappend batch [list $cell.$case [list [info nameofexecutable] $flow/resim.tcl --cell $cell --corner $corner --lib $lib \
         --netlist [wl::view $cell pex] --run_dir $d --cache [t::casedir resim $cell cache]]]
-    job::pump
     return [file join $d measured.json]
 }
+proc run_batch {} {
+    global batch jobres
+    set logs [t::casedir resim logs]
+    dict for {key code} [wl::parallel $batch $logs [expr {max(1, [exec nproc] / 2)}]] {
+        set jobres($key) [list $code [wl::readfile [file join $logs $key.log]]]
+    }
+    set batch {}
+}
+proc result {key} { return $::jobres($key) }
 
 # WL_RESIM_LIBDIR: another folder of <libname>.lib files (development before `make lib`)
 set libdir [expr {[info exists ::env(WL_RESIM_LIBDIR)] ? $::env(WL_RESIM_LIBDIR) : [file join $wl::build lib]}]
@@ -78,10 +56,11 @@ foreach cell $regs {
         dict set real $cell $corner [list $lib [resim $cell $lib $corner real_$corner]]
     }
 }
+run_batch
 proc real_result {cell corner} {
     global real
     if {![dict exists $real $cell $corner]} return
-    lassign [job::result $cell/real_$corner] code out
+    lassign [result $cell.real_$corner] code out
     foreach l [split $out \n] { if {[string match "FAIL *" $l] || [string match "INFO calibration*" $l]} { puts "INFO $cell $corner: $l" } }
     set sum [lsearch -inline -regexp [split $out \n] {^(PASS|FAIL) resim: }]
     t::check resim_real_${cell}_$corner [expr {$code == 0}] "exit $code; [expr {$sum ne "" ? $sum : [t::last $out]}]"

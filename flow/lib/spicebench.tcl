@@ -51,7 +51,8 @@ proc sb::kit_subckts {file cells} {
 # vdrv feeds the drivers (kit buffers) and any load cells. drivers: file of kit subcircuits.
 proc sb::head {title corner netlists drivers} {
     set c [wl::corner $corner]
-    set out [list "* $title" ".lib cornerMOSlv.lib [dict get $c models]" ".include $drivers"]
+    set out [list "* $title" ".lib cornerMOSlv.lib [dict get $c models]"]
+    if {$drivers ne ""} { lappend out ".include $drivers" }
     foreach n $netlists { lappend out ".include [file normalize $n]" }
     lappend out ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]" \
         "Vdrv vdrv 0 {vdd}" "Vdut vdut 0 {vdd}"

@@ -128,8 +128,8 @@ The stimulus is the edge shape the Liberty's header states (a kit buffer into 60
 scaled to each index), simulated and sampled by the bench itself, from stiff sources; every run
 measures the transitions it got and the Liberty is read there. The shape matters at the large
 indices: at typ, CLK 0.52 ns and D 1.26 ns, the same 20-80 % transitions from kit buffers loaded
-for them (`--drive buffer`) put the falling-D hold more than 10 % above the entry and ideal ramps
-(`--drive ramp`) more than 10 % below it. Setup and hold trials follow exactly the CLK-low time
+for them (the bench's first stimulus, measured while issue 7 was built) put the falling-D hold more
+than 10 % above the entry and ideal ramps more than 10 % below it. Setup and hold trials follow exactly the CLK-low time
 the header states ("2 ns or more": the worst case) between the edges' 2 % points, with the
 previous D edge settled 2.5 ns before the clock edge; the constraint Q load is the header's.
 
