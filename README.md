@@ -241,7 +241,7 @@ copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch che
 | t_01_nokit | build and tests stop with `nokit` unless PDK_ROOT holds the kit of spec/kit.tcl, recognised by content (CHANGELOG release heading, sha256 of 21 files) | PDK_ROOT empty, a kit folder holding nothing, unset; a stub of the 21 files, empty; one byte changed in the Magic tech file and in the stdcell GDS; a PDK_ROOT holding the kit only as `nokit` (the kit linked from another folder passes) |
 | t_10_drc_cell | run_drc.py (no density, extra rules on) reports 0 items on the cell | a Metal1 gap 0.01 um under M1.b (exactly one item); `--max` one below the count |
 | t_11_lvs_cell | netgen and the kit's KLayout deck both match the hand-written CDL; the LVS gate is a match only when both do | only contact of a node removed, D and CLK labels swapped, CKD cut, one W off by 0.01 um; MNO W +1.5 % and -1.5 % fail netgen (+0.5 % passes: the kit's 1 %, relative to the mean of both values); MNO W +-5 nm passes netgen but fails the KLayout deck, so the gate fails; MNO L +5 nm fails both |
-| t_12_abut | 0 items on arrays built outside Magic: the cell tiled, rows mirrored, kit cells on both sides and across both rails | a kit tie contact 0.01 um inside Cnt.b; our cell moved 0.01 um |
+| t_12_abut | 0 items on one array built outside Magic that holds every cell: each tiled, rows mirrored, kit cells on both sides and across both rails, and a kit tie contact 0.26 um from the VDD rail centre over each cell; two deck runs whatever the number of cells | in one damaged copy (`tests/cases/abut_plant.py`), per cell: an instance moved 0.01 um right, left and up (CntB.a1) and a kit tie contact 0.01 um inside Cnt.b, each found by its rule inside its own box, and no item elsewhere; a missing and a truncated array stop the gate with a message naming them; a shift claimed where the copy has none is named as not caught |
 | t_13_notkit | XOR of Activ, GatPoly, Metal1 against every kit cell in 8 orientations finds no equal or near-equal cell | kit cells renamed and turned; a one-shape 5 nm look-alike |
 | t_14_lef | committed LEF equals the regenerated one; pins inside their shapes and on the template tracks | a pin moved 0.5 um and 0.01 um off its shape; a number changed; SIZE off the site grid |
 | t_15_libcheck | each committed Liberty figure within 1 % or 0.5 ps of the regenerated one; OpenSTA reads it cleanly | CLK->Q halved, hold halved, figures 1.1 % high and low (0.9 % passes), an arc removed |
