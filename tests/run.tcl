@@ -1,7 +1,10 @@
-# The test runner: runs every tests/t_*.tcl in its own process (several at once, never more than
-# nproc / 2 since each may run a 2-thread tool), in name order of their start (t_9* last, after all
-# the others have finished), collects the
-# PASS/FAIL lines and ends with `N passed, N failed`. Every check's result goes to
+# The test runner: runs every tests/t_*.tcl in its own process, up to nproc at once, started in name
+# order (t_9* last, after all the others have finished), collects the PASS/FAIL lines and ends with
+# `N passed, N failed`. Each file runs holding one slot of a pool of nproc (flow/lib/slot.sh;
+# wl::parallel runs a file's jobs on its slot and on free ones), so the files and the jobs they
+# start together never keep more than nproc tools busy; a file started may wait in slot.sh. Each
+# file's wall and CPU time (user + system, its children included, by GNU time) is printed when it
+# ends, the total before the count. Every check's result goes to
 # build/tests/results.json (write_results), written before the t_9* files start (they read it:
 # flow/brief_check.tcl) and again at the end with theirs.
 source [file join [file dirname [info script]] .. flow lib wl.tcl]
@@ -17,8 +20,15 @@ if {[info exists ::env(WL_TESTS)]} {
 # other file has finished
 set final [lmap f $files {expr {[string match t_9* [file tail $f]] ? $f : [continue]}}]
 set files [lmap f $files {expr {[string match t_9* [file tail $f]] ? [continue] : $f}}]
+file delete [file join [wl::rundir tests] count]
 set ncpu [exec nproc]
-set jobs [expr {max(1, $ncpu / 2)}]
+set ::env(WL_POOL) [wl::pool [wl::rundir tests slots] $ncpu]
+unset -nocomplain ::env(WL_SLOT)
+# GNU time (Debian package `time`, installed by .ci/run); without it the files run untimed
+set timer [expr {[file executable /usr/bin/time] ? "/usr/bin/time" : ""}]
+set timedir [wl::rundir tests times]
+set t0 [clock milliseconds]
+set cpu_total 0.0
 set passed 0; set failed 0
 set queue $files
 array set out {}
@@ -71,17 +81,37 @@ proc finish {f chan} {
         puts "[file rootname [file tail $f]]: FAIL [file tail $f] ended badly: [string range $err 0 400]"
         foreach l [lrange $lines end-15 end] { puts "    | $l" }
     }
+    report_time $name
     flush stdout
     incr running -1
     set ::tick 1
 }
 
+# `time <file>: W s wall, C s CPU` from GNU time's record (its last line: "%e %U %S"; a line before
+# it says how the command ended when not with 0)
+proc report_time {name} {
+    global timer timedir cpu_total
+    set tf [file join $timedir $name.time]
+    if {$timer eq ""} { puts "time $name: not measured (no /usr/bin/time)"; return }
+    if {[catch {lindex [split [string trim [wl::readfile $tf]] \n] end} last] || ![regexp {^([0-9.]+) ([0-9.]+) ([0-9.]+)$} $last -> w u s]} {
+        puts "time $name: not measured (no record in $tf)"; return
+    }
+    set cpu_total [expr {$cpu_total + $u + $s}]
+    puts [format "time %s: %.1f s wall, %.1f s CPU" $name $w [expr {$u + $s}]]
+}
+
 while {[llength $queue] || $running || [llength $final]} {
     if {![llength $queue] && !$running} { write_results "before t_9*"; set queue $final; set final {} }
-    while {$running < $jobs && [llength $queue]} {
+    while {$running < $ncpu && [llength $queue]} {
         set f [lindex $queue 0]; set queue [lrange $queue 1 end]
         set out($f) ""
-        set chan [open "|[list [info nameofexecutable] $f] 2>@1" r]
+        set cmd [list [info nameofexecutable] $f]
+        if {$timer ne ""} {
+            set tf [file join $timedir [file rootname [file tail $f]].time]
+            file delete $tf
+            set cmd [list $timer -f "%e %U %S" -o $tf {*}$cmd]
+        }
+        set chan [open "|[wl::inslot $cmd] 2>@1" r]
         fconfigure $chan -blocking 0
         fileevent $chan readable [list finish $f $chan]
         incr running
@@ -91,5 +121,8 @@ while {[llength $queue] || $running || [llength $final]} {
 write_results end
 set of [file join $wl::root OPEN-FIGURES.md]
 if {[file exists $of]} { puts "\n--- open figures ($of) ---"; puts [wl::readfile $of] }
+puts [format "time total: %.1f s wall, %.1f s CPU" [expr {([clock milliseconds] - $t0) / 1000.0}] $cpu_total]
 puts "$passed passed, $failed failed"
+# the same line for make, which prints it again after its own timing line of this stage
+wl::writefile [file join [wl::rundir tests] count] "$passed passed, $failed failed\n"
 exit [expr {$failed ? 1 : 0}]

@@ -12,8 +12,8 @@
 #  - the band of a constraint and a pulse width at a point that is not the first, just past on
 #    each side: the entry set so that the band's edge lies 1.5 ps beyond the measured bracket
 #    (fails) or 1.5 ps inside it (passes).
-# Time: the real runs of every register and corner side by side (at most nproc / 2 processes: the
-# runner runs other test files beside this one), then the damaged copies, which reuse the typ
+# Time: the real runs of every register and corner side by side (on this file's slot of the runner's
+# pool and whatever slots are free: flow/lib/slot.sh), then the damaged copies, which reuse the typ
 # ngspice results (cache: identical decks are not re-run) and pay only for the trials whose times
 # they move.
 source [file join [file dirname [info script]] lib.tcl]
@@ -24,8 +24,8 @@ set flow [file join $wl::root flow]
 set regs [lmap c [wl::cells] {expr {[dict exists [wl::cell $c] ff] ? $c : [continue]}}]
 if {![llength $regs]} { t::check resim_registers 0 "no register in cells/"; exit 0 }
 
-# resim runs in batches through wl::parallel (at most nproc / 2 at once: the runner runs other test
-# files beside this one); results by key: {exit-code output}
+# resim runs in batches through wl::parallel (under the runner, on the slots of its pool that are
+# free, as other test files run beside this one); results by key: {exit-code output}
 set batch {}
 proc resim {cell lib corner case} {
     global flow batch
@@ -38,7 +38,7 @@ proc resim {cell lib corner case} {
 proc run_batch {} {
     global batch jobres
     set logs [t::casedir resim logs]
-    dict for {key code} [wl::parallel $batch $logs [expr {max(1, [exec nproc] / 2)}]] {
+    dict for {key code} [wl::parallel $batch $logs] {
         set jobres($key) [list $code [wl::readfile [file join $logs $key.log]]]
     }
     set batch {}

@@ -225,12 +225,40 @@ proc wl::cell_gds_and_dir {check cellname gds_opt dir_opt} {
     return [list $gds $dir]
 }
 
+# The slot pool of a test run (flow/lib/slot.sh): folder dir holding lock files 1..n, and no other
+# numbered file (slot.sh takes N from the files 1, 2, ... present). Existing files are kept, so a
+# process still holding a slot of an earlier run keeps it. Returns dir.
+proc wl::pool {dir n} {
+    file mkdir $dir
+    foreach f [glob -nocomplain -tails -directory $dir {[0-9]*}] {
+        if {![string is integer -strict $f] || $f < 1 || $f > $n} { file delete [file join $dir $f] }
+    }
+    for {set i 1} {$i <= $n} {incr i} { close [open [file join $dir $i] a] }
+    return $dir
+}
+# The command list that runs cmd holding one slot of the pool $WL_POOL (waits for a free one);
+# own: a lock file standing for the caller's own slot, tried first (slot.sh, WL_OWN).
+proc wl::inslot {cmd {own ""}} {
+    variable root
+    set env [expr {$own ne "" ? [list env WL_OWN=$own] : {}}]
+    return [list {*}$env bash [file join $root flow lib slot.sh] {*}$cmd]
+}
+
 # Run commands side by side, never more at once than `nproc` (each must use one thread). jobs: a
 # list of {key command-list}; each command's output goes to its log file <logdir>/<key>.log.
 # Returns a dict key -> exit code (the order of the jobs is kept).
+# In a slot pool (WL_POOL, and WL_SLOT: the caller holds a slot, tests/run.tcl) every job goes
+# through slot.sh, which takes the caller's own slot (a lock file of this call, WL_OWN: one job at a
+# time there, since the caller only waits) or else waits for a free slot of the pool: the caller
+# uses its slot plus whatever is free, and its own slot always lets one of its jobs run, so no set
+# of callers can wait on each other for ever.
 proc wl::parallel {jobs logdir {limit 0}} {
     variable par
     set n [expr {$limit > 0 ? $limit : [exec nproc]}]
+    set own ""
+    if {[info exists ::env(WL_POOL)] && $::env(WL_POOL) ne "" && [info exists ::env(WL_SLOT)]} {
+        set own [file join $::env(WL_POOL) own.[pid]]
+    }
     array unset par
     set par(running) 0
     set queue $jobs
@@ -240,6 +268,7 @@ proc wl::parallel {jobs logdir {limit 0}} {
         while {$par(running) < $n && [llength $queue]} {
             lassign [lindex $queue 0] key cmd
             set queue [lrange $queue 1 end]
+            if {$own ne ""} { set cmd [wl::inslot $cmd $own] }
             set log [open [file join $logdir $key.log] w]
             set chan [open "|[list {*}$cmd] 2>@1" r]
             fconfigure $chan -blocking 0
@@ -249,6 +278,7 @@ proc wl::parallel {jobs logdir {limit 0}} {
         vwait wl::par(tick)
         foreach {k c} [array get par code,*] { dict set codes [string range $k 5 end] $c; unset par($k) }
     }
+    if {$own ne ""} { file delete $own }
     return $codes
 }
 proc wl::parallel_read {key chan log} {
