@@ -24,9 +24,10 @@ kitcheck:
 export: kitcheck
 	@$(call timed,$(TCL) flow/export.tcl $(CELLS))
 
-# one ngspice session per cell and corner, on the parasitic netlist
+# independent ngspice sessions per cell and corner (delay rows, setup and hold kinds, pulse width,
+# D charge, leakage), as many at once as nproc, on the parasitic netlist
 char: export
-	@$(call timed,$(TCL) flow/char.tcl --corners "$(CORNERS)" $(CELLS))
+	@$(call timed,$(TCL) flow/char/char.tcl --corners "$(CORNERS)" $(CELLS))
 
 # Liberty per corner, Verilog with specify from the Liberty, one datasheet per cell
 views: char

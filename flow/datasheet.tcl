@@ -45,7 +45,7 @@ foreach cellname $cells {
     set R {}
     foreach corner $o(corners) {
         set jf [file join [wl::view $cellname char] $corner.json]
-        if {![file exists $jf]} { wl::die "datasheet: no $jf (run flow/char.tcl)" }
+        if {![file exists $jf]} { wl::die "datasheet: no $jf (run flow/char/char.tcl)" }
         dict set R $corner [json::json2dict [wl::readfile $jf]]
     }
     set lef [wl::view $cellname lef]
@@ -129,7 +129,7 @@ foreach cellname $cells {
     lappend t "## Bench and criteria" ""
     set b [dict get $R [lindex $o(corners) 0] bench]
     lappend t "- Stimulus: [dict get $b stimulus]; [dict get $b thresholds]."
-    lappend t "- Setup / hold (load [dict get $b constraint_load_pf] pF, [dict get $b bisection_steps] bisection steps): [dict get $b constraint_criterion]."
+    lappend t "- Setup / hold (load [dict get $b constraint_load_pf] pF, final bracket [dict get $b final_bracket_ps] ps): [dict get $b constraint_criterion]."
     lappend t "- Minimum pulse width: [dict get $b mpw_criterion]."
     set w [dict get $b driver_waveform]
     lappend t "- Driver waveform: [dict get $w driver]; its own 20-80 % transitions [format %.0f [expr {[dict get $w rise_2080_ns] * 1000}]] ps rise, [format %.0f [expr {[dict get $w fall_2080_ns] * 1000}]] ps fall (first corner); normalised and rescaled per index."
@@ -148,9 +148,6 @@ foreach cellname $cells {
     lappend t "  the recipe of every figure (spec/corners.tcl, flow/magic/extract.tcl): Magic's extresist"
     lappend t "  resistance networks with the capacitance of the capacitance-only extraction, each once, on"
     lappend t "  the kit's Magic technology with its sidewall coupling coefficients halved (README)."
-    set notes {}
-    foreach corner $o(corners) { foreach n [dict get $R $corner notes] { lappend notes "$corner: $n" } }
-    if {[llength $notes]} { lappend t "" "Notes:" {*}[lmap n $notes {format "- %s" $n}] }
     file mkdir $o(out)
     set md [file join $o(out) $cellname.md]
     wl::writefile $md "[join $t \n]\n"

@@ -9,7 +9,7 @@
 # --margin: the largest extra delay of R2's clock (10 ps steps, a count of steps between
 # --lo_steps and --hi_steps, assumed monotonic) that still passes, by a multi-way bisection (each
 # round simulates up to `nproc` skews side by side); writes <run_dir>/repath.json.
-# Written apart from the characteriser (flow/char.tcl, flow/lib/chardeck.tcl).
+# Written apart from the characteriser (flow/char/).
 #   tclsh flow/repath.tcl [--cell C | --kit] [--corner typ|slow|fast] [--skew_ps N] [--margin]
 #         [--min_margin_ps M] [--netlist N] [--cycles 32] [--seed 1] [--run_dir D] [--cache C]
 # Exit 0 pass, 1 fail (a wrong capture at --skew_ps, or margin under --min_margin_ps), 2 usage/kit.

@@ -1,5 +1,5 @@
 # Independent re-simulation of a characterised register against its Liberty (written apart from
-# the characteriser flow/char.tcl: its own bench, stimulus and measurements), across each table:
+# the characteriser flow/char/char.tcl: its own bench, stimulus and measurements), across each table:
 # every table is re-simulated at the four corner points of its index range and one interior
 # point (2-D), or its two ends and one interior point (1-D), ON index points.
 # Stimulus: the edge shape the Liberty's header states (a kit buffer into a capacitor,

@@ -20,6 +20,7 @@ set spec [dict create \
     input_delay 0.40 output_delay 0.40
     input_transition 0.10 output_load 0.010
   } \
+  char_accuracy {clk_q_ps 1.0 transition_pct 3.0 constraint_ps 10.0 energy_pct 1.0 capacitance_pct 1.0 leakage_pct 1.0} \
   derates {late 1.05 early 0.95} \
   limits {max_transition 0.50 max_capacitance 0.20 max_fanout 16} \
   liberty {
@@ -36,6 +37,9 @@ set spec [dict create \
 # the kit's Magic sidewall coefficients (flow/lib/extraction.tcl, wl::extract_tech, says why).
 # Units: V, C, ns, pF. Liberty index_1 of delay tables is input transition (ns), index_2 load (pF);
 # constraint tables are 4x4 on (related pin transition x constrained pin transition).
+# char_accuracy: how far the characterisation may be from a reference run of the same cell and
+# corner by the previous method at a 5 ps step and 12 bisection steps (flow/char/accuracy.tcl):
+# CLK->Q and constraints in ps, the rest in % of the reference.
 # targets: the client's figures for each register (issue 6). The first eight are factors on the kit
 # register sg13g2_dfrbpq_1's figure on the same bench (flow/compare.tcl; at most this many times);
 # repath_margin_ps: the least register -> mux -> register hold margin at typ, slow and fast

@@ -1,6 +1,6 @@
 # Shared pieces of the independent ngspice benches (flow/resim.tcl, flow/compare.tcl):
 # deck head for a corner, port order of a netlist, buffer-driven pins, running ngspice with a
-# result cache, reading .meas results. Written apart from the characteriser (flow/char.tcl).
+# result cache, reading .meas results. Written apart from the characteriser (flow/char/).
 source [file join [file dirname [info script]] wl.tcl]
 package require md5
 

@@ -14,11 +14,11 @@ module wl_etl2_1 (CLK, D, Q);
   buf (Q, IQ);
   specify
   // CLK->Q at CLK transition 0.0966 ns, Q load 0.0234 pF (typ Liberty)
-  (posedge CLK => (Q +: D)) = (0.2962, 0.2906);
+  (posedge CLK => (Q +: D)) = (0.2963, 0.2908);
   // setup/hold: worse of D rise/fall at transitions 0.0186 ns; a negative setup means D may
   // arrive after the edge (D is sampled in the window after it); $setuphold allows negative limits
-  $setuphold(posedge CLK, D, 0.1055, 0.2459, notifier);
-  $width(posedge CLK, 0.1989);
-  $width(negedge CLK, 0.3492);
+  $setuphold(posedge CLK, D, 0.1056, 0.2396, notifier);
+  $width(posedge CLK, 0.1977);
+  $width(negedge CLK, 0.3490);
   endspecify
 endmodule

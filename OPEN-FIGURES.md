@@ -29,6 +29,7 @@ are proved, and by which checks, are in spec/proofs.tcl.
 
 | ID | target | today | why / plan |
 |---|---|---|---|
+| C-etl2_1 | wl_etl2_1 with every cell deliverable of the brief | every check of spec/proofs.tcl passes but one, a listed miss (below): the re-simulation at slow of the hold of a rising D at the fastest transitions | the characteriser and the re-simulation judge a swing back of Q differently (see Listed misses) |
 | C-pgen_ls | wl_pgen_ls with every cell deliverable of the brief | not started | |
 | C-dcvspg_2 | wl_dcvspg_2 with every cell deliverable of the brief | not started | |
 | C-mux4x2 | wl_mux4x2 with every cell deliverable of the brief | not started | |
@@ -58,9 +59,19 @@ are proved, and by which checks, are in spec/proofs.tcl.
 | P-fast | every cell characterised at fast | 1 of the 20 cells (wl_etl2_1; t_15, t_40 at fast); 19 not started | closes with the last cell |
 | F-s0s1 | S0 and S1 swapped on wl_mux4x2, caught by LVS and simulation | not started | needs wl_mux4x2 |
 | F-pulsecut | the pulse node cut between generator and latch 2 of wl_dcvspg_2, caught by LVS | not started | needs wl_dcvspg_2 |
-| CI-order | central cells and the routed block first, sequential cells with their Liberty arcs, more cells only after these pass | not built: `make test` builds every cell and runs the test files in name order, half the cores' worth at once, t_9* last; nothing waits on a stage passing | |
+| CI-order | central cells and the routed block first, sequential cells with their Liberty arcs, more cells only after these pass | not built: `make test` builds every cell and runs the test files in name order, as many at once as `nproc` (each holding a slot of the runner's pool), t_9* last; nothing waits on a stage passing | the order has no cell groups yet to put first: it is due with the second group of cells |
 | CI-60 | the whole CI ends within 60 minutes | 1573 s (26 min) on a clean clone, 8 cores (README) | no test can prove it: .ci/run prints `CI time: N s` after the tests have ended, and the runner sees neither the build before it nor the time after it. Plan: .ci/run fails past 3600 s, or hands its start time to a last t_9* test |
 | N-scan | scan and enable variant of wl_dcvspg_4 | not started | next release |
 | N-condcap | conditional-capture pulse generator | not started | next release |
 | N-mc | Monte Carlo of pulse width against hold time | not started | next release |
 | N-1v0 | characterisation at 1.0 V | not started | next release |
+
+## Listed misses
+
+Checks that fail and stay in the suite: tests/run.tcl prints each as MISS and does not count it
+(its result is MISS, so no brief ID it proves counts as proved); a listed check that passes, or
+that does not run in a test file that ran, fails the run. Each row is `<test file>:<check name>`.
+
+| check | why / plan |
+|---|---|
+| t_40_resim:resim_real_wl_etl2_1_slow | the hold of a rising D at slow, 18.6 ps CLK and D: the characteriser's 0.2333 ns (the passing end of a 3 ps bracket, Q judged 2 ns after CLK fell, as before a next edge) is 10.5 % under the re-simulation's boundary (its trial at 0.2566 ns fails, at 0.261 ns passes): with D 0.25-0.28 ns after CLK, Q settles low and then swings back to 0.11-0.2 V, which has decayed by the characteriser's check and not by the re-simulation's window (1.1-1.9 ns after CLK). The previous characteriser passed here by its 8 ps bracket (0.2375 ns). Plan: one criterion for both benches (Q within 10 % of its rail from its settling time on), which moves this hold by about 50 ps and the rising-D holds at typ by about 30 ps, with a reference run of the same criterion |

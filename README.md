@@ -106,6 +106,52 @@ A second extractor, klayout-pex (2.5D, installed into a venv by `flow/kpex_insta
 recipe net by net (`flow/xext.tcl`; tolerance 15 % or 0.05 fF, the larger, and its reasons in that
 file).
 
+## The characteriser: independent sessions, short trials
+
+`flow/char/char.tcl` (`make char`) splits each cell and corner into independent ngspice sessions,
+one thread each, run side by side through `wl::parallel` (as many as `nproc`; under the test runner,
+on the slots of its pool): one session per row of the delay table (CLK transition), one per
+constraint kind (setup rise, setup fall, hold rise, hold fall), minimum pulse width, D pin charge
+per state, leakage; first, one short session per corner simulates the kit buffer whose output
+shapes every edge. Each session is `flow/char/session.tcl`: it loads the bench once
+(`flow/char/bench.tcl`) and drives ngspice through its pipe mode (`flow/char/spice.tcl`), sending
+each run's source waveforms (computed in Tcl, `flow/char/stim.tcl`), transient and measurements;
+the search for each constraint is Tcl (`flow/char/search.tcl`), not ngspice's control language.
+
+- Delay and power (`flow/char/delay.tcl`): at the smallest load, five edges as before (the energy
+  and pin-charge windows); at the other loads three edges (set Q = 0, capture 1, capture 0) whose
+  initialising edges are fast. Maximum step 7 ps at 1 fF (Q's edge lasts a few ps there), 20 ps at
+  the other loads; above the smallest load, points of an edge closer than 5 ps are left out.
+- Setup and hold (`flow/char/cons.tcl`): one test per transient, a fast initialising pulse whose
+  fall lasts as long as the index's edges, `recover` of flat low, the test edge, maximum step
+  20 ps; one reference CLK->Q per point (D far from the edge); the first point of a table bisects its wide bracket, every other
+  point starts from a guess (the plane through its three neighbours, or the line along the first
+  row or column) and steps outwards until one trial passes and one fails; setup, whose CLK->Q
+  pushes out smoothly as D comes late, closes by interpolating the push-out onto the 1.1 x limit
+  and one trial just across it; hold, whose Q glitches back abruptly, by halving. The entry is the
+  passing end of a final bracket of at most 3 ps. A trial passes when Q makes its transition,
+  CLK->Q is within 1.1 x the reference, Q does not cross 50 % twice, and Q is within 10 % of its
+  rail at the check (`bench::qcheck`; hold: 2 ns after CLK fell, as before a next edge).
+- What a trial does not judge: Q swinging back under 50 % and decaying by the check. On wl_etl2_1
+  at typ, with D rising 0.11-0.14 ns after CLK at the fastest transitions, Q falls through 50 %,
+  swings back to 0.3-0.57 V and falls again, and passes (as with the previous characteriser); at
+  slow, with D 0.26-0.28 ns after CLK, Q settles and then swings to 0.11-0.2 V. Failing such a
+  swing (Q within 10 % of its rail from its settling time on) moved the hold of rising D by about
+  30 ps at typ, and the re-simulation, which looks at Q only in a late window, then disagreed the
+  other way; the two benches have to take one criterion together.
+- Multi-bit registers (cell.tcl `bits`) are measured whole: every bit's D driven and Q loaded in
+  the same transients, each bit with its own search; tests/t_34_char_bits.tcl characterises two
+  extracted wl_etl2_1 on one clock and holds each bit to the single-bit tables.
+
+Accuracy is held by `tests/t_32_char_accuracy.tcl` against a reference run of the previous method
+(`flow/char.tcl` of f07de25, one session per corner, the deck in ngspice's control language) at a
+5 ps step and 12 bisection steps on wl_etl2_1 at typ (`tests/cases/char_reference/`, made by its
+`make.sh`): CLK->Q within 1 ps, transitions within 3 %, setup, hold and minimum pulse width within
+10 ps, energies, capacitances and leakage within 1 % (spec/corners.tcl, `char_accuracy`).
+
+Cost: `bench/char_speed.md` (made by `bench/char_speed.sh`, both characterisers on the same netlist
+in one run).
+
 ## The independent re-simulation: every table, not one point
 
 `flow/resim.tcl` (its bench in `flow/resim_bench.tcl`, measurements in `resim_measure.tcl` and
@@ -234,11 +280,12 @@ folder: `tclsh flow/block.tcl -config <copy>/config.mk -run <folder> sr8` (`-tar
 stops after that ORFS stage). Run by a bare `make`, set `WL_ROOT` to the checkout; without it a
 copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch checkout`.
 
-## The tests (`tests/t_*.tcl`, run four files at a time)
+## The tests (`tests/t_*.tcl`, as many at once as `nproc`, each holding a slot of the runner's pool)
 
 | file | gate | damaged copies and just-past cases that must fail |
 |---|---|---|
 | t_01_nokit | build and tests stop with `nokit` unless PDK_ROOT holds the kit of spec/kit.tcl, recognised by content (CHANGELOG release heading, sha256 of 21 files) | PDK_ROOT empty, a kit folder holding nothing, unset; a stub of the 21 files, empty; one byte changed in the Magic tech file and in the stdcell GDS; a PDK_ROOT holding the kit only as `nokit` (the kit linked from another folder passes) |
+| t_02_pool | the runner's slot pool (flow/lib/slot.sh, wl::parallel): 5 jobs on 2 slots never run more than 2 at once, one per slot, exit codes kept; a caller's own slot runs its jobs one at a time | a pool folder missing, or removed while a job waits: exit 125 naming it, the command never run; without a pool the command runs directly |
 | t_10_drc_cell | run_drc.py (no density, extra rules on) reports 0 items on the cell | a Metal1 gap 0.01 um under M1.b (exactly one item); `--max` one below the count |
 | t_11_lvs_cell | netgen and the kit's KLayout deck both match the hand-written CDL; the LVS gate is a match only when both do | only contact of a node removed, D and CLK labels swapped, CKD cut, one W off by 0.01 um; MNO W +1.5 % and -1.5 % fail netgen (+0.5 % passes: the kit's 1 %, relative to the mean of both values); MNO W +-5 nm passes netgen but fails the KLayout deck, so the gate fails; MNO L +5 nm fails both |
 | t_12_abut | 0 items on one array built outside Magic that holds every cell: each tiled, rows mirrored, kit cells on both sides and across both rails, and a kit tie contact 0.26 um from the VDD rail centre over each cell; two deck runs whatever the number of cells | in one damaged copy (`tests/cases/abut_plant.py`), per cell: an instance moved 0.01 um right, left and up (CntB.a1) and a kit tie contact 0.01 um inside Cnt.b, each found by its rule inside its own box, and no item elsewhere; a missing and a truncated array stop the gate with a message naming them; a shift claimed where the copy has none is named as not caught |
@@ -253,6 +300,9 @@ copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch che
 | t_21_swing | the low-swing node's swing stays under the datasheet bound, typ and slow | bound 10 mV under the measurement; the footer diode bridged (swing and function) |
 | t_30_char | Liberty has the spec's indices, units and worst-case capacitances; Verilog compiles | broken groups, an index 0.1 % off, a negative delay |
 | t_31_views | committed Verilog equals the regenerated one byte for byte; every committed datasheet figure within 1 % or 0.5 ps (ps/ns figures) of the regenerated one, its other text and its picture equal (flow/viewcheck.tcl) | a figure 1.1 % high and low (0.9 % passes), in ps and in fF; a 27 ps figure and a 0.0186 ns figure 0.6 ps off (0.4 ps passes); a changed word, the netlist md5, a row removed, the datasheet missing; one picture byte; the Verilog on negedge, a specify figure 0.1 ps off |
+| t_32_char_accuracy | the characterisation at typ (flow/char/accuracy.tcl) against the reference run of the previous method at a 5 ps step and 12 bisection steps (tests/cases/char_reference/typ.json): CLK->Q within 1 ps, transitions within 3 %, setup, hold and minimum pulse width within 10 ps, energies, capacitances and leakage within 1 % (spec `char_accuracy`), every entry | per kind, one entry of a reference copy set 1.05 x the limit from the measurement above and below (0.95 x passes), the verdict naming kind and entry; the larger of two unequal deviations reported as the worst, in both orders (CLK->Q and energy); a table removed, a table cut short, a truncated and a missing reference |
+| t_33_char_search | the constraint search (flow/char/search.tcl) on synthetic trials: the passing end of a final bracket of at most 3 ps whose failing end failed, from no guess, a close guess and guesses far off on either side, with the push-out secant and with halving; the secant takes fewer trials | a boundary above and below the outer bracket ends with no pass or no fail; the failing end taken for the result is caught |
+| t_34_char_bits | two extracted wl_etl2_1 on one CLK (tests/cases/etl2_pair) characterised at typ as one register: each bit's delay, transition, constraint, pulse-width, arc and D energy and D capacitance tables within the accuracy limits of the single-bit run, the CLK energy and capacitance twice the single bit's within 1 %; the CPU of both runs printed | (the accuracy limits' cases are in t_32) |
 | t_40_resim | flow/resim.tcl (its own bench, the edge shape the Liberty states) agrees with every Liberty table of every register at typ, slow and fast, at the four corners of each index range and one interior point: delays and transitions within 5 % or 2 ps, setup, hold and min pulse width within 10 % or 10 ps (band tests on the offsets the pins saw), internal power, pin capacitances (worst case) and leakage per state | whole tables: delay x2 and x0.5, rise/fall swapped, setup/hold swapped, hold halved, min pulse width halved, Q power x2, CLK capacitance and cell leakage min taken for max, D capacitance 6 % low (4 % passes); parts of tables: every hold entry halved but the first, CLK->Q at the two heaviest loads x0.6, the heaviest column at 1.055 / 0.945 x the measurement (1.045 / 0.955 pass); a setup, a hold and a min pulse width entry at a point that is not the first, its band edge 1.5 ps past the measured bracket on each side (1.5 ps inside passes) |
 | t_41_compare | both cells of each table extracted by one recipe (header kind and recipe id); the bench reproduces the kit register's known C-only figures within 3 %; the open-figures check on synthetic figures | a kit netlist of the other kind, of another recipe id, without a header; a missing row, a row for a met target; a figure 0.1 % past its target without a row (0.1 % inside with one); a hold margin 10 ps short of 100 ps without a row (100 ps with one); 2 hold cells per stage without a row (1 passes); a missing source |
 | t_42_energy_xcheck | the comparison's energy per cycle (idle, 50 %, 100 %; both cells, both kinds) within 1 % of a second bench where each cell is fed only from a pre-charged 100 nF capacitor (C/2 (V0^2 - V1^2)) | compare's own deck with the CLK driver on the cell's supply; one window 1.01 % off, above and below (0.99 % passes) |
@@ -276,7 +326,8 @@ copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch che
 | `flow/lib/wl.tcl` | shared helpers: paths, the kit check, spec access, tool runs, parallel jobs |
 | `flow/magic/extract.tcl`, `flow/lib/extraction.tcl` | the extraction recipe (Magic side, finishing) |
 | `flow/resim*.tcl` | the independent re-simulation of every Liberty table (bench, measurements, band trials, checks) |
-| `flow/lib/chardeck.tcl`, `flow/char.tcl` | the characteriser's ngspice deck and its runner |
+| `flow/char/` | the characteriser: the driver (`char.tcl`), one session (`session.tcl`), its bench, stimulus, ngspice pipe, searches, one file per kind of run, the results JSON, the accuracy gate |
+| `bench/` | benchmarks that are measured, not judged by CI: `char_speed.sh` and its report |
 | `block/sr8/` | the block's Verilog, ORFS config and SDC |
 | `views/` | committed LEF, Liberty, Verilog, datasheets |
 | `tests/` | `t_*.tcl` test files, `cases/` inputs we write, `fixtures/` inputs from elsewhere |

@@ -31,7 +31,7 @@ the least low time for which CLK->Q stays within 1.1 x its recovered value.
 
 | Pin | Direction | Use | Layer | Capacitance (typ) |
 |---|---|---|---|---|
-| D | input | signal | Metal2 | 1.50 / 1.50 fF (rise / fall, worst case; see below) |
+| D | input | signal | Metal2 | 1.50 / 1.51 fF (rise / fall, worst case; see below) |
 | CLK | input | clock | Metal3 | see below (depends on the stored state and the edge) |
 | Q | output | signal | Metal2 |  |
 | VDD | inout | power | Metal1 |  |
@@ -45,26 +45,26 @@ pulse width at CLK and D transitions 0.0186 ns (20-80 %); pin capacitance at 0.0
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | CLK->Q rise / fall (ps) | 296 / 291 | 456 / 448 | 216 / 206 |
-| Q transition rise / fall (ps) | 130 / 87 | 204 / 141 | 87 / 59 |
-| Setup, D rise / fall (ps) | 105 / 53 | 174 / 94 | 66 / 25 |
-| Hold, D rise / fall (ps) | 120 / 246 | 238 / 473 | 70 / 120 |
-| Min. pulse width CLK high / low (ps) | 199 / 349 | 325 / 644 | 141 / 175 |
-| CLK capacitance, Q=0: rise / fall (fF) | 3.47 / 3.45 | 3.31 / 3.31 | 3.65 / 3.64 |
-| CLK capacitance, Q=1: rise / fall (fF) | 3.47 / 3.47 | 3.31 / 3.30 | 3.65 / 3.64 |
-| CLK capacitance, capturing edge Q rises / falls (fF) | 3.73 / 3.78 | 3.56 / 3.61 | 3.94 / 3.98 |
-| D capacitance, CLK low, Q=0: rise / fall (fF) | 1.50 / 1.50 | 1.45 / 1.45 | 1.55 / 1.55 |
-| D capacitance, CLK low, Q=1: rise / fall (fF) | 1.50 / 1.50 | 1.46 / 1.45 | 1.55 / 1.55 |
+| Q transition rise / fall (ps) | 130 / 87 | 205 / 142 | 87 / 59 |
+| Setup, D rise / fall (ps) | 106 / 56 | 173 / 92 | 67 / 27 |
+| Hold, D rise / fall (ps) | 116 / 240 | 233 / 468 | 70 / 116 |
+| Min. pulse width CLK high / low (ps) | 198 / 349 | 320 / 644 | 139 / 173 |
+| CLK capacitance, Q=0: rise / fall (fF) | 3.46 / 3.47 | 3.31 / 3.31 | 3.65 / 3.64 |
+| CLK capacitance, Q=1: rise / fall (fF) | 3.46 / 3.47 | 3.30 / 3.30 | 3.65 / 3.64 |
+| CLK capacitance, capturing edge Q rises / falls (fF) | 3.74 / 3.78 | 3.57 / 3.61 | 3.93 / 3.97 |
+| D capacitance, CLK low, Q=0: rise / fall (fF) | 1.50 / 1.50 | 1.44 / 1.44 | 1.55 / 1.55 |
+| D capacitance, CLK low, Q=1: rise / fall (fF) | 1.50 / 1.50 | 1.46 / 1.46 | 1.55 / 1.55 |
 | D capacitance, CLK high, Q=0: rise / fall (fF) | 1.50 / 1.50 | 1.45 / 1.44 | 1.55 / 1.55 |
-| D capacitance, CLK high, Q=1: rise / fall (fF) | 1.49 / 1.50 | 1.46 / 1.46 | 1.55 / 1.55 |
-| Energy per cycle, idle (fJ) | 13.14 | 10.37 | 16.62 |
-| Energy per cycle, Q toggling every cycle (fJ) | 61.20 | 48.99 | 76.81 |
+| D capacitance, CLK high, Q=1: rise / fall (fF) | 1.50 / 1.51 | 1.45 / 1.45 | 1.55 / 1.55 |
+| Energy per cycle, idle (fJ) | 13.15 | 10.37 | 16.62 |
+| Energy per cycle, Q toggling every cycle (fJ) | 61.20 | 49.01 | 76.70 |
 | Leakage, mean of 8 states / worst (pW) | 276 / 325 | 1262 / 1469 | 539 / 740 |
 | Low-swing bound on CKD (V) | 1.00 | 0.88 | 1.12 |
 
 ## Bench and criteria
 
-- Stimulus: driver-shaped edges: the output waveform of a kit sg13g2_buf_1 driving 60 fF (same corner, simulated in the session), normalised and scaled in time so that its 20-80 % transition equals the index (20 points per edge, 0.2 % to 99.5 % of the swing); narrow pulses are the superposition of their two edges; delay 50 %, transition 20-80 %.
-- Setup / hold (load 0.0234 pF, 9 bisection steps): Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail before the next edge.
+- Stimulus: driver-shaped edges: the output waveform of a kit sg13g2_buf_1, 60 fF load, 50 ps input ramp (same corner, simulated once per corner), normalised and scaled in time so that its 20-80 % transition equals the index (20 points per edge, 0.2 % to 99.5 % of the swing); narrow pulses are the superposition of their two edges; edges that only set a state (an initialising pulse's rise, D's initialising edges) are 20 ps; delay 50 %, transition 20-80 %.
+- Setup / hold (load 0.0234 pF, final bracket 3 ps): Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail at the check (setup: 1.8 ns after the edge, CLK high; hold: 2 ns after CLK fell, CLK high at least 1.8 ns after the edge and 0.5 ns after D, as before a next edge); the entry is the passing end of a final bracket of at most 3 ps.
 - Minimum pulse width: as setup/hold: Q correct and its CLK->Q within 1.1 x the reference with long pulses (a short low pulse leaves the delayed clock unrecovered: CLK->Q grows long before capture fails); a pulse narrower than its edges is their superposition; the width is the 50 % width the pin saw in the last passing trial.
 - Driver waveform: sg13g2_buf_1, 60 fF load, 50 ps input ramp; its own 20-80 % transitions 248 ps rise, 187 ps fall (first corner); normalised and rescaled per index.
 - Energy: internal energy from the cell's supply: CLK rise = high phase of a no-change edge (CLK flat high 1.8 ns + 15 ns/pF of load after the edge: the clock chain has settled); CLK fall = the whole low phase of a period without a D change (flat low at least 2.0 ns + a D slot); both less the mean leakage over their windows, so CLK rise + fall = one idle clock period less leakage; CLK->Q arcs = high phase of the edge minus the no-change rising edge, and minus CL*VDD^2 for Q rising; D = its slot (CLK low) minus the same slot without a D change. Energy per cycle: idle = the CLK pin's rising (no change) and falling
