@@ -78,11 +78,13 @@ proc read_proofs {f} { source $f; return $proofs }
 set proofs {}
 if {![file exists $pf]} { lappend bad "no map $pf" } else { set proofs [read_proofs $pf] }
 set proved {}
+# IDs whose only unpassed checks are listed misses: each must be open
+set needopen {}
 dict for {id pats} $proofs {
     if {$id ni $ids} { lappend bad "map: $id is not in the brief" }
     if {![llength $pats]} { lappend bad "map: $id maps to no check"; continue }
     if {!$haveres} { lappend bad "$id: no results $rf (run tests/run.tcl)"; continue }
-    set why {}
+    set why {}; set missed {}
     foreach p $pats {
         if {![regexp {^([^:]+):(.+)$} $p -> tf pat]} { lappend why "pattern '$p' is not <test file>:<check>"; continue }
         if {![dict exists $ended $tf]} { lappend why "$tf did not run"; continue }
@@ -92,12 +94,15 @@ dict for {id pats} $proofs {
         foreach {v text} [expr {[dict exists $res $tf] ? [dict get $res $tf] : {}}] {
             if {![string match "$pat: *" $text]} continue
             incr hits
-            if {$v ne "PASS"} { lappend why "FAIL $tf: $text" }
+            # a listed miss (tests/run.tcl, OPEN-FIGURES.md "Listed misses"): the ID is open, not proved
+            if {$v eq "MISS"} { lappend missed "$tf: $text" } elseif {$v ne "PASS"} { lappend why "FAIL $tf: $text" }
         }
         if {!$hits} { lappend why "no check '$pat' ran in $tf" }
     }
     if {[llength $why]} {
         lappend bad "$id not proved: [join [lsort -unique $why] {; }]"
+    } elseif {[llength $missed]} {
+        dict set needopen $id [lindex $missed 0]
     } else {
         lappend proved $id
     }
@@ -117,6 +122,9 @@ if {![file exists $of]} {
         if {$id ni $ids} { lappend bad "open: $id is not in the brief" }
         if {$id in $proved} { lappend bad "open row $id, already proved ([llength [dict get $proofs $id]] check patterns passed)" }
     }
+}
+dict for {id m} $needopen {
+    if {$id ni $open} { lappend bad "$id not proved (a listed miss: $m) and not open" }
 }
 foreach id $ids {
     if {![dict exists $proofs $id] && $id ni $open} { lappend bad "$id neither proved (spec/proofs.tcl) nor open (OPEN-FIGURES.md, Not built yet)" }

@@ -40,6 +40,8 @@ set nofile [results nofile [list t_01_x $x1]]
 set prefix [results prefix [list t_01_x [string map {chk_a: chk_a2:} $x1] t_02_y $y2]]
 set elsewhere [results elsewhere [list t_01_x [lrange $x1 2 end] t_02_y [concat $y2 {PASS {chk_a: exit 0}}]]]
 set badly [results badly [list t_01_x $x1 t_02_y $y2] t_01_x]
+# a listed miss (tests/run.tcl writes MISS for a FAIL listed in OPEN-FIGURES.md)
+set missed [results missed [list t_01_x $x1 t_02_y {PASS {chk_1: exit 0} MISS {chk_2: exit 1}}]]
 
 set head "# Open figures\n\n| figure | target | today |\n|---|---|---|\n| compare.fig_a | 1 | 2 |\n\n## Not built yet\n\n| ID | target | today | why |\n|---|---|---|---|\n"
 set rc "| X-c | three | not started | |\n"
@@ -50,6 +52,7 @@ wl::writefile $d/open_d_outside.md [string map [list "## Not built yet" "$rd\n##
 wl::writefile $d/open_a_proved.md $head$rc$rd[string map {X-c X-a} $rc]
 wl::writefile $d/open_twice.md $head$rc$rd$rc
 wl::writefile $d/open_unknown.md $head$rc$rd[string map {X-c X-z} $rc]
+wl::writefile $d/open_a_missed.md $head$rc$rd[string map {X-c X-a} $rc]
 
 set g [concat $gate [list --brief $d/brief.md --proofs $d/proofs.tcl]]
 set s [list --shared $d/shared.md]
@@ -59,6 +62,10 @@ t::must_fail brief_copy_one_char_off {*}$g --shared $d/shared_1char.md --results
 t::must_fail brief_id_neither {*}$g {*}$s --results $good --open $d/open_no_d.md
 t::must_fail brief_open_row_outside_section {*}$g {*}$s --results $good --open $d/open_d_outside.md
 t::must_fail brief_mapped_check_failed {*}$g {*}$s --results $failed --open $d/open.md
+# an ID whose only unpassed check is a listed miss is open, not proved: with its open row it
+# passes, without it it fails
+t::must_pass brief_listed_miss_open {*}$g {*}$s --results $missed --open $d/open_a_missed.md
+t::must_fail brief_listed_miss_not_open {*}$g {*}$s --results $missed --open $d/open.md
 t::must_fail brief_mapped_file_did_not_run {*}$g {*}$s --results $nofile --open $d/open.md
 t::must_fail brief_mapped_name_only_a_prefix {*}$g {*}$s --results $prefix --open $d/open.md
 t::must_fail brief_mapped_name_in_other_file {*}$g {*}$s --results $elsewhere --open $d/open.md
