@@ -50,7 +50,7 @@ proc bench::ext {e s} {
 # The verdict on Q of bit b in a constraint or pulse-width trial: Q makes its transition (first
 # 50 % crossing in direction dir between from and qc; lvl its final rail), does not cross 50 % a
 # second time, and is within 10 % of VDD of the rail at qc (for a hold trial, after the CLK has
-# fallen, as before a next edge). Returns {ok t50}.
+# fallen). Returns {ok t50}.
 # Not judged: a swing back that stays under 50 % and has decayed by qc. On wl_etl2_1 at typ, with D
 # rising 0.11-0.14 ns after CLK (hold, fastest transitions), Q falls through 50 %, swings back to
 # 0.3-0.57 V and falls again; a criterion that fails such a swing moves that hold by about 30 ps

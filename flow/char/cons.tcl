@@ -8,8 +8,8 @@
 # within 1.1 x the reference CLK->Q (D far from the edge: setup 2 ns or more before it, hold at the
 # top of the bracket; one reference per point), Q does not cross 50 % a second time, and
 # Q is within 10 % of VDD of the right rail at the check (bench::qcheck): setup `high` after the test edge ended
-# (CLK still high; D moved before the edge), hold `recover` after CLK fell (`high` after the edge
-# ended and 0.5 ns after D's edge), as before a next edge.
+# (CLK still high; D moved before the edge), hold 0.5 ns after CLK fell (`high` after the edge
+# ended and 0.5 ns after D's edge).
 # The initialising pulse (a fast rising edge: bench::fast; a fall as long as the index's) stays high
 # until exactly `recover` of flat low is left before e1, so an edge pushed later by its D
 # transition never gets a longer, more recovered low phase than the Liberty states. Every bit of a multi-bit register has its own
@@ -86,10 +86,10 @@ proc cons::run {S kind} {
             if {$setup} {
                 set e1 [expr {max($e1, $wz + max($xref, $ohi) + $rd / 2)}]
             } else {
-                # D's initialising edge has the index's length (3 points): with a fast one the hold at
-                # 18.6 ps CLK and 2.5 ns D came out 16 ps shorter than with the previous deck's
-                set p1 [expr {$wz + $rd / 2}]
-                set e1 [expr {max($e1, $p1 + $rd / 2 + max($sh, -$hl + $rd / 2 + 0.01e-9))}]
+                # D's initialising edge (fast), once the initialising pulse's window has closed; the
+                # test edge far enough after it
+                set p1 $wz
+                set e1 [expr {max($e1, $p1 + $fe + $rd / 2 + max($sh, -$hl + $rd / 2 + 0.01e-9))}]
             }
             # the fall before the test edge lasts as long as the index's edges (3 points: start,
             # 50 %, end): the chain recovers during it too (with a fast fall and the same flat low
@@ -108,19 +108,19 @@ proc cons::run {S kind} {
                     # CLK stays high until its window has closed (`high` after the edge ended: a fall
                     # inside the window would end it early and hide a late D edge; at slow the window
                     # lasts about 1.2 ns) and 0.5 ns after D's edge ended, then falls (fast); Q is
-                    # checked `recover` later, as before a next edge (checked 0.5 ns after D's edge,
-                    # CLK high, the hold at 18.6 ps D came out up to 19 ps longer: a swing back under
-                    # 50 % had not decayed yet)
+                    # checked 0.5 ns after the fall (a swing back under 50 % has decayed by then: 2 ns
+                    # after it every hold moved under 2.5 ps; checked 0.5 ns after D's edge with CLK
+                    # still high, the hold at 18.6 ps D came out up to 19 ps longer)
                     set fc [expr {$e1 + max($xmax + $rd / 2 + 0.5e-9, $qr + $bench::high)}]
                     lappend ck [list fall $fc $bench::fast 1]
-                    set qc [expr {$fc + $fe + $bench::recover}]
+                    set qc [expr {$fc + $fe + 0.5e-9}]
                 }
                 sp::pwl vck [stim::pwl $shape $vdd 0 $ck]
                 set up [expr {$d0 ? "fall" : "rise"}]; set back [expr {$d0 ? "rise" : "fall"}]
                 for {set b 0} {$b < $bits} {incr b} {
                     set x [lindex $xs $b]
                     if {$setup} { set dd [list [list $up [expr {$e1 - $x}] $ds 0]] } \
-                    else        { set dd [list [list $up $p1 $ds 1] [list $back [expr {$e1 + $x}] $ds 0]] }
+                    else        { set dd [list [list $up $p1 $bench::fast 1] [list $back [expr {$e1 + $x}] $ds 0]] }
                     sp::pwl vd$b [stim::pwl $shape $vdd $d0 $dd]
                 }
                 sp::tran [expr {$qc + 10e-12}] $::cons::tmax

@@ -188,7 +188,7 @@ proc results::json {c corner dir nl shape lines errors} {
         thresholds [results::jstr "delay 50 %, transition 20-80 %"] \
         final_bracket_ps [results::num [expr {$cons::res * 1e12}]] \
         constraint_load_pf [results::num [lindex $d2 $bench::cons_load_index]] \
-        constraint_criterion [results::jstr "Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail at the check (setup: 1.8 ns after the edge, CLK high; hold: 2 ns after CLK fell, CLK high at least 1.8 ns after the edge and 0.5 ns after D, as before a next edge); the entry is the passing end of a final bracket of at most [results::num [expr {$cons::res * 1e12}]] ps"] \
+        constraint_criterion [results::jstr "Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail at the check (setup: 1.8 ns after the edge, CLK high; hold: 0.5 ns after CLK fell, CLK high at least 1.8 ns after the edge and 0.5 ns after D); the entry is the passing end of a final bracket of at most [results::num [expr {$cons::res * 1e12}]] ps"] \
         mpw_criterion [results::jstr "as setup/hold: Q correct and its CLK->Q within 1.1 x the reference with long pulses (a short low pulse leaves the delayed clock unrecovered: CLK->Q grows long before capture fails); a pulse narrower than its edges is their superposition; the width is the 50 % width the pin saw in the last passing trial"] \
         clk_low_before_edges_ns [results::num [expr {$bench::recover * 1e9}]] \
         clk_high_ns [results::num [expr {$bench::high * 1e9}]] \

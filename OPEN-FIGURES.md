@@ -74,4 +74,4 @@ that does not run in a test file that ran, fails the run. Each row is `<test fil
 
 | check | why / plan |
 |---|---|
-| t_40_resim:resim_real_wl_etl2_1_slow | the hold of a rising D at slow, 18.6 ps CLK and D: the characteriser's 0.2333 ns (the passing end of a 3 ps bracket, Q judged 2 ns after CLK fell, as before a next edge) is 10.5 % under the re-simulation's boundary (its trial at 0.2566 ns fails, at 0.261 ns passes): with D 0.25-0.28 ns after CLK, Q settles low and then swings back to 0.11-0.2 V, which has decayed by the characteriser's check and not by the re-simulation's window (1.1-1.9 ns after CLK). The previous characteriser passed here by its 8 ps bracket (0.2375 ns). Plan: one criterion for both benches (Q within 10 % of its rail from its settling time on), which moves this hold by about 50 ps and the rising-D holds at typ by about 30 ps, with a reference run of the same criterion |
+| t_40_resim:resim_real_wl_etl2_1_slow | the hold of a rising D at slow, 18.6 ps CLK and D: the characteriser's 0.2333 ns (the passing end of a 3 ps bracket, Q judged after CLK fell) is 10.5 % under the re-simulation's boundary (its trial at 0.2566 ns fails, at 0.261 ns passes): with D 0.25-0.28 ns after CLK, Q settles low and then swings back to 0.11-0.2 V, which has decayed by the characteriser's check and not by the re-simulation's window (1.1-1.9 ns after CLK). The previous characteriser passed here by its 8 ps bracket (0.2375 ns). Plan: one criterion for both benches (Q within 10 % of its rail from its settling time on), which moves this hold by about 50 ps and the rising-D holds at typ by about 30 ps, with a reference run of the same criterion |

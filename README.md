@@ -48,13 +48,16 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
 
     make test
 
-`.ci/run` installs what is missing (klayout-pex into `build/venv-kpex`, about 30 s), checks the
-tools and runs that test command. On this 8-core machine `make lib` takes about 14 minutes (three
-characterisation sessions, one per corner, side by side, about 15 minutes of ngspice each; on
-fewer cores than corners they queue), `make compare` about 2 (five benches side by side) and the
-tests about 11 more (the re-simulation of every Liberty table at three corners, about 4 CPU-minutes
-each, and the register -> mux4 -> register margin searches are the longest); the whole CI run took
-26 minutes (1573 s) on a clean clone.
+`.ci/run` installs what is missing (klayout-pex into `build/venv-kpex`, about 30 s; GNU `time`),
+checks the tools and runs that test command. Every stage (`make` target) and every test file
+prints its wall and CPU time (`stage char: ...`, `time t_40_resim: ...`), and `.ci/run` the whole
+run's (`CI time: ...`). A clean clone of commit 871faaf on this 8-core machine (`.ci/run`, empty
+HOME): 873 s in all (5656 CPU-s); `make lib` 185 s, of which the characterisation of three
+corners 182 s (1143 CPU-s, 42 sessions side by side; the previous characteriser took about 15
+minutes, one session per corner), `make compare` 68 s, the tests 597 s (4205 CPU-s; the longest:
+t_43_repath 566 s, t_34_char_bits 326 s (the two-bit register's characterisation), t_40_resim
+302 s, t_42_energy_xcheck 218 s). On two cores (`taskset -c 0,1 bash .ci/run`, the same commit but for the brief
+check's listed-miss rule): TWO_CORE_RESULT.
 
 ## The extraction recipe: which netlist the figures come from
 
@@ -131,7 +134,7 @@ the search for each constraint is Tcl (`flow/char/search.tcl`), not ngspice's co
   and one trial just across it; hold, whose Q glitches back abruptly, by halving. The entry is the
   passing end of a final bracket of at most 3 ps. A trial passes when Q makes its transition,
   CLK->Q is within 1.1 x the reference, Q does not cross 50 % twice, and Q is within 10 % of its
-  rail at the check (`bench::qcheck`; hold: 2 ns after CLK fell, as before a next edge).
+  rail at the check (`bench::qcheck`; hold: 0.5 ns after CLK fell).
 - What a trial does not judge: Q swinging back under 50 % and decaying by the check. On wl_etl2_1
   at typ, with D rising 0.11-0.14 ns after CLK at the fastest transitions, Q falls through 50 %,
   swings back to 0.3-0.57 V and falls again, and passes (as with the previous characteriser); at

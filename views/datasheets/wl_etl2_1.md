@@ -64,7 +64,7 @@ pulse width at CLK and D transitions 0.0186 ns (20-80 %); pin capacitance at 0.0
 ## Bench and criteria
 
 - Stimulus: driver-shaped edges: the output waveform of a kit sg13g2_buf_1, 60 fF load, 50 ps input ramp (same corner, simulated once per corner), normalised and scaled in time so that its 20-80 % transition equals the index (20 points per edge, 0.2 % to 99.5 % of the swing); narrow pulses are the superposition of their two edges; edges that only set a state (an initialising pulse's rise, D's initialising edges) are 20 ps; delay 50 %, transition 20-80 %.
-- Setup / hold (load 0.0234 pF, final bracket 3 ps): Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail at the check (setup: 1.8 ns after the edge, CLK high; hold: 2 ns after CLK fell, CLK high at least 1.8 ns after the edge and 0.5 ns after D, as before a next edge); the entry is the passing end of a final bracket of at most 3 ps.
+- Setup / hold (load 0.0234 pF, final bracket 3 ps): Q reaches the captured value, first 50 % crossing within 1.1 x the reference CLK->Q (D far from the edge), no second crossing, Q within 10 % VDD of the rail at the check (setup: 1.8 ns after the edge, CLK high; hold: 0.5 ns after CLK fell, CLK high at least 1.8 ns after the edge and 0.5 ns after D); the entry is the passing end of a final bracket of at most 3 ps.
 - Minimum pulse width: as setup/hold: Q correct and its CLK->Q within 1.1 x the reference with long pulses (a short low pulse leaves the delayed clock unrecovered: CLK->Q grows long before capture fails); a pulse narrower than its edges is their superposition; the width is the 50 % width the pin saw in the last passing trial.
 - Driver waveform: sg13g2_buf_1, 60 fF load, 50 ps input ramp; its own 20-80 % transitions 248 ps rise, 187 ps fall (first corner); normalised and rescaled per index.
 - Energy: internal energy from the cell's supply: CLK rise = high phase of a no-change edge (CLK flat high 1.8 ns + 15 ns/pF of load after the edge: the clock chain has settled); CLK fall = the whole low phase of a period without a D change (flat low at least 2.0 ns + a D slot); both less the mean leakage over their windows, so CLK rise + fall = one idle clock period less leakage; CLK->Q arcs = high phase of the edge minus the no-change rising edge, and minus CL*VDD^2 for Q rising; D = its slot (CLK low) minus the same slot without a D change. Energy per cycle: idle = the CLK pin's rising (no change) and falling
