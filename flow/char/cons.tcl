@@ -6,7 +6,7 @@
 #   hold_fall:  D = 0, e0 sets Q = 0; D rises (far), D = 1 at e1, falls x after: Q must rise
 # Times are 50 % points. A trial passes when Q makes its transition, its first 50 % crossing comes
 # within 1.1 x the reference CLK->Q (D far from the edge: setup 2 ns or more before it, hold at the
-# top of the bracket; one reference per point), Q does not cross 50 % a second time, and
+# top of the bracket; one reference per CLK transition), Q does not cross 50 % a second time, and
 # Q is within 10 % of VDD of the right rail at the check (bench::qcheck): setup `high` after the test edge ended
 # (CLK still high; D moved before the edge), hold 0.5 ns after CLK fell (`high` after the edge
 # ended and 0.5 ns after D's edge).
@@ -84,7 +84,8 @@ proc cons::run {S kind} {
             set wz [expr {$e0 + $fe + $bench::high + 0.1e-9}]
             set e1 [expr {$e0 + $bench::high + $fe + $pf + $qf + $pr + $bench::recover}]
             if {$setup} {
-                set e1 [expr {max($e1, $wz + max($xref, $ohi) + $rd / 2)}]
+                # (the reference's lead, 2 ns or more, only where the reference runs)
+                set e1 [expr {max($e1, $wz + ($j == 0 ? max($xref, $ohi) : $ohi) + $rd / 2)}]
             } else {
                 # D's initialising edge (fast), once the initialising pulse's window has closed; the
                 # test edge far enough after it
@@ -131,11 +132,12 @@ proc cons::run {S kind} {
                 }
                 return $out
             }}
-            # the reference of this point: D far from the edge, after its own initialising edge (one
-            # reference per CLK transition moved the hold at 18.6 ps CLK and 2.5 ns D by 16 ps: CLK->Q
-            # pushes out slowly there, and 1 % on the reference is 16 ps on the 1.1 x crossing)
-            set ref [apply $trial [lrepeat $bits $xref]]
-            for {set b 0} {$b < $bits} {incr b} { lassign [lindex $ref $b] refok($b) dref($b) }
+            if {$j == 0} {
+                # the reference of this CLK transition: D far from the edge (one per point moved no
+                # entry by more than 3 ps at typ)
+                set ref [apply $trial [lrepeat $bits $xref]]
+                for {set b 0} {$b < $bits} {incr b} { lassign [lindex $ref $b] refok($b) dref($b) }
+            }
             set xs {}
             for {set b 0} {$b < $bits} {incr b} {
                 lassign [cons::guess $V($b) $i $j] p delta

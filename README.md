@@ -127,7 +127,7 @@ the search for each constraint is Tcl (`flow/char/search.tcl`), not ngspice's co
   the other loads; above the smallest load, points of an edge closer than 5 ps are left out.
 - Setup and hold (`flow/char/cons.tcl`): one test per transient, a fast initialising pulse whose
   fall lasts as long as the index's edges, `recover` of flat low, the test edge, maximum step
-  20 ps; one reference CLK->Q per point (D far from the edge); the first point of a table bisects its wide bracket, every other
+  20 ps; one reference CLK->Q per CLK transition (D far from the edge); the first point of a table bisects its wide bracket, every other
   point starts from a guess (the plane through its three neighbours, or the line along the first
   row or column) and steps outwards until one trial passes and one fails; setup, whose CLK->Q
   pushes out smoothly as D comes late, closes by interpolating the push-out onto the 1.1 x limit
