@@ -60,7 +60,7 @@ are proved, and by which checks, are in spec/proofs.tcl.
 | F-s0s1 | S0 and S1 swapped on wl_mux4x2, caught by LVS and simulation | not started | needs wl_mux4x2 |
 | F-pulsecut | the pulse node cut between generator and latch 2 of wl_dcvspg_2, caught by LVS | not started | needs wl_dcvspg_2 |
 | CI-order | central cells and the routed block first, sequential cells with their Liberty arcs, more cells only after these pass | not built: `make test` builds every cell and runs the test files in name order, as many at once as `nproc` (each holding a slot of the runner's pool), t_9* last; nothing waits on a stage passing | the order has no cell groups yet to put first: it is due with the second group of cells |
-| CI-60 | the whole CI ends within 60 minutes | 1573 s (26 min) on a clean clone, 8 cores (README) | no test can prove it: .ci/run prints `CI time: N s` after the tests have ended, and the runner sees neither the build before it nor the time after it. Plan: .ci/run fails past 3600 s, or hands its start time to a last t_9* test |
+| CI-60 | the whole CI ends within 60 minutes | 2964 s (49 min) on two cores (`taskset -c 0,1 bash .ci/run`, clean clone of 5ba4536); on 8 cores see README | no test can prove it: .ci/run prints `CI time: N s wall, M s CPU` after the tests have ended, and the runner sees neither the build before it nor the time after it. Plan: .ci/run fails past 3600 s, or hands its start time to a last t_9* test; on two cores t_43_repath (963 s), t_40_resim (850 s) and t_34_char_bits (846 s) are the longest |
 | N-scan | scan and enable variant of wl_dcvspg_4 | not started | next release |
 | N-condcap | conditional-capture pulse generator | not started | next release |
 | N-mc | Monte Carlo of pulse width against hold time | not started | next release |

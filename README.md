@@ -56,8 +56,10 @@ HOME): 873 s in all (5656 CPU-s); `make lib` 185 s, of which the characterisatio
 corners 182 s (1143 CPU-s, 42 sessions side by side; the previous characteriser took about 15
 minutes, one session per corner), `make compare` 68 s, the tests 597 s (4205 CPU-s; the longest:
 t_43_repath 566 s, t_34_char_bits 326 s (the two-bit register's characterisation), t_40_resim
-302 s, t_42_energy_xcheck 218 s). On two cores (`taskset -c 0,1 bash .ci/run`, the same commit but for the brief
-check's listed-miss rule): TWO_CORE_RESULT.
+302 s, t_42_energy_xcheck 218 s). On two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 5ba4536, empty
+HOME): 2964 s in all (5623 CPU-s, 574 passed); `make lib` 590 s (the characterisation 586 s),
+`make compare` 184 s, the tests 2162 s (the longest: t_43_repath 963 s, t_40_resim 850 s,
+t_34_char_bits 846 s).
 
 ## The extraction recipe: which netlist the figures come from
 
