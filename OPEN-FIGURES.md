@@ -22,6 +22,13 @@ target at most one). Targets on the comparison are factors on the kit register's
 | compare.area_um2 | <= 0.85 x 48.99 = 41.64 um2 (22 sites) | 52.62 um2 (29 sites, 1.07 x) | the nine-finger footer (8.1 um of NMOS, about ten sites) sets VG low enough for the chain to close the window in time; seven fingers lose about 70 ps of hold margin at slow. The data inverters cost two sites, a break one. Plan: one footer shared by the two latches of a D element (wl_etl2x2, wl_de2), where it costs half per bit. |
 | block.sr8_hold_cells_per_stage | <= 1 per stage | 3 in the first stage (from the din port), 2 in each of the other seven; 17 in all (25, 4 / 3 per stage, before issue 6) | sr8 is a shift register: each Q drives the next D directly, with no mux between, so the data arrives one CLK->Q after the edge (about 250 ps at typ) while the Liberty's hold for a falling D is 294 ps at the bench's slews (a late falling D stops the write of a 1 before Q has risen, which the 1.1 x CLK->Q criterion counts), and the flow adds the 50 ps hold uncertainty and its 100 ps HOLD_SLACK_MARGIN. Behind one mux4 (the survivor memory's path) the same register needs none (t_43: 130 / 140 / 140 ps of margin). Plan: a longer data delay inside the cell (two more inverters: about 60 ps at typ, at the cost of setup, area and D energy), measured against this row and the comparison. |
 
+Measured, not judged by CI (a time): the characterisation cost of one register at one corner
+(bench/char_speed.sh; report bench/char_speed.md).
+
+| figure | target | today (wl_etl2_1, typ) | why / plan |
+|---|---|---|---|
+| bench.char_cpu_per_register_corner | <= 150 CPU-s | 416 CPU-s on one core (previous characteriser 686 CPU-s in the same run: 0.61 x); 112 s wall on 8 cores (0.16 x) | the constraint trials: 287 CPU-s of 4 x 16 points, about 450 transients of 6 to 16 ns at a 20 ps step (40 ps put CLK->Q 2 ps long and a hold 21 ps off the 5 ps reference). Plan: restart each trial from the state after its initialising pulse (snsave / snload: the models pre-extracted so a reload is cheap), about half of each trial |
+
 ## Not built yet
 
 Each row is an ID of the client's brief (spec/brief.md) that no CI check proves yet; the IDs that
