@@ -51,12 +51,15 @@ Run the tests (builds first when needed; ends with `N passed, N failed`):
 `.ci/run` installs what is missing (klayout-pex into `build/venv-kpex`, about 30 s; GNU `time`),
 checks the tools and runs that test command. Every stage (`make` target) and every test file
 prints its wall and CPU time (`stage char: ...`, `time t_40_resim: ...`), and `.ci/run` the whole
-run's (`CI time: ...`). A clean clone of commit 871faaf on this 8-core machine (`.ci/run`, empty
-HOME): 873 s in all (5656 CPU-s); `make lib` 185 s, of which the characterisation of three
-corners 182 s (1143 CPU-s, 42 sessions side by side; the previous characteriser took about 15
-minutes, one session per corner), `make compare` 68 s, the tests 597 s (4205 CPU-s; the longest:
-t_43_repath 566 s, t_34_char_bits 326 s (the two-bit register's characterisation), t_40_resim
-302 s, t_42_energy_xcheck 218 s). On two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 5ba4536, empty
+run's (`CI time: ...`). A clean clone of commit 2183c0c on this 8-core machine (`.ci/run`, empty
+HOME): 1124 s in all (7352 CPU-s, 574 passed, 0 failed); `make lib` 220 s, of which the
+characterisation of three corners 216 s (1445 CPU-s, 42 sessions side by side; the previous
+characteriser took about 15 minutes, one session per corner), `make compare` 82 s, the tests 787 s
+(5552 CPU-s; the longest: t_40_resim 559 s, t_43_repath 545 s, t_34_char_bits 379 s (the two-bit
+register's characterisation), t_42_energy_xcheck 267 s). An earlier clean clone, of 871faaf,
+took 873 s (5656 CPU-s; 571 passed, 1 failed: the brief check before its rule for listed misses),
+the characterisation 182 s: the machine's speed varies by about a quarter
+from run to run. On two cores (`taskset -c 0,1 bash .ci/run`, clean clone of commit 5ba4536, empty
 HOME): 2964 s in all (5623 CPU-s, 574 passed); `make lib` 590 s (the characterisation 586 s),
 `make compare` 184 s, the tests 2162 s (the longest: t_43_repath 963 s, t_40_resim 850 s,
 t_34_char_bits 846 s).
