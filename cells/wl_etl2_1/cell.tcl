@@ -3,7 +3,7 @@ set cell [dict create \
   name      wl_etl2_1 \
   kind      pulsed_latch \
   title     "Low-swing static edge-triggered latch, type 2 (diode-footed clock chain)" \
-  paper     000 \
+  reference {A Low Power Pulsed Edge-Triggered Latch for Survivor Memory Unit of Viterbi Decoder (the type-2 ETL paper), section III-B, Fig. 4(c), Table I} \
   pins {
     D   {direction input  use signal layer Metal2}
     CLK {direction input  use clock  layer Metal3 clock true}

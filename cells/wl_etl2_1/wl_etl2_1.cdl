@@ -19,7 +19,7 @@ MP2  C2  C1  VDD VDD sg13_lv_pmos W=1.00u L=0.13u
 MN2  C2  C1  VG  VSS sg13_lv_nmos W=0.60u L=0.13u
 MP3  CKD C2  VDD VDD sg13_lv_pmos W=0.30u L=0.13u
 MN3  CKD C2  VG  VSS sg13_lv_nmos W=0.60u L=0.13u
-* diode-connected NMOS footer (M3 of the paper), nine parallel fingers (8.1 um in all): VG's level,
+* diode-connected NMOS footer (M3 of the type-2 ETL paper, Fig. 4(c)), nine parallel fingers (8.1 um in all): VG's level,
 * and with it the chain's speed, follows the footer's strength; seven fingers cost about 70 ps of
 * the register -> mux -> register hold margin at slow.
 MNF1 VG  VG  VSS VSS sg13_lv_nmos W=0.90u L=0.13u

@@ -5,8 +5,9 @@ registers for the register-exchange survivor memory of a Viterbi decoder, where 
 muxes are nearly all the area and the clock is most of the energy. Two published pulsed latches are
 ported to SG13G2 — the low-swing static edge-triggered latch "type 2" (diode-connected NMOS footer
 under its clock inverter chain) and the DCVSPG pulsed latch with a shared low-swing pulse generator —
-and built into pitch-matched slices. The reference papers are in `../shared/seeds` (its `INDEX.md`
-lists them); the type-2 latch is `000_*.txt`, section III-B, Fig. 4(c) and Table I.
+and built into pitch-matched slices. The reference papers are in `../shared/seeds` (its index says
+how to cite each); the type-2 latch is that of "A Low Power Pulsed Edge-Triggered Latch for Survivor
+Memory Unit of Viterbi Decoder" (the type-2 ETL paper), section III-B, Fig. 4(c) and Table I.
 
 A cell counts only when it is clean in the kit's DRC and LVS, works after extraction, abuts kit rows
 and itself, and routes in a real block; it is then compared with the kit's own cells on area, delay
