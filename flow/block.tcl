@@ -61,8 +61,7 @@ proc child {args} {
     set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
     puts [regsub {\n?child process exited abnormally$} $out ""]
     if {!$rc} { return 0 }
-    set ec [dict get $opts -errorcode]
-    return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+    return [wl::exit_code $opts]
 }
 
 foreach stage $opt(stages) {

@@ -15,8 +15,7 @@ proc t::gate {args} {
     set rc [catch {exec -ignorestderr {*}$args 2>@1} out opts]
     set code 0
     if {$rc} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+        set code [wl::exit_code $opts]
         regsub {\n?child process exited abnormally$} $out {} out
     }
     return [list $code $out]

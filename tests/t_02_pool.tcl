@@ -53,12 +53,7 @@ proc job_read {k c} {
     }
     if {![eof $c]} return
     fconfigure $c -blocking 1
-    set code 0
-    if {[catch {close $c} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
-    }
-    dict set got $k $code
+    dict set got $k [wl::close_status $c]
     set running [lsearch -all -inline -not -exact $running $k]
     set ::tick 1
 }

@@ -281,16 +281,23 @@ proc wl::parallel {jobs logdir {limit 0}} {
     if {$own ne ""} { file delete $own }
     return $codes
 }
+# Close a (blocking) pipe to a child and return its exit code: the child's own, or 255 when it did
+# not exit normally (killed by a signal, or an error that is not the child's).
+proc wl::close_status {chan} {
+    if {![catch {close $chan} msg opts]} { return 0 }
+    return [wl::exit_code $opts]
+}
+# The exit code in the options of a caught `exec` error (as wl::close_status)
+proc wl::exit_code {opts} {
+    set ec [dict get $opts -errorcode]
+    return [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
+}
 proc wl::parallel_read {key chan log} {
     variable par
     puts -nonewline $log [read $chan]
     if {![eof $chan]} return
     fconfigure $chan -blocking 1
-    set code 0
-    if {[catch {close $chan} msg opts]} {
-        set ec [dict get $opts -errorcode]
-        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 255}]
-    }
+    set code [wl::close_status $chan]
     close $log
     set par(code,$key) $code
     incr par(running) -1
