@@ -8,6 +8,7 @@
 # build/tests/results.json (write_results), written before the t_9* files start (they read it:
 # flow/brief_check.tcl) and again at the end with theirs.
 source [file join [file dirname [info script]] .. flow lib wl.tcl]
+source [file join [file dirname [info script]] misses.tcl]
 package require json::write
 # nokit: no test runs against a kit that is not installed or not known
 wl::kit
@@ -56,7 +57,7 @@ proc write_results {stage} {
 }
 
 proc finish {f chan} {
-    global out running passed failed res ended misses seen nmiss
+    global out running passed failed res ended misses nmiss
     append out($f) [read $chan]
     if {![eof $chan]} return
     fconfigure $chan -blocking 1
@@ -66,36 +67,18 @@ proc finish {f chan} {
     set name [file rootname [file tail $f]]
     set res($name) {}
     set ended($name) ok
+    set raw {}
     foreach l $lines {
-        if {[regexp {^(PASS|FAIL) (.*)$} $l -> v text]} {
-            incr n
-            set key "$name:[lindex [split $text :] 0]"
-            if {[dict exists $misses $key]} {
-                # a listed miss (OPEN-FIGURES.md): printed, not counted; passing, its row is stale
-                dict set seen $key $v
-                if {$v eq "FAIL"} {
-                    lappend res($name) MISS $text
-                    incr nmiss
-                    puts "$name: MISS $text (listed in OPEN-FIGURES.md: [dict get $misses $key])"
-                    continue
-                }
-                lappend res($name) FAIL "$key passed but is listed as a miss in OPEN-FIGURES.md: remove its row"
-                incr failed
-                puts "$name: FAIL $key passed but is listed as a miss in OPEN-FIGURES.md: remove its row"
-                continue
-            }
-            lappend res($name) $v $text
-            if {$v eq "PASS"} { incr passed } else { incr failed }
-            puts "[file rootname [file tail $f]]: $l"
-        }
+        if {[regexp {^(PASS|FAIL) (.*)$} $l -> v text]} { incr n; lappend raw $v $text }
     }
-    # every listed miss of a file that ran must have run
-    dict for {key why} $misses {
-        if {[lindex [split $key :] 0] eq $name && ![dict exists $seen $key]} {
-            incr failed
-            lappend res($name) FAIL "$key is listed as a miss in OPEN-FIGURES.md but did not run"
-            puts "$name: FAIL $key is listed as a miss in OPEN-FIGURES.md but did not run"
+    foreach {v text} [misses::judge $misses $name $raw] {
+        lappend res($name) $v $text
+        switch $v {
+            PASS { incr passed }
+            MISS { incr nmiss; set text "$text (listed in OPEN-FIGURES.md: [dict get $misses [misses::key $misses $name $text]])" }
+            default { incr failed }
         }
+        puts "$name: $v $text"
     }
     if {$n == 0 || $died} {
         incr failed
@@ -123,19 +106,10 @@ proc report_time {name} {
     puts [format "time %s: %.1f s wall, %.1f s CPU" $name $w [expr {$u + $s}]]
 }
 
-# Listed misses: checks known to fail, each a row `| <test file>:<check name> | reason |` under
-# "## Listed misses" in OPEN-FIGURES.md. Such a FAIL is printed as MISS and not counted (its result
-# is MISS in results.json, so no brief ID it proves counts as proved); a listed check that passes
-# or does not run in a file that ran is a failure (the list must hold exactly the misses).
-set misses {}; set seen {}; set nmiss 0
+# the listed misses of OPEN-FIGURES.md (tests/misses.tcl)
 set of [file join $wl::root OPEN-FIGURES.md]
-if {[file exists $of]} {
-    set in 0
-    foreach l [split [wl::readfile $of] \n] {
-        if {[regexp {^## } $l]} { set in [string match "## Listed misses*" $l] }
-        if {$in && [regexp {^\|\s*`?(t_[A-Za-z0-9_]+:[^|`]+?)`?\s*\|\s*([^|]*)\|} $l -> key why]} { dict set misses [string trim $key] [string trim $why] }
-    }
-}
+set misses [misses::read $of]
+set nmiss 0
 while {[llength $queue] || $running || [llength $final]} {
     if {![llength $queue] && !$running} { write_results "before t_9*"; set queue $final; set final {} }
     while {$running < $ncpu && [llength $queue]} {

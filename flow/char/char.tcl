@@ -18,7 +18,6 @@ set opts {
     {view.arg    pex  "pex (extracted R+C, default) or sch (pre-layout, from the CDL)"}
     {celldef.arg ""   "cell.tcl of a cell not in cells/ (one cell; with --netlist)"}
     {out.arg     ""   "output folder (default build/cells/<cell>/char)"}
-    {reuse            "do not simulate: read the last run's session logs (same session files)"}
 }
 set usage "char.tcl \[options] cells..."
 if {[catch {array set o [cmdline::getoptions argv $opts $usage]} msg]} { wl::die $msg }
@@ -134,12 +133,10 @@ foreach cellname $cells {
     foreach corner $o(corners) {
         set cd [wl::corner $corner]
         set dir [file join $outdir $corner]
-        if {!$o(reuse)} {
-            file delete -force $dir
-            file mkdir $dir
-            # the sessions read a copy: a re-export during the run cannot mix two netlists
-            file copy -force $nl [file join $dir netlist.spice]
-        }
+        file delete -force $dir
+        file mkdir $dir
+        # the sessions read a copy: a re-export during the run cannot mix two netlists
+        file copy -force $nl [file join $dir netlist.spice]
         set base [dict merge $idx [dict create cell $cellname corner $corner netlist [file join $dir netlist.spice] \
             ports $ports bits $bits models [dict get $cd models] vdd [dict get $cd vdd] temp [dict get $cd temp] \
             shape $shape($corner)]]
@@ -148,14 +145,8 @@ foreach cellname $cells {
             lassign $k name kind points
             set sd [file join $dir $name]
             set st [dict merge $base [dict create kind $kind points $points]]
-            if {$o(reuse)} {
-                if {![file exists [file join $sd session.txt]] || [wl::readfile [file join $sd session.txt]] ne $st} {
-                    wl::die "char: --reuse needs the last run of the same session in $sd"
-                }
-            } else {
-                file mkdir $sd
-                wl::writefile [file join $sd session.txt] $st
-            }
+            file mkdir $sd
+            wl::writefile [file join $sd session.txt] $st
             lappend jobs [list $cellname.$corner.$name [timed $sd]]
             lappend keys $cellname.$corner.$name
         }
@@ -164,12 +155,7 @@ foreach cellname $cells {
 }
 set logs [file join $scratch logs]
 file mkdir $logs
-if {$o(reuse)} {
-    set codes {}
-    foreach j $jobs { dict set codes [lindex $j 0] 0 }
-} else {
-    set codes [wl::parallel $jobs $logs]
-}
+set codes [wl::parallel $jobs $logs]
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 # ---- results ----
@@ -181,7 +167,7 @@ foreach p $plan {
     foreach k $keys {
         # each session's log beside its session file
         set log [file join $dir [lindex [split $k .] end] session.log]
-        if {!$o(reuse)} { file copy -force [file join $logs $k.log] $log }
+        file copy -force [file join $logs $k.log] $log
         if {![file exists $log]} { lappend errors "session $k has no log $log"; continue }
         set txt [wl::readfile $log]
         if {[dict get $codes $k] != 0 || ![regexp -line {^RES done } $txt]} {

@@ -295,6 +295,7 @@ copy outside the checkout stops at once with `WL_ROOT=... is not a wordlatch che
 |---|---|---|
 | t_01_nokit | build and tests stop with `nokit` unless PDK_ROOT holds the kit of spec/kit.tcl, recognised by content (CHANGELOG release heading, sha256 of 21 files) | PDK_ROOT empty, a kit folder holding nothing, unset; a stub of the 21 files, empty; one byte changed in the Magic tech file and in the stdcell GDS; a PDK_ROOT holding the kit only as `nokit` (the kit linked from another folder passes) |
 | t_02_pool | the runner's slot pool (flow/lib/slot.sh, wl::parallel): 5 jobs on 2 slots never run more than 2 at once, one per slot, exit codes kept; a caller's own slot runs its jobs one at a time | a pool folder missing, or removed while a job waits: exit 125 naming it, the command never run; without a pool the command runs directly |
+| t_03_misses | the runner's listed misses (tests/misses.tcl) on a synthetic OPEN-FIGURES: a listed FAIL counted as MISS, rows outside the section ignored, names holding ': ' | a listed check that passes, and one that did not run in a file that ran, fail; another file's results untouched |
 | t_10_drc_cell | run_drc.py (no density, extra rules on) reports 0 items on the cell | a Metal1 gap 0.01 um under M1.b (exactly one item); `--max` one below the count |
 | t_11_lvs_cell | netgen and the kit's KLayout deck both match the hand-written CDL; the LVS gate is a match only when both do | only contact of a node removed, D and CLK labels swapped, CKD cut, one W off by 0.01 um; MNO W +1.5 % and -1.5 % fail netgen (+0.5 % passes: the kit's 1 %, relative to the mean of both values); MNO W +-5 nm passes netgen but fails the KLayout deck, so the gate fails; MNO L +5 nm fails both |
 | t_12_abut | 0 items on one array built outside Magic that holds every cell: each tiled, rows mirrored, kit cells on both sides and across both rails, and a kit tie contact 0.26 um from the VDD rail centre over each cell; two deck runs whatever the number of cells | in one damaged copy (`tests/cases/abut_plant.py`), per cell: an instance moved 0.01 um right, left and up (CntB.a1) and a kit tie contact 0.01 um inside Cnt.b, each found by its rule inside its own box, and no item elsewhere; a missing and a truncated array stop the gate with a message naming them; a shift claimed where the copy has none is named as not caught |
