@@ -1,16 +1,16 @@
 # Low-swing test: with the cell clocked at 250 MHz on a seeded random D (the func.tcl bench, D
 # changing once per cycle 1 ns before the rising edge), the swing of its low-swing node
 # (cell.tcl swing_node, e.g. CKD) must not exceed the bound.
-#   tclsh flow/swing.tcl --cell C --corner c --netlist N [--bound V] [--cycles 24] [--skip 8]
-#         [--seed 1] --run_dir D [--step 10p]
-# Levels are settled values at fixed points of each steady-state cycle (the first --skip cycles
-# are start-up and not counted): the high level is sampled 100 ps before each rising CLK edge
+#   tclsh flow/swing.tcl --cell C --corner c --netlist N [--celldef F] [--seed 1] --run_dir D
+#         [--step 10p]
+# 24 cycles; levels are settled values at fixed points of each steady-state cycle (the first 8
+# cycles are start-up and not counted): the high level is sampled 100 ps before each rising CLK edge
 # (CLK low for 1.9 ns, settled), the low level is the node's minimum over the cycle from that edge
 # (it falls towards the virtual ground until the falling CLK has come through the chain; at slow
 # it has not settled when CLK falls).
 # swing = highest high sample - lowest low sample (the worst cycle pair); the node must switch
 # (all high samples above VDD/2, all low samples below) or the test fails. The bound is cell.tcl
-# swing_bound for the corner unless --bound is given. The min/max of the node over the same
+# swing_bound for the corner (--celldef: the cell.tcl to read, default cells/<cell>/cell.tcl). The min/max of the node over the same
 # window (edge overshoot included) and how much the node still fell in the last 200 ps of the high
 # phase (a clock chain too slow to settle within the half period) are reported, not judged.
 package require cmdline
@@ -21,9 +21,7 @@ set opts {
     {cell.arg    ""   "cell name"}
     {corner.arg  typ  "corner from spec/corners.tcl"}
     {netlist.arg ""   "SPICE netlist holding .subckt <cell>"}
-    {bound.arg   ""   "swing bound in volts (default: cell.tcl swing_bound of the corner)"}
-    {cycles.arg  24   "clock cycles simulated"}
-    {skip.arg    8    "start-up cycles not counted"}
+    {celldef.arg ""   "cell.tcl of the cell (default cells/<cell>/cell.tcl)"}
     {seed.arg    1    "seed of the D sequence"}
     {run_dir.arg ""   "run folder"}
     {step.arg    10p  "ngspice maximum time step"}
@@ -31,21 +29,20 @@ set opts {
 if {[catch {array set a [cmdline::getoptions argv $opts "swing.tcl options:"]} msg]} { wl::die $msg }
 foreach k {cell netlist run_dir} { if {$a($k) eq ""} { wl::die "swing.tcl: --$k is required" } }
 if {![file exists $a(netlist)]} { wl::die "swing.tcl: no netlist $a(netlist)" }
-foreach k {cycles skip} {
-    if {![string is integer -strict $a($k)] || $a($k) < 0} { wl::die "swing.tcl: bad --$k" }
-}
-if {$a(cycles) - $a(skip) < 4} { wl::die "swing.tcl: fewer than 4 steady cycles" }
+# cycles simulated, of which the first `skip` are start-up (at slow the virtual ground needs a few)
+set a(cycles) 24
+set a(skip) 8
 wl::kit
-set cell [wl::cell $a(cell)]
+if {$a(celldef) eq ""} {
+    set cell [wl::cell $a(cell)]; set from "cells/$a(cell)/cell.tcl swing_bound"
+} else {
+    source $a(celldef); set from "[file tail $a(celldef)] swing_bound"
+    if {[dict get $cell name] ne $a(cell)} { wl::die "swing.tcl: $a(celldef) defines [dict get $cell name], not $a(cell)" }
+}
 if {![dict exists $cell swing_node]} { wl::die "swing.tcl: $a(cell) has no swing_node" }
 set node [dict get $cell swing_node]
-if {$a(bound) ne ""} {
-    set bound $a(bound); set from "--bound"
-} elseif {[dict exists $cell swing_bound $a(corner)]} {
-    set bound [dict get $cell swing_bound $a(corner)]; set from "cell.tcl swing_bound"
-} else {
-    wl::die "swing.tcl: no --bound and no swing_bound for $a(corner) in cells/$a(cell)/cell.tcl"
-}
+if {![dict exists $cell swing_bound $a(corner)]} { wl::die "swing.tcl: no swing_bound for $a(corner) in $from" }
+set bound [dict get $cell swing_bound $a(corner)]
 if {![string is double -strict $bound]} { wl::die "swing.tcl: bad bound $bound" }
 
 set nl [bench::read_netlist $a(netlist) $a(cell)]

@@ -29,6 +29,16 @@ proc bridge_footer {cell netlist out} {
     return [bench::rewrite_lines $netlist $hits $out]
 }
 
+# a copy of the cell's definition with its swing bound at one corner set to v (a test case: the
+# bound just past and just inside the measured swing)
+proc bound_copy {c corner v tag} {
+    set def [wl::cell $c]
+    dict set def swing_bound $corner $v
+    set f [file join [t::casedir swing ${c}_${corner}_$tag] cell.tcl]
+    wl::writefile $f "# deliberate test case: cells/$c/cell.tcl with its $corner swing bound set to $v V\n# (10 mV from the measured swing), by tests/t_21_swing.tcl\nset cell [list $def]\n"
+    return $f
+}
+
 foreach c [wl::cells] {
     set def [wl::cell $c]
     if {![dict exists $def swing_node]} continue
@@ -43,9 +53,9 @@ foreach c [wl::cells] {
         set lo [format %.4f [expr {$v - 0.010}]]
         set hi [format %.4f [expr {$v + 0.010}]]
         t::must_fail swing_${c}_${corner}_bound_10mV_under $tclsh $swing --cell $c --corner $corner \
-            --netlist $pex --bound $lo --run_dir [t::casedir swing ${c}_${corner}_under]
+            --netlist $pex --celldef [bound_copy $c $corner $lo under] --run_dir [t::casedir swing ${c}_${corner}_under]
         t::must_pass swing_${c}_${corner}_bound_10mV_over $tclsh $swing --cell $c --corner $corner \
-            --netlist $pex --bound $hi --run_dir [t::casedir swing ${c}_${corner}_over]
+            --netlist $pex --celldef [bound_copy $c $corner $hi over] --run_dir [t::casedir swing ${c}_${corner}_over]
     }
     if {![dict exists $def footer]} continue
     set d [t::casedir swing ${c}_footer_bridged]
